@@ -1,0 +1,64 @@
+# ---------------------------------------------------------------------------
+# Makefile   build, tests and runs of the Lovtwin read path
+# ---------------------------------------------------------------------------
+PDK_ROOT ?= /opt/pdk
+override PDK := ihp-sg13g2
+PYTHON   ?= python3
+XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+STDCELL  := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell
+LIBERTY  := $(STDCELL)/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+export PDK_ROOT PDK
+
+BUILD   := build
+NETLIST := $(BUILD)/netlist
+CONFIG  := signoff/lovtwin.toml
+
+XSCHEM_CELLS := row_decoder col_mux
+CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
+
+.PHONY: all osdi netlists test read signoff clean
+
+all: osdi netlists spice/array.spice
+
+# Cell model
+osdi: $(BUILD)/rram.osdi
+
+$(BUILD)/rram.osdi: veriloga/rram.va | $(BUILD)
+	openvaf $< -o $@
+
+# Array, generated and committed
+spice/array.spice: scripts/gen_array.py
+	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
+
+# xschem netlists
+netlists: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/read_ctrl.spice
+
+$(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) scripts/xschem_subckt.py | $(NETLIST)
+	mkdir -p $(HOME)/.xschem
+	cd xschem && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' \
+	    -o $(CURDIR)/$(NETLIST) -N $*.spice $*.sch
+	$(PYTHON) scripts/xschem_subckt.py $* $@ || { rm -f $@; exit 1; }
+
+# Controller, synthesised to the kit's standard cells
+$(BUILD)/read_ctrl.json: rtl/read_ctrl.sv scripts/synth.tcl | $(BUILD)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l $(BUILD)/synth.log -c scripts/synth.tcl
+
+$(NETLIST)/read_ctrl.spice: $(BUILD)/read_ctrl.json scripts/netlist2spice.py | $(NETLIST)
+	$(PYTHON) scripts/netlist2spice.py --top read_ctrl --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
+	    --ports "$(CTRL_PORTS)" $< > $@.tmp && mv $@.tmp $@
+
+$(BUILD) $(NETLIST):
+	mkdir -p $@
+
+# Tests and runs
+test: all
+	$(PYTHON) -m pytest -q tests
+
+read: all
+	signoff sim $(CONFIG) path --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,182 @@
+* path bench: Lovtwin read path, eight words in two array patterns
+* ---------------------------------------------------------------------------
+* Reads 0 (priming, not measured), 31, 0, 31, 14 at 50 MHz, first with word
+* 31 at 1111 over a background of 0000, then with both inverted. Each read
+* returns the inverse of the one before, so every DOUT bit toggles.
+* ---------------------------------------------------------------------------
+.include ../spice/lovtwin.spice
+
+.param far_word=15 background=0
+.option reltol=1e-3
+
+* Supplies, macro apart from the bench's own gates
+Vdd   vdd  0 {vdd}
+Vbch  vddb 0 {vdd}
+Vref  vref_s 0 {vref}
+Rref  vref_s vref 1k
+
+* Clock, reset, request and address through kit buffers
+Vclk  clk_s  0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
+Vrst  rst_s  0 pwl(0 0 3n 0 3.05n {vdd})
+Vreq  req_s  0 pwl(0 0 5n 0 5.05n {vdd})
+Va0   a0_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd} 76n {vdd} 76.05n 0)
+Va1   a1_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd})
+Va2   a2_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd})
+Va3   a3_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd})
+Va4   a4_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd} 76n {vdd} 76.05n 0)
+Xbclk clk   clk_s vddb 0 sg13g2_buf_4
+Xbrst rst_n rst_s vddb 0 sg13g2_buf_1
+Xbreq req   req_s vddb 0 sg13g2_buf_1
+Xba0  a0    a0_s  vddb 0 sg13g2_buf_1
+Xba1  a1    a1_s  vddb 0 sg13g2_buf_1
+Xba2  a2    a2_s  vddb 0 sg13g2_buf_1
+Xba3  a3    a3_s  vddb 0 sg13g2_buf_1
+Xba4  a4    a4_s  vddb 0 sg13g2_buf_1
+
+Xtop vdd 0 clk rst_n req a0 a1 a2 a3 a4 vref d0 d1 d2 d3 valid lovtwin
++ far_word={far_word} background={background}
+
+* DOUT loads, a kit gate and 10 fF each
+Xl0 n0 d0 vddb 0 sg13g2_inv_1
+Xl1 n1 d1 vddb 0 sg13g2_inv_1
+Xl2 n2 d2 vddb 0 sg13g2_inv_1
+Xl3 n3 d3 vddb 0 sg13g2_inv_1
+XCl0 d0 0 cparasitic c=10f
+XCl1 d1 0 cparasitic c=10f
+XCl2 d2 0 cparasitic c=10f
+XCl3 d3 0 cparasitic c=10f
+XCv  valid 0 cparasitic c=10f
+
+.control
+* rows 0, 7 and 15 are the ones read; a cell on any other row carries no current
+set rows = ( 0 7 15 )
+save v(vdd) v(clk) v(d0) v(d1) v(d2) v(d3) v(valid) v(xtop.sae_d) i(vdd)
+foreach r $rows
+  let c = 0
+  while c < 16
+    save v(xtop.xarr.bl{$&c}_{$r}) v(xtop.xarr.xr{$r}c{$&c}.mid)
+    let c = c + 1
+  end
+end
+
+set words = ( 31 0 31 14 )
+let words_ok = 0
+let access_worst = 0
+let vcell_low = 1
+let vcell_high = 0
+let vpeak = 0
+let idd_worst = 0
+let run = 0
+
+while run < 2
+  if run = 1
+    alterparam far_word = 0
+    alterparam background = 15
+    reset
+  end
+  tran 0.1n 98n
+
+  meas tran vsup find v(vdd) at=1n
+  let vh = vsup / 2
+
+* Continuous reads from E0 of the first measured read to E0 of the last
+  meas tran idd_avg avg i(vdd) from=26n to=86n
+  let idd = -idd_avg * 1e6
+  if idd > idd_worst
+    let idd_worst = idd
+  end
+
+  let far = 15 - 15 * run
+  let back = 15 * run
+  let k = 1
+  foreach w $words
+    let word = $w
+    let e0 = 6n + 20n * k
+    let wordbit0 = word - 2 * floor(word / 2)
+    let row = floor(word / 2)
+    if word = 31
+      let data = far
+    else
+      let data = back
+    end
+
+* Data and VALID, sampled 10 ns after E0
+    let right = 1
+    let sample = e0 + 10n
+    let clk_from = e0 - 0.5n
+    meas tran vvalid find v(valid) at=$&sample
+    if vvalid < vh
+      let right = 0
+    end
+
+    let sae_at = -1
+    meas tran sae_at when v(xtop.sae_d)=$&vh rise=1 td=$&e0
+    let clk_at = -1
+    meas tran clk_at when v(clk)=$&vh rise=1 td=$&clk_from
+
+    let bit = 0
+    while bit < 4
+      let expect = floor(data / 2^bit) - 2 * floor(data / 2^(bit + 1))
+      meas tran dbit find v(d{$&bit}) at=$&sample
+      let got = 0
+      if dbit > vh
+        let got = 1
+      end
+      if abs(got - expect) > 0.5
+        let right = 0
+      end
+
+* Access time, clock pin to this bit's edge
+      let dout_at = -1
+      meas tran dout_at when v(d{$&bit})=$&vh cross=1 td=$&e0
+      if dout_at < 0 | clk_at < 0
+        let right = 0
+      else
+        let access = (dout_at - clk_at) * 1e9
+        if access > access_worst
+          let access_worst = access
+        end
+      end
+
+* Voltage across the low-resistance cell of the pair, at SAE rising
+      let col = 4 * bit + 2 * wordbit0 + 1 - expect
+      if sae_at > 0
+        let across = v(xtop.xarr.bl{$&col}_{$&row}) - v(xtop.xarr.xr{$&row}c{$&col}.mid)
+        meas tran vcell find across at=$&sae_at
+        if vcell < vcell_low
+          let vcell_low = vcell
+        end
+        if vcell > vcell_high
+          let vcell_high = vcell
+        end
+      end
+      let bit = bit + 1
+    end
+
+    let words_ok = words_ok + right
+    let k = k + 1
+  end
+
+* Peak voltage across any cell of the rows read
+  foreach r $rows
+    let c = 0
+    while c < 16
+      let across = vecmax(abs(v(xtop.xarr.bl{$&c}_{$r}) - v(xtop.xarr.xr{$r}c{$&c}.mid)))
+      if across > vpeak
+        let vpeak = across
+        echo "peak so far: row $r column $&c run $&run $&across"
+      end
+      let c = c + 1
+    end
+  end
+  let run = run + 1
+end
+
+echo "words_ok = $&words_ok"
+echo "access_ns = $&access_worst"
+echo "vcell_v = $&vcell_low"
+echo "vcell_v = $&vcell_high"
+echo "idd_ua = $&idd_worst"
+echo "vpeak_v = $&vpeak"
+.endc
+.end
