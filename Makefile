@@ -28,7 +28,8 @@ $(BUILD)/rram.osdi: veriloga/rram.va | $(BUILD)
 
 # Array, generated and committed
 spice/array.spice: scripts/gen_array.py
-	$(PYTHON) $< > $@.tmp && mv $@.tmp $@
+	$(PYTHON) $< > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 # xschem netlists
 netlists: $(XSCHEM_CELLS:%=$(NETLIST)/%.spice) $(NETLIST)/read_ctrl.spice
@@ -52,10 +53,12 @@ $(BUILD) $(NETLIST):
 
 # Tests and runs
 test: all
+	verilator --lint-only -Wall rtl/read_ctrl.sv
+	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp rtl/read_ctrl.sv
 	$(PYTHON) -m pytest -q tests
 
 read: all
-	signoff sim $(CONFIG) path --corner tt
+	signoff sim $(CONFIG) path --corner tt --samples 0 -j 1
 
 signoff: all
 	signoff run $(CONFIG)

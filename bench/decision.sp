@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .include ../spice/sense_latch.spice
 
+* The preamplifier outputs sit 0.1 V to 0.15 V below VDD when SAE rises.
 .param vcm  = {vdd - 0.1}
 .param vin  = 5m
 
@@ -25,7 +26,7 @@ XCn     INN     VSS     cparasitic c=10f
 
 * ----- SAE from a kit buffer -----------------------------------------------
 Vclk    SAE_IN  0       PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0)
-Xsae    SAE     SAE_IN  VDD     VSS     sg13g2_buf_2
+Xsae    SAE     SAE_IN  VDD     VSS     sg13g2_buf_8
 XCsae   SAE     VSS     cparasitic c=20f
 
 * ----- latch under test ----------------------------------------------------
@@ -39,7 +40,8 @@ Xload3  VDD     VSS     VDD     VSS     SAE     Q3      QB3     sense_latch
 * ----- output load: kit D latch and wire -----------------------------------
 XCq     Q       VSS     cparasitic c=5f
 XCqb    QB      VSS     cparasitic c=5f
-Xout    DOUT    Q       VSS     VDD     VSS     sg13g2_dlhq_1
+* OLE follows SAE in a read, so the D latch is open
+Xout    DOUT    Q       SAE     VDD     VSS     sg13g2_dlhq_1
 
 * ----- measures ------------------------------------------------------------
 .control

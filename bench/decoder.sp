@@ -8,19 +8,18 @@
 .include ../build/netlist/col_mux.spice
 
 .param vdd=1.2 vref=0.2
-.param step=2n
 
 * ----- Supply and inputs ---------------------------------------------------
 VDD vdd 0 {vdd}
 Vdec vdec 0 {vdd}
 
-* RA counts through all 16 addresses twice, one address a step from 1 ns.
+* RA counts through all 16 addresses twice, one address each 2 ns from 1 ns.
 * The first 16 steps pulse WLEN after RA has settled, the last 16 hold
 * WLEN high so that RA alone selects the row.
-Vra0 ra0_src 0 pulse(0 {vdd} {1n + step}   50p 50p {step - 50p}   {2*step})
-Vra1 ra1_src 0 pulse(0 {vdd} {1n + 2*step} 50p 50p {2*step - 50p} {4*step})
-Vra2 ra2_src 0 pulse(0 {vdd} {1n + 4*step} 50p 50p {4*step - 50p} {8*step})
-Vra3 ra3_src 0 pulse(0 {vdd} {1n + 8*step} 50p 50p {8*step - 50p} {16*step})
+Vra0 ra0_src 0 pulse(0 {vdd} 3n  50p 50p 1.95n  4n)
+Vra1 ra1_src 0 pulse(0 {vdd} 5n  50p 50p 3.95n  8n)
+Vra2 ra2_src 0 pulse(0 {vdd} 9n  50p 50p 7.95n  16n)
+Vra3 ra3_src 0 pulse(0 {vdd} 17n 50p 50p 15.95n 32n)
 Vwlen wlen_src 0 pwl(0 0
 + 1.60n 0 1.65n {vdd}  2.60n {vdd}  2.65n 0   3.60n 0 3.65n {vdd}  4.60n {vdd}  4.65n 0
 + 5.60n 0 5.65n {vdd}  6.60n {vdd}  6.65n 0   7.60n 0 7.65n {vdd}  8.60n {vdd}  8.65n 0

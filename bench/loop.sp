@@ -1,9 +1,10 @@
-* loop bench: clamp loop gain and phase, full bit line, selected and idle
+* loop bench: clamp loop gain and phase on a full bit line, read and idle
 * ---------------------------------------------------------------------------
-* loop.sp   clamp loop margin, headroom, settling and error
+* loop.sp   clamp margin, headroom, error and settling
 * ---------------------------------------------------------------------------
 .include ../spice/bitcell.spice
 .include ../spice/array.spice
+.include ../build/netlist/row_decoder.spice
 .include ../build/netlist/col_mux.spice
 .include ../spice/preamp.spice
 .include ../spice/clamp.spice
@@ -12,16 +13,23 @@
 .param cell_state=1
 .param vdd=1.2 vref=0.2
 
-* ----- Supplies and reference ----------------------------------------------
+* Bit lines outside channel 3 float, and with every word line off their
+* leakage at -40 C is too small for a DC solution. A 1 TOhm shunt on every
+* node fixes that and takes 0.2 pA from a bit line.
+.option rshunt=1e12
+
+* ----- Supply and reference ------------------------------------------------
 Vdd   VDD   0     {vdd}
 Vref  VREFS 0     {vref}
 Rref  VREFS VREF  1k
 
 * ----- Controls ------------------------------------------------------------
-* Word line 15 rises at 2 ns for the settling run, row 15 being the farthest
-* from the multiplexer. The AC runs take the DC values.
-Vwl   WLS   0     dc {vdd} pwl(0 0 2n 0 2.05n {vdd})
-Rwl   WLS   WL15  200
+* WLEN rises at 2 ns for the settling run, the AC runs take the DC values.
+* RA selects row 15, the farthest from the multiplexer.
+Vwlen WLENS 0     dc {vdd} pwl(0 0 2n 0 2.05n {vdd})
+Rwlen WLENS WLEN  1k
+Vra   RAS   0     {vdd}
+Rra   RAS   RA    1k
 Vsel0 SEL0S 0     dc 0
 Rsel0 SEL0S SEL0  200
 Vsel1 SEL1S 0     dc {vdd}
@@ -29,12 +37,16 @@ Rsel1 SEL1S SEL1  200
 Veq   EQS   0     dc {vdd}
 Req   EQS   EQ_N  200
 
-* ----- Array, channel 3, word 31 -------------------------------------------
-* The selected T cell takes cell_state, and every other cell on its bit line
-* is low resistance, which loads the line most.
-Xarr BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+    0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 WL15 0 array far_word={15*cell_state} background=15
-Xmux VDD 0 BL12 BL13 BL14 BL15 SEL0 SEL1 XT ST XC SC col_mux
+* ----- Decoder, array and multiplexer of channel 3 -------------------------
+* Word 31 bit 3 sits on BL14 (T) and BL15 (C). The selected T cell takes
+* cell_state and every other cell on BL14 is low resistance, which loads
+* the line most.
+Xdec  VDD 0 RA RA RA RA WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
++     WL11 WL12 WL13 WL14 WL15 row_decoder
+Xarr  BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
++     WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
++     0 array far_word={15*cell_state} background=15
+Xmux  VDD 0 BL12 BL13 BL14 BL15 SEL0 SEL1 XT ST XC SC col_mux
 
 * ----- Clamps, bias and preamplifier ---------------------------------------
 Xbias VDD 0 VREF VBP VBN bias
@@ -42,24 +54,24 @@ XclT  VDD 0 VREF VBP VBN XCL ST INT clamp
 XclC  VDD 0 VREF VBP VBN XC  SC INC clamp
 Xpre  VDD 0 INT INC EQ_N OUTP OUTN preamp
 
-* ----- Loop break at the T clamp's cascode source --------------------------
-* The cascode gate is inside the clamp cell, so the series probe sits in the
-* wire from the cascode source to the multiplexer. The loop is single, so
-* the return ratio there equals the one at the gate.
+* ----- Loop break ----------------------------------------------------------
+* The cascode gate is inside the clamp cell, so the probe sits in the wire
+* from the T clamp's cascode source to the multiplexer. The loop is single,
+* so its return ratio there equals the one at the gate (Tian's method).
 Vinj  XT    XCL   dc 0 ac 0
 Iinj  0     XT    dc 0 ac 0
 
 .control
-save v(VDD) v(VREF) v(XCL) v(XT) v(ST) v(SC) v(WL15) i(Vinj) v(XclT.G) v(XclC.G)
+save v(VDD) v(VREF) v(XCL) v(XT) v(ST) v(SC) v(WL15) i(Vinj)
+save v(XclT.G) v(XclC.G) @n.xbias.xmn1.nsg13_lv_nmos[ids]
 save @n.xclt.xm8.nsg13_lv_pmos[vdss] @n.xclc.xm8.nsg13_lv_pmos[vdss]
-save @n.xbias.xmn1.nsg13_lv_nmos[ids]
 
-* ----- Read state: headroom, error and bias --------------------------------
+* ----- Read state ----------------------------------------------------------
+* One clamp of the pair carries the low-resistance cell, and its gate sits
+* highest, so the worse of the two is taken.
 op
-let ceil_t = v(VDD) - @n.xclt.xm8.nsg13_lv_pmos[vdss]
-let ceil_c = v(VDD) - @n.xclc.xm8.nsg13_lv_pmos[vdss]
-let room_t = ceil_t - v(XclT.G)
-let room_c = ceil_c - v(XclC.G)
+let room_t = v(VDD) - @n.xclt.xm8.nsg13_lv_pmos[vdss] - v(XclT.G)
+let room_c = v(VDD) - @n.xclc.xm8.nsg13_lv_pmos[vdss] - v(XclC.G)
 let ota_headroom_v = room_t
 if room_c < room_t
   let ota_headroom_v = room_c
@@ -73,13 +85,16 @@ end
 let ibias_ua = 1e6 * @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let vddv = v(VDD)
 set vdd_now = $&vddv
+let vhalf = vddv / 2
+set vhalf = $&vhalf
 echo "ota_headroom_v = $&ota_headroom_v"
 echo "vbl_err_mv = $&vbl_err_mv"
 echo "ibias_ua = $&ibias_ua"
 
-* ----- Tian probe, voltage then current injection --------------------------
 set idle = 0
 repeat 2
+
+* ----- Voltage, then current injection -------------------------------------
   alter Vinj acmag=1
   alter Iinj acmag=0
   ac dec 40 1e5 1e11
@@ -93,24 +108,31 @@ repeat 2
   let tl = ({$vplot}.tv*ti - 1)/({$vplot}.tv + ti + 2)
   let tmag = abs(tl)
   let tph = 180/pi*cph(tl)
+
+* ----- Phase margin at the last unity crossing -----------------------------
+* A loop whose low-frequency phase is not near zero is not negative
+* feedback, and gets no margin.
   let fc = -1
   meas ac fc when tmag=1 fall=last
-  if fc > 0
+  if fc > 0 & abs(tph[0]) < 30
     meas ac phc find tph at=fc
     let pm_deg = 180 + phc
+    let fc_mhz = fc/1e6
     let loop_db = 20*log10(tmag[0])
     echo "pm_deg = $&pm_deg"
-    let fc_mhz = fc/1e6
     echo "fc_mhz = $&fc_mhz"
     echo "loop_db = $&loop_db"
   else
-    echo "no loop crossover"
+    echo "no margin: no unity crossing or positive feedback"
   end
+
   if $idle = 0
 
 * ----- Settling after the word-line edge -----------------------------------
+* vbl_sae_mv is the bit line's distance from its final value 1.5 ns after
+* the word line, about where SAE rises at ss_cold.
     tran 5p 22n
-    meas tran twl when v(WL15)=0.6 rise=1
+    meas tran twl when v(WL15)=$vhalf rise=1
     meas tran sfinal avg v(ST) from=20n to=22n
     let serr = abs(v(ST) - sfinal)
     let k = length(serr) - 1
@@ -125,16 +147,17 @@ repeat 2
     if tset > 0
       let settle_ns = 1e9 * tset
     end
-    meas tran sag min v(ST) from=2n to=20n
-    let sag_mv = 1000*(sfinal - sag)
+    meas tran smin min v(ST) from=2n to=20n
+    let sag_mv = 1000*(sfinal - smin)
+    let tsae = twl + 1.5n
+    meas tran ssae find v(ST) at=$&tsae
+    let vbl_sae_mv = 1000*(sfinal - ssae)
     echo "settle_ns = $&settle_ns"
     echo "sag_mv = $&sag_mv"
-    meas tran s15 find v(ST) at=3.55n
-    let late_mv = 1000*(sfinal - s15)
-    echo "late_mv = $&late_mv"
+    echo "vbl_sae_mv = $&vbl_sae_mv"
 
 * ----- Idle precharge: word lines off, both pairs on -----------------------
-    alter Vwl dc=0
+    alter Vwlen dc=0
     alter Vsel0 dc=$vdd_now
     alter Veq dc=0
     set idle = 1

@@ -73,8 +73,9 @@ let hi   = 10u
 let step = 0
 while step < 11
   let mid = (lo + hi) / 2
+  let prime = mid - 4u
   alterparam di = $&mid
-  alterparam di_prime = $&mid - 4u
+  alterparam di_prime = $&prime
   reset
   tran 5p 25n
   meas tran dout_v FIND v(DOUT) AT=24.9n

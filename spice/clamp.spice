@@ -7,43 +7,46 @@
 * ----- OTA tail and input pair ---------------------------------------------
 * 5 uA tail, five 1 uA fingers of the bias PMOS
 XMt   TAIL  VBP   VDD   VDD  sg13_lv_pmos w=5u l=1u ng=5 ad=1.1p as=1.1p pd=8.2u ps=8.2u
-* W/L 23 keeps the pair near weak inversion, 2.8 um2 for offset
-XM1   D1    VREF  TAIL  TAIL sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XM2   D2    S     TAIL  TAIL sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* W/L 23 for weak inversion, 2.8 um2 for offset. The wells go to VDD so that
+* body effect lifts the tail, because with the bulk on the tail a slow NMOS
+* and fast PMOS at 105 C left the pair under 0.1 V of drain headroom.
+XM1   D1    VREF  TAIL  VDD  sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+XM2   D2    S     TAIL  VDD  sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
 
 * ----- NMOS mirrors --------------------------------------------------------
-* small on purpose, their poles set the loop speed
+* 0.48 um2, small on purpose as their poles set the loop speed
 XM3   D1    D1    VSS   VSS  sg13_lv_nmos w=0.6u l=0.8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XM4   D2    D2    VSS   VSS  sg13_lv_nmos w=0.6u l=0.8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XM5   G5    D1    VSS   VSS  sg13_lv_nmos w=0.6u l=0.8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 XM6   D65   D2    VSS   VSS  sg13_lv_nmos w=0.6u l=0.8u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * ----- Mirror cascodes -----------------------------------------------------
-* The cascodes hold the M5 and M6 drains one NMOS Vgs above VSS, as at the
-* diodes. Without them the mirror error at a gate near 0.8 V puts the bit
-* line 8 mV low at ss_cold.
+* The cascodes hold the M5 and M6 drains near the diode voltage. Without
+* them drain-induced mismatch with the gate near 0.8 V leaves the bit line
+* 8 mV low at ss_cold.
 XM5c  G     VK    G5    VSS  sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
 XM6c  D6    VK    D65   VSS  sg13_lv_nmos w=2.5u l=0.13u ng=1 ad=0.85p as=0.85p pd=5.68u ps=5.68u
-* 1 uA stack at the current densities of M3 and the cascodes
+* 1 uA stack at the current densities of M3 and of the cascodes
 XMk   VK    VBP   VDD   VDD  sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMka  VK    VK    KM    VSS  sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 XMkb  KM    KM    VSS   VSS  sg13_lv_nmos w=0.24u l=0.8u ng=1 ad=0.0816p as=0.0816p pd=1.16u ps=1.16u
 
 * ----- PMOS output mirror --------------------------------------------------
-* 0.4 um2, output reaches VDD - 0.15 V
+* 0.4 um2, ceiling about VDD - 0.15 V
 XM7   D6    D6    VDD   VDD  sg13_lv_pmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XM8   G     D6    VDD   VDD  sg13_lv_pmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 
 * ----- Cascode and bleed ---------------------------------------------------
 * wide for a low Vgs at 26 uA, gate headroom at ss_cold
 XMc   OUT   G     X     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-* 8 uA, 8 um x 2 um so that the T and C bleeds match within 1.5%
+* 8 uA, 16 um2 for 2.4% sigma between the T and C bleeds
 XMb   X     VBN   VSS   VSS  sg13_lv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
 
 * ----- Compensation --------------------------------------------------------
-* 45 fF with a 25 kOhm zero near 140 MHz, which covers the bit-line pole
-* when the cascode carries the bleed alone
-XCc   G     CZ    cap_cmim w=5.5u l=5.5u
-XRz   CZ    VSS   VSS  rppd w=0.5u l=49u
+* 54 fF with a 22 kOhm zero near 130 MHz. The zero covers the bit-line pole
+* when the cascode carries the bleed alone, and the step across the resistor
+* speeds the gate after a word-line edge.
+XCc   G     CZ    cap_cmim w=6u l=6u
+XRz   CZ    VSS   VSS  rppd w=0.5u l=43u
 
 .ends clamp
