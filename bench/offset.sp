@@ -15,7 +15,7 @@
 * Cells of 20 kOhm give 10 uA on both lines at VREF.
 .model cell_20k rram r_low=20k r_high=1meg
 
-* ----- supplies and reference ----------------------------------------------
+* ----- supplies, reference and bench drivers ------------------------------
 Vdd     VDD     0       {vdd}
 Vddb    VDDB    0       {vdd}
 Vddd    VDDD    0       {vdd}
@@ -55,8 +55,8 @@ Veq     EQ_IN   0       PWL(0 0 0.95n 0 1.0n {vdd} 3.95n {vdd} 4.0n 0 20.95n 0 2
 Vsae    SAE_IN  0       PWL(0 0 1.95n 0 2.0n {vdd} 3.95n {vdd} 4.0n 0 21.95n 0 22.0n {vdd} 23.95n {vdd} 24.0n 0)
 Vole    OLE_IN  0       PWL(0 0 1.95n 0 2.0n {vdd} 3.95n {vdd} 4.0n 0 21.95n 0 22.0n {vdd} 23.95n {vdd} 24.0n 0)
 Xeq     EQ_N    EQ_IN   VDDD    0       sg13g2_buf_4
-Xsae    SAE     SAE_IN  VDD     0       sg13g2_buf_8
-Xole    OLE     OLE_IN  VDD     0       sg13g2_buf_2
+Xsae    SAE     SAE_IN  VDDD    0       sg13g2_buf_8
+Xole    OLE     OLE_IN  VDDD    0       sg13g2_buf_2
 
 * ----- channel under test --------------------------------------------------
 Xch     VDD     0       VREF    VBP     VBN     XT      ST      XC      SC      EQ_N    SAE     OLE     DOUT    sense_channel

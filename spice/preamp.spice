@@ -27,6 +27,7 @@ XNdc   NDC   NDC   VSS VSS sg13_lv_nmos w=3.1u  l=1u   ng=1 ad=1.054p as=1.054p 
 XNcp   OUTP  NDC   VSS VSS sg13_lv_nmos w=2.5u  l=1u   ng=1 ad=0.85p  as=0.85p  pd=5.68u ps=5.68u
 
 * ----- EQ to VDD -----------------------------------------------------------
+* 1u, precharges in well under the idle time and adds little output load
 XPeqp  OUTP  EQ_N  VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p  pd=2.68u ps=2.68u
 XPeqn  OUTN  EQ_N  VDD VDD sg13_lv_pmos w=1u    l=0.13u ng=1 ad=0.34p as=0.34p  pd=2.68u ps=2.68u
 XPeqs  OUTP  EQ_N  OUTN VDD sg13_lv_pmos w=1u   l=0.13u ng=1 ad=0.34p as=0.34p  pd=2.68u ps=2.68u
