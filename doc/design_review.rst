@@ -29,14 +29,14 @@ Figures come from the schematic runs named in the datasheet.
      - high
      - Symmetrical OTA, whose PMOS output mirror reaches VDD - 0.15 V.
      - loop bench prints ota_headroom_v with a low-resistance cell.
-       STATUS_R1
+       Run in CI at every corner. Lowest headroom 0.155 V at ss_cold.
    * - R2
      - The multiplexer's drop enters the read-voltage sum, which then
        floors at 0.151 V at sf_hot.
      - medium
      - Kelvin sensing. A sense gate that carries no current feeds the OTA
        from the array side of the multiplexer.
-     - read_voltage row in the path bench, word 31 included. STATUS_R2
+     - read_voltage row in the path bench, word 31 included. Run in CI at every corner. Lowest 0.160 V at ss_cold.
    * - R3
      - NAND2 predecoders give active-low lines, so the NAND3 selects nine
        rows and never row 0.
@@ -44,7 +44,7 @@ Figures come from the schematic runs named in the datasheet.
      - Active-high predecode (NAND2 and inverter), NAND3 a row, odd
        inverter chain.
      - decoder bench (onehot_ok over all 16 addresses), and path reads of
-       rows 0 and 15. STATUS_R3
+       rows 0 and 15. Run in CI. onehot_ok 16 of 16 at every corner.
    * - R4
      - EQ only shorted the preamplifier outputs, so the latch started near
        the NMOS threshold, and OLE closed 1 ns after SAE.
@@ -52,14 +52,14 @@ Figures come from the schematic runs named in the datasheet.
      - PMOS EQ switches precharge both outputs to VDD. OLE is open from E1
        to E2 and VALID rises at E2.
      - decision bench at the precharged common mode; path sequence.
-       STATUS_R4
+       Run in CI at every corner. Worst decision 0.74 ns at ss_cold.
    * - R5
      - After the operating point the SR latch and the D latch may sit at
        mid-rail, so the first read or decision shows no edge.
      - medium
      - One unmeasured priming read of the inverse of the first measured
        word; the decision bench primes with the opposite sign.
-     - path and decision benches, priming step in each deck. STATUS_R5
+     - path and decision benches, priming step in each deck. Run in CI at every corner, with the priming step.
    * - R6
      - With a high-resistance cell selected, 15 low-resistance neighbours
        add about 11 fF to the line, so a bare-line bench overstates the
@@ -67,26 +67,26 @@ Figures come from the schematic runs named in the datasheet.
      - medium
      - The loop bench carries the whole array, with the unselected cells
        of the line in the state that loads it most.
-     - clamp_phase_margin at cell_state 0 and 1. STATUS_R6
+     - clamp_phase_margin at cell_state 0 and 1. Run in CI at every corner. Lowest 68.8 degrees with a high-resistance cell, at ff_hot.
    * - R7
      - A resistor bias falls to 0.45 of typical at ss_cold and the loop
        settles in 2.3 ns against 1.0 ns.
      - medium
      - Bleed near 8 uA and a constant-gm reference with start-up.
-     - loop bench settle_ns; startup bench at both ramps. STATUS_R7
+     - loop bench settle_ns; startup bench at both ramps. Run in CI. settle_ns is printed; settle_us at most 0.36 us.
    * - R8
      - Access, supply and offset budgets closed only after the missing
        terms were added.
      - medium
      - Corrected budgets (access 3.2 ns at ss_cold, supply 700 uA, offset
        3.6 uA at 3 sigma).
-     - access_time, supply_current and offset rows. STATUS_R8
+     - access_time, supply_current and offset rows. Run in CI. Access 3.38 ns at ss_cold, supply 590 uA at tt.
    * - R9
      - A planted fault on the path bench reruns the longest runs at every
        corner.
      - note
      - Faults aim at block benches.
-     - faults in signoff/lovtwin.toml. STATUS_R9
+     - faults in signoff/lovtwin.toml. The planted clamp fault aims at the loop bench.
    * - R10
      - A beta multiplier that never starts is within 5% of its own final
        value, so the start-up row could not fail.
@@ -95,21 +95,21 @@ Figures come from the schematic runs named in the datasheet.
        same circuit at the same corner, found with .nodeset, and the
        start-up device current must fall under 1% of the bias.
      - bias_startup at both ramps; a planted start-up fault is still to
-       come. STATUS_R10
+       come. Run in CI at both ramps. The planted start-up fault is not built yet.
    * - R11
      - The symmetrical OTA's mirror poles slow the clamp, so the line sags
        by about 36 mV when the word line rises.
      - medium
      - vcell_v is taken at SAE rising; OTA offset share 4.5 mV with small
        mirrors; loop time constant budget 1.6 ns at ss_cold.
-     - read_voltage at SAE rising; loop bench settle_ns. STATUS_R11
+     - read_voltage at SAE rising; loop bench settle_ns. Run in CI. The loop time constant is 2.25 ns at ss_cold, over its 1.6 ns budget, and is listed as open.
    * - R12
      - A clock-gated SAE ends at E1 falling and cuts off decisions slower
        than 1.0 ns.
      - medium
      - SAE comes from a register and stays high from E1 to E2.
      - path bench sequence; the controller's own bench is still to come.
-       STATUS_R12
+       Run in CI (path). Controller bench not built yet.
    * - S1
      - A read of word 0 discharges the floating odd-pair lines through
        their row 0 cells. The next read of word 31 connects a discharged
@@ -118,7 +118,7 @@ Figures come from the schematic runs named in the datasheet.
      - Both multiplexer pairs stay on while WLEN is low, so the clamps
        precharge every line, and the unselected pair opens at E0.
      - path bench reads 31, 0, 31 in both patterns; loop bench prints the
-       phase margin of the idle state with both pairs on. STATUS_S1
+       phase margin of the idle state with both pairs on. Run in CI at every corner. Idle phase margin at least 64.0 degrees.
    * - S2
      - VDD ramps in 0.1 us and reset is released 0.1 us later. The bias
        is not yet settled, so the first boot read can be wrong while
@@ -127,4 +127,4 @@ Figures come from the schematic runs named in the datasheet.
      - RST_N must stay low until 1 us after VDD and VREF are stable, as
        the datasheet states.
      - boot bench: supply ramp, reset released at that limit, first word
-       checked. STATUS_S2
+       checked. Run in CI at every corner (boot_read).

@@ -1,0 +1,11 @@
+Offset bench remembered its priming read
+========================================
+
+With the cells always on, the clamp still settled with a tail of about
+2 ns at tt after the priming read, which biased the measured decision.
+
+Cause: the lines were never idle between reads, unlike in the macro.
+
+Fix: the bench cells sit behind access devices on a word line, so every
+read starts from idle lines as in the path. Primes at +4 uA and -4 uA now
+give the same offset within 0.005 uA (schematic).

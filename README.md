@@ -27,23 +27,47 @@ column and both lines of a pair share the same wire drop. A read returns a
                        +-------------------------------------------------+
 ```
 
-## 2 Results
+## 2 Ports
+
+The macro has the ports given below. Logic levels are VDD and VSS.
+
+| Port        | Direction | Description                                              |
+|-------------|-----------|----------------------------------------------------------|
+| VDD, VSS    | supply    | 1.08 V to 1.32 V                                         |
+| CLK         | input     | 500 MHz clock                                            |
+| RST_N       | input     | asynchronous reset, active low                           |
+| REQ         | input     | read request, sampled on the rising CLK edge             |
+| ADDR[4:0]   | input     | word address, sampled with REQ                           |
+| VREF        | input     | clamp reference, 0.2 V from a source of 1 kOhm           |
+| DOUT[3:0]   | output    | read data, held until the next read                      |
+| VALID       | output    | high from the output-latch close until the next read     |
+
+RST_N must stay low until at least 1 us after VDD and VREF are stable. The
+bias reference and the clamps settle in that time, and the controller
+counts clock edges only, so a read made earlier can return a wrong word with
+VALID high. While WLEN is low both pairs of every column multiplexer stay
+on, so the clamps hold every bit line at VREF between reads.
+
+## 3 Results
 
 RESULTS_TABLE
 
-## 3 Use
+## 4 Use
 
 The main job reads eight words at typical and prints the words read
 correctly and the access time:
 
     make read
 
-The tests (converter and generator tests, then every block bench at
-typical through the sign-off command) run with:
+The tests (a Verilator lint and an Icarus compile of the controller, then
+the tests of the netlist converter and the array generator) run with:
 
     make test
 
-## 4 Tools
+A path run takes about 5.6 CPU minutes at one thread (`make read` at tt,
+schematic, measured with `time` on this machine).
+
+## 5 Tools
 
 The project needs the sign-off command `signoff`, which runs the benches at
 every corner and mismatch sample and holds each figure to the
