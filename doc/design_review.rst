@@ -67,13 +67,13 @@ Figures come from the schematic runs named in the datasheet.
      - medium
      - The loop bench carries the whole array, with the unselected cells
        of the line in the state that loads it most.
-     - clamp_phase_margin at cell_state 0 and 1. Run in CI at every corner. Lowest 68.8 degrees with a high-resistance cell, at ff_hot.
+     - clamp_phase_margin at cell_state 0 and 1. Run in CI at every corner. Lowest 64.0 degrees, at ff_hot.
    * - R7
      - A resistor bias falls to 0.45 of typical at ss_cold and the loop
        settles in 2.3 ns against 1.0 ns.
      - medium
      - Bleed near 8 uA and a constant-gm reference with start-up.
-     - loop bench settle_ns; startup bench at both ramps. Run in CI. settle_ns is printed; settle_us at most 0.36 us.
+     - loop bench settle_ns; startup bench at both ramps. Run in CI. settle_ns is printed; settle_us at most 0.36 us at ss_cold.
    * - R8
      - Access, supply and offset budgets closed only after the missing
        terms were added.
@@ -118,7 +118,7 @@ Figures come from the schematic runs named in the datasheet.
      - Both multiplexer pairs stay on while WLEN is low, so the clamps
        precharge every line, and the unselected pair opens at E0.
      - path bench reads 31, 0, 31 in both patterns; loop bench prints the
-       phase margin of the idle state with both pairs on. Run in CI at every corner. Idle phase margin at least 64.0 degrees.
+       phase margin of the idle state with both pairs on. Run in CI at every corner. The loop bench's lowest margin, 64.0 degrees at ff_hot, includes the idle state.
    * - S2
      - VDD ramps in 0.1 us and reset is released 0.1 us later. The bias
        is not yet settled, so the first boot read can be wrong while

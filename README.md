@@ -50,7 +50,32 @@ on, so the clamps hold every bit line at VREF between reads.
 
 ## 3 Results
 
-RESULTS_TABLE
+The figures below come from one whole `.ci/run` on a clean clone
+(`signoff run signoff/lovtwin.toml`, SIGNOFF OPEN), all on the schematic,
+with no layout drawn yet. Worst means the worst over the five corners (tt,
+ss_cold, ff_hot, sf_hot, fs_cold) unless the row names a corner.
+
+| Row                                   | Limit          | Worst          | Where             |
+|---------------------------------------|----------------|----------------|-------------------|
+| Words read of eight, typical          | at least 8     | 8              | tt                |
+| Words read of eight, every corner     | at least 8     | 8              | every corner      |
+| Words read of eight, 10 mismatch runs | at least 8     | 8              | every sample, tt  |
+| Access time                           | at most 6 ns   | 3.38 ns        | ss_cold           |
+| Access time at typical (stretch)      | at most 3 ns   | 2.85 ns        | tt                |
+| Latch decision, 5 mV                  | at most 1.5 ns | 0.74 ns        | ss_cold           |
+| Offset, 3 sigma of 40 samples         | within 4 uA    | 2.85 uA        | tt                |
+| Voltage across the low-resistance cell| 0.15 to 0.25 V | 0.160 V        | ss_cold           |
+| Clamp phase margin, both cell states  | at least 55 deg| 64.0 deg       | ff_hot, idle state|
+| Supply current, 50 MHz reads          | at most 800 uA | 590 uA         | tt                |
+| Bias settling after the supply ramp   | at most 1 us   | 0.36 us        | ss_cold, 0.1 us   |
+| First word after power-up             | at least 1     | 1              | every corner      |
+| Word line at 90% after RA or WLEN     | at most 0.6 ns | 0.48 ns        | ss_cold           |
+| Addresses with exactly one word line  | 16             | 16             | every corner      |
+
+The model, the controller's benches and its OpenROAD flow are not built
+yet, and their rows stand in signoff/pending with the other open items.
+The path bench also prints the peak voltage across any cell of the rows
+read, about 0.52 V for under 1 ns when the word line falls at E2.
 
 ## 4 Use
 
