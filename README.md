@@ -75,7 +75,7 @@ ss_cold, ff_hot, sf_hot, fs_cold) unless the row names a corner.
 The model, the controller's benches and its OpenROAD flow are not built
 yet, and their rows stand in signoff/pending with the other open items.
 The path bench also prints the peak voltage across any cell of the rows
-read, about 0.52 V for under 1 ns when the word line falls at E2.
+read, about 0.52 V for roughly 1 ns when the word line falls at E2.
 
 ## 4 Use
 
