@@ -16,7 +16,7 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
-.PHONY: all osdi netlists test read signoff clean
+.PHONY: all osdi netlists layout test read signoff clean
 
 all: osdi netlists spice/array.spice
 
@@ -40,6 +40,18 @@ $(NETLIST)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch) scripts/x
 	    -o $(CURDIR)/$(NETLIST) -N $*.spice $*.sch
 	$(PYTHON) scripts/xschem_subckt.py $* $@ || { rm -f $@; exit 1; }
 
+# Sense channel layout, Magic Tcl with the kit's device generators
+MAGICRC      := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_LEAVES := clamp preamp sense_latch
+
+layout: $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/sense_channel.gds
+
+$(BUILD)/layout/sense_channel.gds: $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
+	test -s $@
+
 # Controller, synthesised to the kit's standard cells
 $(BUILD)/read_ctrl.json: rtl/read_ctrl.sv scripts/synth.tcl | $(BUILD)
 	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l $(BUILD)/synth.log -c scripts/synth.tcl
@@ -48,7 +60,7 @@ $(NETLIST)/read_ctrl.spice: $(BUILD)/read_ctrl.json scripts/netlist2spice.py | $
 	$(PYTHON) scripts/netlist2spice.py --top read_ctrl --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
 	    --ports "$(CTRL_PORTS)" $< > $@.tmp && mv $@.tmp $@
 
-$(BUILD) $(NETLIST):
+$(BUILD) $(NETLIST) $(BUILD)/layout:
 	mkdir -p $@
 
 # Tests and runs

@@ -39,8 +39,9 @@ XM8   G     D6    VDD   VDD  sg13_lv_pmos w=0.8u l=0.5u ng=1 ad=0.272p as=0.272p
 * ----- Cascode and bleed ---------------------------------------------------
 * wide for a low Vgs at 26 uA, gate headroom at ss_cold
 XMc   OUT   G     X     VSS  sg13_lv_nmos w=10u l=0.13u ng=4 ad=1.9p as=2.65p pd=11.52u ps=17.12u
-* 8 uA, 16 um2 for 2.4% sigma between the T and C bleeds
-XMb   X     VBN   VSS   VSS  sg13_lv_nmos w=8u l=2u ng=8 ad=1.52p as=1.82p pd=11.04u ps=13.64u
+* 12 uA, 24 um2 for 2% sigma between the T and C bleeds. The larger bleed
+* shrinks the sag when a low-resistance cell turns on.
+XMb   X     VBN   VSS   VSS  sg13_lv_nmos w=12u l=2u ng=12 ad=2.28p as=2.58p pd=16.56u ps=19.16u
 
 * ----- Compensation --------------------------------------------------------
 * 54 fF with a 22 kOhm zero near 130 MHz. The zero covers the bit-line pole
