@@ -2,7 +2,7 @@
 * ---------------------------------------------------------------------------
 * VDD and VREF ramp from zero in 0.1 us. RST_N is released 1 us after the
 * ramp ends, the least the datasheet allows, and word 0 is read at the next
-* clock edge with no priming read. The clock starts 19 ns before the release,
+* clock edge with no priming read. The clock starts 5 ns before the release,
 * so the long settling runs with no clock activity to simulate.
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
@@ -18,7 +18,7 @@ Vref  vref_s 0 pwl(0 0 {ramp} {vref})
 Rref  vref_s vref 1k
 
 * Clock, reset, request and address through kit buffers
-Vclk  clk_s  0 pulse(0 {vdd} {release - 19n} 50p 50p 0.95n 2n)
+Vclk  clk_s  0 pulse(0 {vdd} {release - 5n} 50p 50p 0.95n 2n)
 Vrst  rst_s  0 pwl(0 0 {release} 0 {release + 50p} {vdd})
 Vreq  req_s  0 pwl(0 0 {release} 0 {release + 50p} {vdd})
 Xbclk clk   clk_s vddb 0 sg13g2_buf_4
@@ -42,7 +42,7 @@ XCv  valid 0 cparasitic c=10f
 
 .control
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(valid)
-tran 1n 1.115u uic
+tran 1n 1.1112u 0 5n uic
 
 * E0 is the clock edge 1 ns after the release, data sampled 10 ns later
 meas tran vsup find v(vdd) at=1.1u

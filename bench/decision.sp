@@ -46,7 +46,7 @@ Xout    DOUT    Q       SAE     VDD     VSS     sg13g2_dlhq_1
 * ----- measures ------------------------------------------------------------
 .control
 save v(VDD) v(SAE) v(Q)
-tran 2p 13n
+tran 10p 13n
 let half = v(VDD)[0] / 2
 
 * Q rises at the second decision and falls at the third

@@ -64,14 +64,15 @@ Iinj  0     XT    dc 0 ac 0
 .control
 save v(VDD) v(VREF) v(XCL) v(XT) v(ST) v(SC) v(WL15) i(Vinj)
 save v(XclT.G) v(XclC.G) @n.xbias.xmn1.nsg13_lv_nmos[ids]
-save @n.xclt.xm8.nsg13_lv_pmos[vdss] @n.xclc.xm8.nsg13_lv_pmos[vdss]
 
 * ----- Read state ----------------------------------------------------------
 * One clamp of the pair carries the low-resistance cell, and its gate sits
-* highest, so the worse of the two is taken.
+* highest, so the worse of the two is taken. The headroom is the cascode
+* gate's distance to VDD, read from nodes since extraction renumbers the
+* devices. The OTA's PMOS output device needs about 0.15 V of it.
 op
-let room_t = v(VDD) - @n.xclt.xm8.nsg13_lv_pmos[vdss] - v(XclT.G)
-let room_c = v(VDD) - @n.xclc.xm8.nsg13_lv_pmos[vdss] - v(XclC.G)
+let room_t = v(VDD) - v(XclT.G)
+let room_c = v(VDD) - v(XclC.G)
 let ota_headroom_v = room_t
 if room_c < room_t
   let ota_headroom_v = room_c
@@ -131,7 +132,7 @@ repeat 2
 * ----- Settling after the word-line edge -----------------------------------
 * vbl_sae_mv is the bit line's distance from its final value 1.5 ns after
 * the word line, about where SAE rises at ss_cold.
-    tran 5p 22n
+    tran 0.05n 22n
     meas tran twl when v(WL15)=$vhalf rise=1
     meas tran sfinal avg v(ST) from=20n to=22n
     let serr = abs(v(ST) - sfinal)

@@ -28,20 +28,20 @@ Xbias   VDDB    0       VREF    VBP     VBN     bias
 * ----- cells and word line -------------------------------------------------
 * Each cell is a 20 kOhm element behind a kit access device, as in the array,
 * so both reads start from idle lines that carry the bleed alone.
-Vwl     WL_IN   0       PWL(0 0 0.05n {vdd} 3.95n {vdd} 4.0n 0 19.95n 0 20.0n {vdd} 23.95n {vdd} 24.0n 0)
+Vwl     WL_IN   0       PWL(0 0 0.05n {vdd} 3.95n {vdd} 4n 0 11.95n 0 12n {vdd} 15.95n {vdd} 16n 0)
 Xwl     WL      WL_IN   VDDD    0       sg13g2_buf_4
 XCwl    WL      0       cparasitic c=20f
 Ncellt  BLT     MIDT    cell_20k state=1
 Ncellc  BLC     MIDC    cell_20k state=1
-XMacct  MIDT    WL      0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-XMaccc  MIDC    WL      0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+XMacct  MIDT    WL      0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
+XMaccc  MIDC    WL      0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
 XCblt   BLT     0       cparasitic c=30f
 XCblc   BLC     0       cparasitic c=30f
 
 * The step dI is split between the lines and flows while the word line is
 * high. The first read primes the latches with di_prime and is not measured.
-Istept  BLT     0       PWL(0 0 0.1n {di_prime/2} 3.95n {di_prime/2} 4.05n 0 20.0n 0 20.1n {di/2} 23.95n {di/2} 24.05n 0)
-Istepc  BLC     0       PWL(0 0 0.1n {-di_prime/2} 3.95n {-di_prime/2} 4.05n 0 20.0n 0 20.1n {-di/2} 23.95n {-di/2} 24.05n 0)
+Istept  BLT     0       PWL(0 0 0.1n {di_prime/2} 3.95n {di_prime/2} 4.05n 0 12n 0 12.1n {di/2} 15.95n {di/2} 16.05n 0)
+Istepc  BLC     0       PWL(0 0 0.1n {-di_prime/2} 3.95n {-di_prime/2} 4.05n 0 12n 0 12.1n {-di/2} 15.95n {-di/2} 16.05n 0)
 
 * ----- multiplexer, pair 0 selected ----------------------------------------
 Vsel0   SEL0    0       {vdd}
@@ -50,10 +50,10 @@ Xmux    VDD     0       BLT     BLC     BLU0    BLU1    SEL0    SEL1    XT      
 XCblu0  BLU0    0       cparasitic c=30f
 XCblu1  BLU1    0       cparasitic c=30f
 
-* ----- read sequence, E0 at 0 and 20 ns ------------------------------------
-Veq     EQ_IN   0       PWL(0 0 0.95n 0 1.0n {vdd} 3.95n {vdd} 4.0n 0 20.95n 0 21.0n {vdd} 23.95n {vdd} 24.0n 0)
-Vsae    SAE_IN  0       PWL(0 0 1.95n 0 2.0n {vdd} 3.95n {vdd} 4.0n 0 21.95n 0 22.0n {vdd} 23.95n {vdd} 24.0n 0)
-Vole    OLE_IN  0       PWL(0 0 1.95n 0 2.0n {vdd} 3.95n {vdd} 4.0n 0 21.95n 0 22.0n {vdd} 23.95n {vdd} 24.0n 0)
+* ----- read sequence, E0 at 0 and 12 ns ------------------------------------
+Veq     EQ_IN   0       PWL(0 0 0.95n 0 1n {vdd} 3.95n {vdd} 4n 0 12.95n 0 13n {vdd} 15.95n {vdd} 16n 0)
+Vsae    SAE_IN  0       PWL(0 0 1.95n 0 2n {vdd} 3.95n {vdd} 4n 0 13.95n 0 14n {vdd} 15.95n {vdd} 16n 0)
+Vole    OLE_IN  0       PWL(0 0 1.95n 0 2n {vdd} 3.95n {vdd} 4n 0 13.95n 0 14n {vdd} 15.95n {vdd} 16n 0)
 Xeq     EQ_N    EQ_IN   VDDD    0       sg13g2_buf_4
 Xsae    SAE     SAE_IN  VDDD    0       sg13g2_buf_8
 Xole    OLE     OLE_IN  VDDD    0       sg13g2_buf_2
@@ -68,17 +68,18 @@ save v(VDD) v(DOUT) i(Vdd) i(Vddb)
 
 * ----- bisection on dI -----------------------------------------------------
 * DOUT high means the channel read a 1, so the flip point lies below.
-let lo   = -10u
-let hi   = 10u
+* Nine steps over 16 uA resolve 31 nA.
+let lo   = -8u
+let hi   = 8u
 let step = 0
-while step < 11
+while step < 9
   let mid = (lo + hi) / 2
   let prime = mid - 4u
   alterparam di = $&mid
   alterparam di_prime = $&prime
   reset
-  tran 5p 25n
-  meas tran dout_v FIND v(DOUT) AT=24.9n
+  tran 0.1n 17n
+  meas tran dout_v FIND v(DOUT) AT=16.9n
   let half = v(VDD)[0] / 2
   if dout_v > half
     let hi = mid
@@ -91,9 +92,9 @@ end
 * ----- results -------------------------------------------------------------
 let offset_ua = (lo + hi) / 2 * 1e6
 print offset_ua
-meas tran ibias_s  AVG i(Vddb) FROM=10n TO=20n
-meas tran iidle_s  AVG i(Vdd)  FROM=10n TO=20n
-meas tran iread_s  AVG i(Vdd)  FROM=20n TO=24n
+meas tran ibias_s  AVG i(Vddb) FROM=6n TO=12n
+meas tran iidle_s  AVG i(Vdd)  FROM=6n TO=12n
+meas tran iread_s  AVG i(Vdd)  FROM=12n TO=16n
 let ibias_ua   = -ibias_s * 1e6
 let ichan_idle_ua = -iidle_s * 1e6
 let ichan_read_ua = -iread_s * 1e6

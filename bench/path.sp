@@ -2,7 +2,9 @@
 * ---------------------------------------------------------------------------
 * Reads 0 (priming, not measured), 31, 0, 31, 14 at 50 MHz, first with word
 * 31 at 1111 over a background of 0000, then with both inverted. Each read
-* returns the inverse of the one before, so every DOUT bit toggles.
+* returns the inverse of the one before, so every DOUT bit toggles. Each
+* pattern runs to the E0 after its last read, so the last word-line fall and
+* the reconnection of the unselected pairs lie inside the peak cell voltage.
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
 
@@ -74,7 +76,7 @@ while run < 2
     alterparam background = 15
     reset
   end
-  tran 0.1n 98n
+  tran 0.1n 106n
 
   meas tran vsup find v(vdd) at=1n
   let vh = vsup / 2
@@ -157,14 +159,14 @@ while run < 2
     let k = k + 1
   end
 
-* Peak voltage across any cell of the rows read
+* Peak voltage across any cell of the rows read, either polarity
   foreach r $rows
     let c = 0
     while c < 16
       let across = vecmax(abs(v(xtop.xarr.bl{$&c}_{$r}) - v(xtop.xarr.xr{$r}c{$&c}.mid)))
       if across > vpeak
         let vpeak = across
-        echo "peak so far: row $r column $&c run $&run $&across"
+        echo "peak so far: row $r column $&c pattern $&run $&across V"
       end
       let c = c + 1
     end

@@ -56,7 +56,9 @@ let ibias_op_ua = 1e6 * ibias_op
 echo "ibias_op_ua = $&ibias_op_ua"
 
 * ----- Start-up from zero --------------------------------------------------
-tran 2n $tstop uic
+let tmax = tstop / 500
+set tmax = $&tmax
+tran 2n $tstop 0 $tmax uic
 let ibias = @n.xbias.xmn1.nsg13_lv_nmos[ids]
 let istart = @n.xbias.xms.nsg13_lv_nmos[ids]
 let off = abs(ibias / $ibias_ref - 1)

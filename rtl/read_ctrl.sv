@@ -17,7 +17,8 @@ module read_ctrl (
 );
 
     // cycle of the read: 0 is idle, 1 to 9 follow E0
-    localparam logic [3:0] LAST = 4'd9;
+    localparam logic [3:0] LAST      = 4'd9;
+    localparam logic [3:0] RECONNECT = 4'd8;
 
     logic [3:0] cycle;
     logic       wlen_fall;
@@ -56,11 +57,16 @@ module read_ctrl (
             // E2
             if (cycle == 2) begin
                 WLEN  <= 1'b0;
-                SEL0  <= 1'b1;
-                SEL1  <= 1'b1;
                 SAE   <= 1'b0;
                 OLE   <= 1'b0;
                 VALID <= 1'b1;
+            end
+
+            // E8: the word line falls slowly after E2, so the unselected
+            // pair goes back to its clamps only once every cell is off.
+            if (cycle == RECONNECT) begin
+                SEL0 <= 1'b1;
+                SEL1 <= 1'b1;
             end
         end
     end

@@ -20,8 +20,15 @@ Xctrl VDD VSS CLK RST_N REQ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 RA0 RA1 RA2 RA3
 + WLEN SEL0 SEL1 EQ_N SAE OLE VALID read_ctrl
 
 * Control line drivers, each line runs past four channels
-Xdsel0 sel0_d SEL0 VDD VSS sg13g2_buf_4
-Xdsel1 sel1_d SEL1 VDD VSS sg13g2_buf_4
+* A select line falls only after a delay cell, so the unselected pair leaves
+* its clamp once the word line is up and never floats across the edge. It
+* rises at once.
+Xssel0 sel0_l SEL0 VDD VSS sg13g2_dlygate4sd1_1
+Xssel1 sel1_l SEL1 VDD VSS sg13g2_dlygate4sd1_1
+Xosel0 sel0_o SEL0 sel0_l VDD VSS sg13g2_or2_1
+Xosel1 sel1_o SEL1 sel1_l VDD VSS sg13g2_or2_1
+Xdsel0 sel0_d sel0_o VDD VSS sg13g2_buf_4
+Xdsel1 sel1_d sel1_o VDD VSS sg13g2_buf_4
 Xdeq   eq_n_d EQ_N VDD VSS sg13g2_buf_4
 Xdsae  sae_d  SAE  VDD VSS sg13g2_buf_8
 Xdole  ole_d  OLE  VDD VSS sg13g2_buf_2

@@ -16,12 +16,4 @@ Xlatch    VDD VSS OUTP OUTN SAE Q QB sense_latch
 Xhold     QH Q OLE VDD VSS sg13g2_dlhq_1
 Xdrive    DOUT QH VDD VSS sg13g2_buf_2
 
-* ----- estimated wire loads ------------------------------------------------
-XCwt      INT   VSS cparasitic c=3f
-XCwc      INC   VSS cparasitic c=3f
-XCwp      OUTP  VSS cparasitic c=2f
-XCwn      OUTN  VSS cparasitic c=2f
-XCwq      Q     VSS cparasitic c=2f
-XCwh      QH    VSS cparasitic c=1f
-
 .ends sense_channel

@@ -21,9 +21,9 @@ C {iopin.sym} -600 400 0 0 {name=p10 lab=ST sim_pinnumber=10}
 C {iopin.sym} -600 440 0 0 {name=p11 lab=XC sim_pinnumber=11}
 C {iopin.sym} -600 480 0 0 {name=p12 lab=SC sim_pinnumber=12}
 T {Select complements} -400 -160 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 -60 0 0 {name=MIP0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 -60 0 0 {name=MIP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 N -320 -60 -340 -60 {lab=SEL0}
 C {lab_pin.sym} -340 -60 0 0 {name=l1 sig_type=std_logic lab=SEL0}
 N -280 -90 -280 -110 {lab=VDD}
@@ -31,10 +31,11 @@ C {lab_pin.sym} -280 -110 0 1 {name=l2 sig_type=std_logic lab=VDD}
 N -280 -30 -280 -10 {lab=sel0_n}
 C {lab_pin.sym} -280 -10 0 1 {name=l3 sig_type=std_logic lab=sel0_n}
 C {lab_pin.sym} -280 -60 0 1 {name=l4 sig_type=std_logic lab=VDD}
-T {four PMOS gates} -250 -90 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=MIN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+T {threshold near 0.45 V, so the hold switch turns on} -250 -90 0 0 0.25 0.25 {}
+T {only after the force gate is off} -250 -70 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 100 0 0 {name=MIN0 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 N -320 100 -340 100 {lab=SEL0}
 C {lab_pin.sym} -340 100 0 0 {name=l5 sig_type=std_logic lab=SEL0}
 N -280 70 -280 50 {lab=sel0_n}
@@ -42,9 +43,9 @@ C {lab_pin.sym} -280 50 0 1 {name=l6 sig_type=std_logic lab=sel0_n}
 N -280 130 -280 150 {lab=VSS}
 C {lab_pin.sym} -280 150 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -280 100 0 1 {name=l8 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} -300 240 0 0 {name=MIP1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} -300 240 0 0 {name=MIP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.34p as=0.34p pd=2.68u ps=2.68u}
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
 N -320 240 -340 240 {lab=SEL1}
 C {lab_pin.sym} -340 240 0 0 {name=l9 sig_type=std_logic lab=SEL1}
 N -280 210 -280 190 {lab=VDD}
@@ -52,9 +53,9 @@ C {lab_pin.sym} -280 190 0 1 {name=l10 sig_type=std_logic lab=VDD}
 N -280 270 -280 290 {lab=sel1_n}
 C {lab_pin.sym} -280 290 0 1 {name=l11 sig_type=std_logic lab=sel1_n}
 C {lab_pin.sym} -280 240 0 1 {name=l12 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=MIN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} -300 400 0 0 {name=MIN1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+ad=0.34p as=0.34p pd=2.68u ps=2.68u}
 N -320 400 -340 400 {lab=SEL1}
 C {lab_pin.sym} -340 400 0 0 {name=l13 sig_type=std_logic lab=SEL1}
 N -280 370 -280 350 {lab=sel1_n}
@@ -227,3 +228,45 @@ C {lab_pin.sym} 1070 250 0 1 {name=l78 sig_type=std_logic lab=BL3}
 N 1070 330 1070 350 {lab=SC}
 C {lab_pin.sym} 1070 350 0 1 {name=l79 sig_type=std_logic lab=SC}
 C {lab_pin.sym} 1070 300 0 1 {name=l80 sig_type=std_logic lab=VDD}
+T {Hold switches tie the unselected pair to VSS while the other pair reads} 0 500 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MHN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N -20 600 -40 600 {lab=sel0_n}
+C {lab_pin.sym} -40 600 0 0 {name=l400 sig_type=std_logic lab=sel0_n}
+N 20 570 20 550 {lab=BL0}
+C {lab_pin.sym} 20 550 0 1 {name=l401 sig_type=std_logic lab=BL0}
+N 20 630 20 650 {lab=VSS}
+C {lab_pin.sym} 20 650 0 1 {name=l402 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 600 0 1 {name=l403 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MHN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N 280 600 260 600 {lab=sel0_n}
+C {lab_pin.sym} 260 600 0 0 {name=l404 sig_type=std_logic lab=sel0_n}
+N 320 570 320 550 {lab=BL1}
+C {lab_pin.sym} 320 550 0 1 {name=l405 sig_type=std_logic lab=BL1}
+N 320 630 320 650 {lab=VSS}
+C {lab_pin.sym} 320 650 0 1 {name=l406 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 600 0 1 {name=l407 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 600 0 0 {name=MHN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N 580 600 560 600 {lab=sel1_n}
+C {lab_pin.sym} 560 600 0 0 {name=l408 sig_type=std_logic lab=sel1_n}
+N 620 570 620 550 {lab=BL2}
+C {lab_pin.sym} 620 550 0 1 {name=l409 sig_type=std_logic lab=BL2}
+N 620 630 620 650 {lab=VSS}
+C {lab_pin.sym} 620 650 0 1 {name=l410 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 620 600 0 1 {name=l411 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 600 0 0 {name=MHN3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N 880 600 860 600 {lab=sel1_n}
+C {lab_pin.sym} 860 600 0 0 {name=l412 sig_type=std_logic lab=sel1_n}
+N 920 570 920 550 {lab=BL3}
+C {lab_pin.sym} 920 550 0 1 {name=l413 sig_type=std_logic lab=BL3}
+N 920 630 920 650 {lab=VSS}
+C {lab_pin.sym} 920 650 0 1 {name=l414 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 920 600 0 1 {name=l415 sig_type=std_logic lab=VSS}
+T {18 uA of a low-resistance cell at under 40 mV} 50 520 0 0 0.25 0.25 {}

@@ -235,8 +235,25 @@ C {lab_pin.sym} 0 1170 0 1 {name=l104 sig_type=std_logic lab=VSS}
 T {Wire estimate, 24 um of Metal2 at 0.2 fF/um} 40 -100 0 0 0.3 0.3 {}
 T {Enable buffer} -1000 900 0 0 0.4 0.4 {}
 C {row_decoder_inv.sym} -900 1040 0 0 {name=xenable1 wn=1.5u wp=3u}
-N -960 1040 -980 1040 {lab=WLEN}
-C {lab_pin.sym} -980 1040 0 0 {name=l105 sig_type=std_logic lab=WLEN}
+N -960 1040 -980 1040 {lab=wlen_d2}
+C {lab_pin.sym} -980 1040 0 0 {name=l105 sig_type=std_logic lab=wlen_d2}
+T {Enable delay} -1400 900 0 0 0.4 0.4 {}
+T {WLEN arrives after the predecode has settled,} -1440 940 0 0 0.25 0.25 {}
+T {so a word line of the old row never glitches} -1440 960 0 0 0.25 0.25 {}
+C {row_decoder_inv.sym} -1300 1040 0 0 {name=xdelay1 wn=0.5u wp=1u}
+N -1360 1040 -1380 1040 {lab=WLEN}
+C {lab_pin.sym} -1380 1040 0 0 {name=l305 sig_type=std_logic lab=WLEN}
+N -1240 1040 -1220 1040 {lab=wlen_d1}
+C {lab_pin.sym} -1220 1040 0 1 {name=l306 sig_type=std_logic lab=wlen_d1}
+C {lab_pin.sym} -1300 1000 0 1 {name=l307 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1300 1080 0 1 {name=l308 sig_type=std_logic lab=VSS}
+C {row_decoder_inv.sym} -1300 1200 0 0 {name=xdelay2 wn=1u wp=2u}
+N -1360 1200 -1380 1200 {lab=wlen_d1}
+C {lab_pin.sym} -1380 1200 0 0 {name=l309 sig_type=std_logic lab=wlen_d1}
+N -1240 1200 -1220 1200 {lab=wlen_d2}
+C {lab_pin.sym} -1220 1200 0 1 {name=l310 sig_type=std_logic lab=wlen_d2}
+C {lab_pin.sym} -1300 1160 0 1 {name=l311 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -1300 1240 0 1 {name=l312 sig_type=std_logic lab=VSS}
 N -840 1040 -820 1040 {lab=wlen_n}
 C {lab_pin.sym} -820 1040 0 1 {name=l106 sig_type=std_logic lab=wlen_n}
 C {lab_pin.sym} -900 1000 0 1 {name=l107 sig_type=std_logic lab=VDD}
@@ -268,7 +285,7 @@ C {lab_pin.sym} 480 0 0 1 {name=l118 sig_type=std_logic lab=row0_n}
 C {lab_pin.sym} 400 -40 0 1 {name=l119 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 40 0 1 {name=l120 sig_type=std_logic lab=VSS}
 T {three in series, drives the word-line driver} 360 -80 0 0 0.25 0.25 {}
-C {row_decoder_driver.sym} 700 0 0 0 {name=xdriver0 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 0 0 0 {name=xdriver0}
 N 640 0 620 0 {lab=row0_n}
 C {lab_pin.sym} 620 0 0 0 {name=l121 sig_type=std_logic lab=row0_n}
 N 760 0 780 0 {lab=WL0}
@@ -287,7 +304,7 @@ N 460 160 480 160 {lab=row1_n}
 C {lab_pin.sym} 480 160 0 1 {name=l128 sig_type=std_logic lab=row1_n}
 C {lab_pin.sym} 400 120 0 1 {name=l129 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 200 0 1 {name=l130 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 160 0 0 {name=xdriver1 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 160 0 0 {name=xdriver1}
 N 640 160 620 160 {lab=row1_n}
 C {lab_pin.sym} 620 160 0 0 {name=l131 sig_type=std_logic lab=row1_n}
 N 760 160 780 160 {lab=WL1}
@@ -305,7 +322,7 @@ N 460 320 480 320 {lab=row2_n}
 C {lab_pin.sym} 480 320 0 1 {name=l138 sig_type=std_logic lab=row2_n}
 C {lab_pin.sym} 400 280 0 1 {name=l139 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 360 0 1 {name=l140 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 320 0 0 {name=xdriver2 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 320 0 0 {name=xdriver2}
 N 640 320 620 320 {lab=row2_n}
 C {lab_pin.sym} 620 320 0 0 {name=l141 sig_type=std_logic lab=row2_n}
 N 760 320 780 320 {lab=WL2}
@@ -323,7 +340,7 @@ N 460 480 480 480 {lab=row3_n}
 C {lab_pin.sym} 480 480 0 1 {name=l148 sig_type=std_logic lab=row3_n}
 C {lab_pin.sym} 400 440 0 1 {name=l149 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 520 0 1 {name=l150 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 480 0 0 {name=xdriver3 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 480 0 0 {name=xdriver3}
 N 640 480 620 480 {lab=row3_n}
 C {lab_pin.sym} 620 480 0 0 {name=l151 sig_type=std_logic lab=row3_n}
 N 760 480 780 480 {lab=WL3}
@@ -341,7 +358,7 @@ N 460 640 480 640 {lab=row4_n}
 C {lab_pin.sym} 480 640 0 1 {name=l158 sig_type=std_logic lab=row4_n}
 C {lab_pin.sym} 400 600 0 1 {name=l159 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 680 0 1 {name=l160 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 640 0 0 {name=xdriver4 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 640 0 0 {name=xdriver4}
 N 640 640 620 640 {lab=row4_n}
 C {lab_pin.sym} 620 640 0 0 {name=l161 sig_type=std_logic lab=row4_n}
 N 760 640 780 640 {lab=WL4}
@@ -359,7 +376,7 @@ N 460 800 480 800 {lab=row5_n}
 C {lab_pin.sym} 480 800 0 1 {name=l168 sig_type=std_logic lab=row5_n}
 C {lab_pin.sym} 400 760 0 1 {name=l169 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 840 0 1 {name=l170 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 800 0 0 {name=xdriver5 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 800 0 0 {name=xdriver5}
 N 640 800 620 800 {lab=row5_n}
 C {lab_pin.sym} 620 800 0 0 {name=l171 sig_type=std_logic lab=row5_n}
 N 760 800 780 800 {lab=WL5}
@@ -377,7 +394,7 @@ N 460 960 480 960 {lab=row6_n}
 C {lab_pin.sym} 480 960 0 1 {name=l178 sig_type=std_logic lab=row6_n}
 C {lab_pin.sym} 400 920 0 1 {name=l179 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1000 0 1 {name=l180 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 960 0 0 {name=xdriver6 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 960 0 0 {name=xdriver6}
 N 640 960 620 960 {lab=row6_n}
 C {lab_pin.sym} 620 960 0 0 {name=l181 sig_type=std_logic lab=row6_n}
 N 760 960 780 960 {lab=WL6}
@@ -395,7 +412,7 @@ N 460 1120 480 1120 {lab=row7_n}
 C {lab_pin.sym} 480 1120 0 1 {name=l188 sig_type=std_logic lab=row7_n}
 C {lab_pin.sym} 400 1080 0 1 {name=l189 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1160 0 1 {name=l190 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 1120 0 0 {name=xdriver7 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 1120 0 0 {name=xdriver7}
 N 640 1120 620 1120 {lab=row7_n}
 C {lab_pin.sym} 620 1120 0 0 {name=l191 sig_type=std_logic lab=row7_n}
 N 760 1120 780 1120 {lab=WL7}
@@ -413,7 +430,7 @@ N 460 1280 480 1280 {lab=row8_n}
 C {lab_pin.sym} 480 1280 0 1 {name=l198 sig_type=std_logic lab=row8_n}
 C {lab_pin.sym} 400 1240 0 1 {name=l199 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1320 0 1 {name=l200 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 1280 0 0 {name=xdriver8 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 1280 0 0 {name=xdriver8}
 N 640 1280 620 1280 {lab=row8_n}
 C {lab_pin.sym} 620 1280 0 0 {name=l201 sig_type=std_logic lab=row8_n}
 N 760 1280 780 1280 {lab=WL8}
@@ -431,7 +448,7 @@ N 460 1440 480 1440 {lab=row9_n}
 C {lab_pin.sym} 480 1440 0 1 {name=l208 sig_type=std_logic lab=row9_n}
 C {lab_pin.sym} 400 1400 0 1 {name=l209 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1480 0 1 {name=l210 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 1440 0 0 {name=xdriver9 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 1440 0 0 {name=xdriver9}
 N 640 1440 620 1440 {lab=row9_n}
 C {lab_pin.sym} 620 1440 0 0 {name=l211 sig_type=std_logic lab=row9_n}
 N 760 1440 780 1440 {lab=WL9}
@@ -449,7 +466,7 @@ N 460 1600 480 1600 {lab=row10_n}
 C {lab_pin.sym} 480 1600 0 1 {name=l218 sig_type=std_logic lab=row10_n}
 C {lab_pin.sym} 400 1560 0 1 {name=l219 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1640 0 1 {name=l220 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 1600 0 0 {name=xdriver10 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 1600 0 0 {name=xdriver10}
 N 640 1600 620 1600 {lab=row10_n}
 C {lab_pin.sym} 620 1600 0 0 {name=l221 sig_type=std_logic lab=row10_n}
 N 760 1600 780 1600 {lab=WL10}
@@ -467,7 +484,7 @@ N 460 1760 480 1760 {lab=row11_n}
 C {lab_pin.sym} 480 1760 0 1 {name=l228 sig_type=std_logic lab=row11_n}
 C {lab_pin.sym} 400 1720 0 1 {name=l229 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1800 0 1 {name=l230 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 1760 0 0 {name=xdriver11 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 1760 0 0 {name=xdriver11}
 N 640 1760 620 1760 {lab=row11_n}
 C {lab_pin.sym} 620 1760 0 0 {name=l231 sig_type=std_logic lab=row11_n}
 N 760 1760 780 1760 {lab=WL11}
@@ -485,7 +502,7 @@ N 460 1920 480 1920 {lab=row12_n}
 C {lab_pin.sym} 480 1920 0 1 {name=l238 sig_type=std_logic lab=row12_n}
 C {lab_pin.sym} 400 1880 0 1 {name=l239 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 1960 0 1 {name=l240 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 1920 0 0 {name=xdriver12 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 1920 0 0 {name=xdriver12}
 N 640 1920 620 1920 {lab=row12_n}
 C {lab_pin.sym} 620 1920 0 0 {name=l241 sig_type=std_logic lab=row12_n}
 N 760 1920 780 1920 {lab=WL12}
@@ -503,7 +520,7 @@ N 460 2080 480 2080 {lab=row13_n}
 C {lab_pin.sym} 480 2080 0 1 {name=l248 sig_type=std_logic lab=row13_n}
 C {lab_pin.sym} 400 2040 0 1 {name=l249 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 2120 0 1 {name=l250 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 2080 0 0 {name=xdriver13 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 2080 0 0 {name=xdriver13}
 N 640 2080 620 2080 {lab=row13_n}
 C {lab_pin.sym} 620 2080 0 0 {name=l251 sig_type=std_logic lab=row13_n}
 N 760 2080 780 2080 {lab=WL13}
@@ -521,7 +538,7 @@ N 460 2240 480 2240 {lab=row14_n}
 C {lab_pin.sym} 480 2240 0 1 {name=l258 sig_type=std_logic lab=row14_n}
 C {lab_pin.sym} 400 2200 0 1 {name=l259 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 2280 0 1 {name=l260 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 2240 0 0 {name=xdriver14 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 2240 0 0 {name=xdriver14}
 N 640 2240 620 2240 {lab=row14_n}
 C {lab_pin.sym} 620 2240 0 0 {name=l261 sig_type=std_logic lab=row14_n}
 N 760 2240 780 2240 {lab=WL14}
@@ -539,7 +556,7 @@ N 460 2400 480 2400 {lab=row15_n}
 C {lab_pin.sym} 480 2400 0 1 {name=l268 sig_type=std_logic lab=row15_n}
 C {lab_pin.sym} 400 2360 0 1 {name=l269 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 400 2440 0 1 {name=l270 sig_type=std_logic lab=VSS}
-C {row_decoder_driver.sym} 700 2400 0 0 {name=xdriver15 wn=3u wp=6u}
+C {row_decoder_wordline.sym} 700 2400 0 0 {name=xdriver15}
 N 640 2400 620 2400 {lab=row15_n}
 C {lab_pin.sym} 620 2400 0 0 {name=l271 sig_type=std_logic lab=row15_n}
 N 760 2400 780 2400 {lab=WL15}
