@@ -16,7 +16,7 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
-.PHONY: all osdi netlists layout test read signoff clean
+.PHONY: all osdi netlists layout test read signoff crossings mismatch clean
 
 all: osdi netlists spice/array.spice
 
@@ -74,6 +74,17 @@ read: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Outside CI: block benches at the crossings, written to doc/crossings.rst
+JOBS ?= 4
+crossings: all
+	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
+
+# Outside CI: a longer mismatch run under another seed
+MISMATCH_SEED ?= 7
+mismatch: all
+	signoff sim $(CONFIG) offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch/offset
+	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch/path
 
 clean:
 	rm -rf $(BUILD)
