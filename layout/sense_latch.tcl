@@ -87,6 +87,8 @@ proc place {cell x y} {
     getcell $cell child 0 0 parent [um $x] [um $origin]
 }
 
+# Start from an empty cell; a cell left by an earlier run would be loaded
+file delete -force sense_latch.mag sense_latch.gds
 set device_count 0
 load sense_latch -force
 drc off
@@ -319,10 +321,12 @@ hwire m2 [expr {-$x_sae - 0.145}] [expr {$x_sae + 0.145}] $level_c2
 set x_drainv [expr {$x_regen - $pitch / 2.0}]
 set x_gatev  [expr {$x_regen - 1.5 * $pitch}]
 foreach side {-1 1} {
+    # Drain jog on track c, where each side has only its own drain track
+    # next to it (DSET on the left, DRESET on the right)
     set x_outer [expr {$side * ($x_regen + $pitch / 2.0)}]
-    via1 $x_outer $track1a v
-    via2 [expr {$side * $x_drainv}] $track1a
-    hwire m2 [expr {min($x_outer, $side * $x_drainv) - 0.145}] [expr {max($x_outer, $side * $x_drainv) + 0.145}] $track1a
+    via1 $x_outer $track1c v
+    via2 [expr {$side * $x_drainv}] $track1c
+    hwire m2 [expr {min($x_outer, $side * $x_drainv) - 0.145}] [expr {max($x_outer, $side * $x_drainv) + 0.145}] $track1c
 
     set x [expr {$side * $x_regen}]
     vwire m1 $x [expr {$level_l1 - 0.08}] $level_l2
@@ -337,7 +341,7 @@ foreach side {-1 1} {
     via1 $x_cdrain $track3a v
     via2 [expr {$side * $x_drainv}] $track3a
     hwire m2 [expr {min($x_pdrain, $side * $x_drainv) - 0.145}] [expr {max($x_pdrain, $side * $x_drainv) + 0.145}] $track3a
-    vwire m3 [expr {$side * $x_drainv}] [expr {$track1a - 0.145}] [expr {$track3a + 0.145}] 0.2
+    vwire m3 [expr {$side * $x_drainv}] [expr {$track1c - 0.145}] [expr {$track3a + 0.145}] 0.2
 
     # First inverter gates
     set x [expr {$side * $x_inv1}]
@@ -345,11 +349,13 @@ foreach side {-1 1} {
 }
 
 # SETN on level c1 and RESETN on level c3, with SAE on c2 between them so
-# that its edge couples equally into both
+# that its edge couples equally into both.  Both PMOS gate stubs run down
+# to c1, so each crosses the SAE track once.
 set x_pgate [gate 0 2 1]
-vwire m1 $x_pgate $level_c1 [expr {$level_p3 + 0.08}]
+foreach side {-1 1} {
+    vwire m1 [expr {$side * $x_pgate}] [expr {$level_c1 - 0.105}] [expr {$level_p3 + 0.08}]
+}
 via1 $x_pgate $level_c1 h
-vwire m1 -$x_pgate $level_c3 [expr {$level_p3 + 0.08}]
 via1 -$x_pgate $level_c3 h
 via1 -$x_inv1 $level_c1 h
 via1 $x_inv1 $level_c3 h
