@@ -1,0 +1,361 @@
+# ---------------------------------------------------------------------------
+# preamp.tcl   cross-mirrored current preamplifier layout
+# ---------------------------------------------------------------------------
+
+# ----- device sizes (um) ---------------------------------------------------
+set w_pmirror  8.0     ;# PMOS diodes and copies, two fingers each
+set l_pmirror  0.3
+set w_ndiode   3.1     ;# NMOS diodes, drawn as two halves
+set w_ncopy    2.5     ;# NMOS copies, drawn as two halves
+set l_nmirror  1.0
+set w_eq       1.0
+set l_eq       0.13
+
+# ----- drawing helpers -----------------------------------------------------
+proc um {value} {format %.3fum $value}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
+        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
+    paint $layer
+}
+
+proc hwire {layer x1 x2 y {width 0.2}} {
+    set half [expr {$width / 2.0}]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.16}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
+}
+
+# Via1 with Metal2 stretched along x, Metal1 along x (h) or y (v)
+proc via1 {x y {m1dir h}} {
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    if {$m1dir eq "h"} {
+        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
+    } else {
+        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
+    }
+}
+
+# Via2 with Metal2 stretched along x and Metal3 along y
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    rect m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
+    rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
+}
+
+# Generate a device once and return its cell name
+proc device {type width length fingers contacts} {
+    global device_count pad_side
+    incr device_count
+    set name scratch$device_count
+    if {$contacts eq "top"} {set pads {topc 1 botc 0}} else {set pads {topc 0 botc 1}}
+    box 0 0 0 0
+    magic::gencell sg13g2::$type $name w $width l $length nf $fingers guard 0 \
+        doports 0 viasrc 0 viadrn 0 viagate 0 {*}$pads
+    set cell [instance list celldef $name]
+    select cell $name
+    delete
+    set pad_side($cell) $contacts
+    return $cell
+}
+
+# Place a generated device with its gate centre at x y.  The generator
+# centres a cell on its bounding box, so a device with pads on one side
+# only has its gate 0.095 um off the cell origin, away from the pads.
+proc place {cell x y} {
+    global pad_side
+    set origin [expr {$pad_side($cell) eq "top" ? $y + 0.095 : $y - 0.095}]
+    box values [um $x] [um $origin] [um $x] [um $origin]
+    getcell $cell child 0 0 parent [um $x] [um $origin]
+}
+
+# Start from an empty cell; a cell left by an earlier run would be loaded
+file delete -force preamp.mag preamp.gds
+set device_count 0
+load preamp -force
+drc off
+
+# ----- floorplan -----------------------------------------------------------
+set w_pfinger [expr {$w_pmirror / 2.0}]
+set w_nd_half [expr {$w_ndiode / 2.0}]
+set w_nc_half [expr {$w_ncopy / 2.0}]
+
+# Finger pitches of the generator and half widths of n fingers
+set pitch_p  [expr {$l_pmirror + 0.38}]
+set pitch_n  [expr {$l_nmirror + 0.38}]
+set pitch_eq [expr {$l_eq + 0.38}]
+proc half_width {fingers pitch} {expr {$fingers * $pitch / 2.0 + 0.15}}
+
+# Islands sit 0.48 um apart with a supply line of Metal1 down the middle
+# of each gap.  Drain strips of adjacent islands would otherwise face each
+# other, and OUTP and OUTN would each couple to a different signal.
+set gap 0.48
+
+# PMOS row: dummy, three two-finger islands, EQ switches, three islands,
+# dummy.  Each island holds a T finger outside and a C finger inside
+# around a shared VDD source, and the two halves mirror each other:
+#   Pdt Pdc | Ptp Pcn | Ptn Pcp | EQ | Pcp Ptn | Pcn Ptp | Pdc Pdt
+set hw_pisland [half_width 2 $pitch_p]
+set x_p3  [expr {[half_width 3 $pitch_eq] + $gap + $hw_pisland}]
+set x_p2  [expr {$x_p3 + 2 * $hw_pisland + $gap}]
+set x_p1  [expr {$x_p2 + 2 * $hw_pisland + $gap}]
+set x_pd  [expr {$x_p1 + $hw_pisland + $gap + [half_width 1 $pitch_p]}]
+
+# NMOS row: dummy, diode island, copy island, the mirror image, dummy
+#   Ndt Ndc | Ntn Ncp | Ncp Ntn | Ndc Ndt
+set hw_nisland [half_width 2 $pitch_n]
+set x_n2  [expr {$gap / 2.0 + $hw_nisland}]
+set x_n1  [expr {$x_n2 + 2 * $hw_nisland + $gap}]
+set x_nd  [expr {$x_n1 + $hw_nisland + $gap + [half_width 1 $pitch_n]}]
+set x_edge [expr {$x_nd + [half_width 1 $pitch_n] + 0.3}]
+set x_tap  [expr {$x_edge - 0.5}]
+
+# Supply lines in the gaps
+set x_pshield [list [expr {[half_width 3 $pitch_eq] + $gap / 2.0}]]
+foreach x [list $x_p3 $x_p2 $x_p1] {
+    lappend x_pshield [expr {$x + $hw_pisland + $gap / 2.0}]
+}
+set x_nshield [list 0.0 [expr {$x_n2 + $hw_nisland + $gap / 2.0}] \
+    [expr {$x_n1 + $hw_nisland + $gap / 2.0}]]
+
+# Rows and routing levels.  Vias of different nets are kept more than
+# 0.41 um apart in x or y, as Magic's GDS reader merges cuts at 0.22 um.
+set step     0.42
+set y_vss    0.0
+set y_nrow   [expr {$y_vss + 0.5 + $w_nd_half / 2.0}]
+
+# Gate pads carry no Metal2: every gate drops on a stub to its own track
+# inside the channel, away from the OUTP and OUTN tracks of the rows.
+set level_pn  [expr {$y_nrow + $w_nd_half / 2.0 + 0.22}]
+set level_ndt [expr {$level_pn + 0.46}]
+set level_ndc [expr {$level_ndt + $step}]
+set level_eq  [expr {$level_ndc + $step}]
+set level_inc [expr {$level_eq + $step}]
+set level_int [expr {$level_inc + $step}]
+set level_pp  [expr {$level_int + 0.46}]
+set y_prow   [expr {$level_pp + $w_pfinger / 2.0 + 0.22}]
+set y_vdd    [expr {$y_prow + $w_pfinger / 2.0 + 0.6}]
+
+# Metal2 tracks over the rows, counted from the bottom.  The PMOS stack
+# is its own mirror image (INT NDT - OUTP OUTN - NDC INC), so each T net
+# has the neighbours of its C partner.
+proc ptrack {n} {expr {$::y_prow - $::w_pfinger / 2.0 + 0.53 + ($n - 1) * $::step}}
+set track_int  [ptrack 1]
+set track_ndt  [ptrack 2]
+set track_outp [ptrack 4]
+set track_outn [ptrack 5]
+set track_ndc  [ptrack 7]
+set track_inc  [ptrack 8]
+set ntrack_outp [expr {$y_nrow - $step}]
+set ntrack_outn $y_nrow
+
+# Metal3 columns; T nets on the left, C nets mirrored on the right
+set x_col_in   [expr {$x_p1 + $pitch_p / 2.0 + 0.165}]
+set x_col_nd   [expr {$x_p3 + $pitch_p}]
+set x_col_out  0.55
+set x_col_eq   0.0
+
+# ----- devices -------------------------------------------------------------
+set p_island [device sg13_lv_pmos $w_pfinger $l_pmirror 2 bottom]
+set p_dummy  [device sg13_lv_pmos $w_pfinger $l_pmirror 1 bottom]
+set eq       [device sg13_lv_pmos $w_eq      $l_eq      3 bottom]
+set nd_island [device sg13_lv_nmos $w_nd_half $l_nmirror 2 top]
+set nc_island [device sg13_lv_nmos $w_nc_half $l_nmirror 2 top]
+set n_dummy  [device sg13_lv_nmos $w_nd_half $l_nmirror 1 top]
+
+set prow_bottom [expr {$y_prow - $w_pfinger / 2.0}]
+set nrow_top    [expr {$y_nrow + $w_nd_half / 2.0}]
+place $eq 0 [expr {$prow_bottom + $w_eq / 2.0}]
+foreach side {-1 1} {
+    foreach x [list $x_p1 $x_p2 $x_p3] {
+        place $p_island [expr {$side * $x}] $y_prow
+    }
+    place $p_dummy   [expr {$side * $x_pd}] $y_prow
+    place $nd_island [expr {$side * $x_n1}] $y_nrow
+    place $nc_island [expr {$side * $x_n2}] [expr {$nrow_top - $w_nc_half / 2.0}]
+    place $n_dummy   [expr {$side * $x_nd}] $y_nrow
+}
+
+# ----- wells, taps and rails -----------------------------------------------
+rect nwell [expr {-$x_pd - [half_width 1 $pitch_p] - 0.35}] [expr {$level_inc - 0.25}] \
+    [expr {$x_pd + [half_width 1 $pitch_p] + 0.35}] [expr {$y_vdd + 0.45}]
+
+box values [um -$x_tap] [um [expr {$y_vss - 0.08}]] [um $x_tap] [um [expr {$y_vss + 0.08}]]
+sg13g2::subconn_draw
+rect m1 -$x_edge [expr {$y_vss - 0.2}] $x_edge [expr {$y_vss + 0.2}]
+
+set x_ntap [expr {$x_pd + [half_width 1 $pitch_p] - 0.1}]
+rect nsc -$x_ntap [expr {$y_vdd - 0.08}] $x_ntap [expr {$y_vdd + 0.08}]
+rect nsd [expr {-$x_ntap - 0.07}] [expr {$y_vdd - 0.15}] [expr {$x_ntap + 0.07}] [expr {$y_vdd + 0.15}]
+rect m1 -$x_edge [expr {$y_vdd - 0.2}] $x_edge [expr {$y_vdd + 0.2}]
+
+# ----- VDD and VSS ties ----------------------------------------------------
+set pstrip_low  [expr {$y_prow - $w_pfinger / 2.0 + 0.07}]
+set pstrip_high [expr {$y_prow + $w_pfinger / 2.0 - 0.07}]
+set nstrip_low  [expr {$y_nrow - $w_nd_half / 2.0 + 0.07}]
+set nstrip_high [expr {$y_nrow + $w_nd_half / 2.0 - 0.07}]
+set eq_top      [expr {$prow_bottom + $w_eq - 0.1}]
+
+foreach x $x_nshield {
+    vwire m1 $x $y_vss $nrow_top
+    vwire m1 -$x $y_vss $nrow_top
+}
+foreach x $x_pshield {
+    vwire m1 $x $prow_bottom $y_vdd
+    vwire m1 -$x $prow_bottom $y_vdd
+}
+foreach side {-1 1} {
+    foreach x [list $x_p1 $x_p2 $x_p3] {
+        vwire m1 [expr {$side * $x}] $pstrip_high $y_vdd
+    }
+    vwire m1 [expr {$side * 1.5 * $pitch_eq}] $eq_top $y_vdd
+
+    # Dummies have gate and both strips shorted to their own rail
+    set x [expr {$side * $x_pd}]
+    set half [expr {$pitch_p / 2.0 + 0.08}]
+    rect m1 [expr {$x - $half}] [expr {$level_pp - 0.08}] [expr {$x + $half}] [expr {$pstrip_low + 0.15}]
+    foreach dx {-1 1} {
+        vwire m1 [expr {$x + $dx * $pitch_p / 2.0}] $pstrip_high $y_vdd
+    }
+    set x [expr {$side * $x_nd}]
+    set half [expr {$pitch_n / 2.0 + 0.08}]
+    rect m1 [expr {$x - $half}] [expr {$nstrip_high - 0.15}] [expr {$x + $half}] [expr {$level_pn + 0.08}]
+    foreach dx {-1 1} {
+        vwire m1 [expr {$x + $dx * $pitch_n / 2.0}] $y_vss $nstrip_low
+    }
+    foreach x [list $x_n1 $x_n2] {
+        vwire m1 [expr {$side * $x}] $y_vss $y_nrow
+    }
+}
+
+# ----- PMOS drains ---------------------------------------------------------
+# Outer node of each island is the T drain, inner node the C drain
+foreach side {-1 1} {
+    via1 [expr {$side * ($x_p1 + $pitch_p)}] $track_int v
+    via1 [expr {$side * ($x_p1 - $pitch_p)}] $track_inc v
+    via1 [expr {$side * ($x_p2 + $pitch_p)}] $track_outp v
+    via1 [expr {$side * ($x_p2 - $pitch_p)}] $track_outn v
+    via1 [expr {$side * ($x_p3 + $pitch_p)}] $track_ndt v
+    via1 [expr {$side * ($x_p3 - $pitch_p)}] $track_ndc v
+}
+# EQ drains climb in Metal1 to the output tracks, both to the same height
+foreach side {-1 1} {
+    vwire m1 [expr {$side * $pitch_eq / 2.0}] [expr {$eq_top - 0.1}] [expr {$track_outn + 0.15}]
+}
+via1 [expr {-$pitch_eq / 2.0}] $track_outp v
+via1 [expr {$pitch_eq / 2.0}] $track_outn v
+
+# Tracks of each T and C pair are drawn to the same length
+set x_end_in [expr {$x_p1 + $pitch_p + 0.145}]
+hwire m2 -$x_end_in $x_end_in $track_int
+hwire m2 -$x_end_in $x_end_in $track_inc
+set x_end [expr {$x_p2 + $pitch_p + 0.145}]
+hwire m2 -$x_end $x_end $track_outp
+hwire m2 -$x_end $x_end $track_outn
+set x_end [expr {$x_col_nd + 0.145}]
+hwire m2 -$x_end $x_end $track_ndt
+hwire m2 -$x_end $x_end $track_ndc
+
+# ----- PMOS gates ----------------------------------------------------------
+# T gates to the INT track, C gates to the INC track
+foreach side {-1 1} {
+    foreach x [list $x_p1 $x_p2 $x_p3] {
+        set x_t [expr {$side * ($x + $pitch_p / 2.0)}]
+        vwire m1 $x_t $level_int [expr {$level_pp + 0.08}]
+        via1 $x_t $level_int h
+        set x_c [expr {$side * ($x - $pitch_p / 2.0)}]
+        vwire m1 $x_c $level_inc [expr {$level_pp + 0.08}]
+        via1 $x_c $level_inc h
+    }
+}
+hwire m2 -$x_end_in $x_end_in $level_int
+hwire m2 -$x_end_in $x_end_in $level_inc
+
+# EQ gates joined in Metal1 and taken down to their own track
+rect m1 [expr {-$pitch_eq - 0.13}] [expr {$level_pp - 0.08}] [expr {$pitch_eq + 0.13}] [expr {$level_pp + 0.08}]
+vwire m1 $x_col_eq $level_eq $level_pp
+via1 $x_col_eq $level_eq h
+via2 $x_col_eq $level_eq
+hwire m2 -0.4 0.4 $level_eq
+
+# ----- NMOS ----------------------------------------------------------------
+# Diodes: drain strip joined to its own gate pad in Metal1
+foreach side {-1 1} {
+    set x_drain [expr {$side * ($x_n1 + $pitch_n)}]
+    set x_gate  [expr {$side * ($x_n1 + $pitch_n / 2.0)}]
+    rect m1 [expr {$x_drain + $side * 0.08}] [expr {$nstrip_high - 0.15}] \
+        $x_gate [expr {$level_pn + 0.08}]
+    set x_drain [expr {$side * ($x_n1 - $pitch_n)}]
+    set x_gate  [expr {$side * ($x_n1 - $pitch_n / 2.0)}]
+    rect m1 [expr {$x_drain - $side * 0.08}] [expr {$nstrip_high - 0.15}] \
+        $x_gate [expr {$level_pn + 0.08}]
+
+    # T gates to the NDT track, C gates to the NDC track
+    foreach x [list $x_n1 $x_n2] {
+        set x_t [expr {$side * ($x + $pitch_n / 2.0)}]
+        vwire m1 $x_t [expr {$level_pn - 0.08}] $level_ndt
+        via1 $x_t $level_ndt h
+        set x_c [expr {$side * ($x - $pitch_n / 2.0)}]
+        vwire m1 $x_c [expr {$level_pn - 0.08}] $level_ndc
+        via1 $x_c $level_ndc h
+    }
+
+    # Copy drains
+    via1 [expr {$side * ($x_n2 - $pitch_n)}] $ntrack_outp v
+    via1 [expr {$side * ($x_n2 + $pitch_n)}] $ntrack_outn v
+}
+set x_end [expr {$x_n1 + $pitch_n / 2.0 + 0.15}]
+hwire m2 -$x_end $x_end $level_ndt
+set x_end [expr {$x_n1 - $pitch_n / 2.0 + 0.15}]
+hwire m2 -$x_end $x_end $level_ndc
+set x_end [expr {$x_n2 + $pitch_n + 0.145}]
+hwire m2 -$x_end $x_end $ntrack_outp
+hwire m2 -$x_end $x_end $ntrack_outn
+
+# ----- Metal3 columns ------------------------------------------------------
+# Each T column and its C mirror span the same height
+via2 -$x_col_in $track_int
+via2 -$x_col_in $level_int
+via2 $x_col_in $track_inc
+via2 $x_col_in $level_inc
+via2 -$x_col_nd $track_ndt
+via2 -$x_col_nd $level_ndt
+via2 $x_col_nd $track_ndc
+via2 $x_col_nd $level_ndc
+via2 -$x_col_out $track_outp
+via2 -$x_col_out $ntrack_outp
+via2 $x_col_out $track_outn
+via2 $x_col_out $ntrack_outn
+foreach side {-1 1} {
+    vwire m3 [expr {$side * $x_col_in}] [expr {$level_inc - 0.145}] [expr {$track_inc + 0.145}] 0.2
+    vwire m3 [expr {$side * $x_col_nd}] [expr {$level_ndt - 0.145}] [expr {$track_ndc + 0.145}] 0.2
+    vwire m3 [expr {$side * $x_col_out}] [expr {$y_vss - 0.2}] [expr {$track_outn + 0.145}] 0.2
+}
+
+vwire m3 $x_col_eq [expr {$y_vss - 0.2}] [expr {$level_eq + 0.145}] 0.2
+
+# ----- ports ---------------------------------------------------------------
+proc port_label {name layer x y} {
+    box values [um $x] [um $y] [um $x] [um $y]
+    label $name c $layer
+    select area label
+    port make
+}
+port_label VSS  m1 [expr {-$x_edge + 0.1}] $y_vss
+port_label VDD  m1 [expr {-$x_edge + 0.1}] $y_vdd
+port_label INT  m3 -$x_col_in [expr {($level_int + $track_int) / 2.0}]
+port_label INC  m3 $x_col_in  [expr {($level_inc + $track_inc) / 2.0}]
+port_label OUTP m3 -$x_col_out [expr {$y_vss - 0.1}]
+port_label OUTN m3 $x_col_out  [expr {$y_vss - 0.1}]
+port_label EQ_N m3 $x_col_eq   [expr {$y_vss - 0.1}]
+
+# ----- write ---------------------------------------------------------------
+select top cell
+writeall force preamp {*}[cellname list children preamp]
+gds write preamp.gds
+quit -noprompt
