@@ -16,7 +16,7 @@
 * Bit lines outside channel 3 float, and with every word line off their
 * leakage at -40 C is too small for a DC solution. A 1 TOhm shunt on every
 * node fixes that and takes 0.2 pA from a bit line.
-.option rshunt=1e12
+.option rshunt=1e12 klu
 
 * ----- Supply and reference ------------------------------------------------
 Vdd   VDD   0     {vdd}

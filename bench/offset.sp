@@ -14,6 +14,7 @@
 
 * Cells of 20 kOhm give 10 uA on both lines at VREF.
 .model cell_20k rram r_low=20k r_high=1meg
+.option klu
 
 * ----- supplies, reference and bench drivers ------------------------------
 Vdd     VDD     0       {vdd}
