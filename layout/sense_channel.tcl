@@ -19,8 +19,8 @@ set clamp_vbn    26.7   ;# Metal1 comb, free between fingers at y 3.5
 # Sense latch, centred on x = 0
 set latch_w      11.5
 set latch_vdd    11.04
-set latch_inp    {-0.3 3.16}
-set latch_inn    {0.3 3.6}
+set latch_inp    {-0.3 3.39}  ;# both input columns span y 3.035 to 3.745
+set latch_inn    {0.3 3.39}
 set latch_sae    {-2.05 5.47}
 set latch_q      {-2.55 7.34}
 set latch_qb     {2.55 7.34}
@@ -35,14 +35,21 @@ set buf_w        2.4
 set buf_a        {1.9475 1.68}
 set buf_x        {1.105 1.0}
 
-# Preamplifier slot until the leaf is drawn
-set preamp_w     21.0
-set preamp_h     13.78
+# Preamplifier, centred on x = 0
+set preamp_w     18.6
+set preamp_vdd   9.69   ;# Metal1 rail, free of Metal2 and Metal3 above
+set preamp_vdd_x {-4.5 0.0 4.5}
+set preamp_int   {-7.01 8.705}  ;# top of the Metal3 column
+set preamp_inc   {7.01 8.705}
+set preamp_outp  {-0.55 0.0}    ;# Metal3 columns from the south edge
+set preamp_outn  {0.55 0.0}
+set preamp_eq    {0.0 0.0}
 
 # ----- Floorplan -----------------------------------------------------------
 # The clamp's X and S turn north in the lane between its east edge and the
-# preamplifier, X at the inner column and S at the outer one.
-set lane         1.4
+# preamplifier, X at the inner column and S at the outer one. The S column
+# may pass over the preamplifier's rails, which are Metal1.
+set lane         1.0
 set x_xcol       [expr {$clamp_w + 0.35}]
 set x_scol       [expr {$clamp_w + 0.95}]
 set width        [expr {2 * ($clamp_w + $lane) + $preamp_w}]
@@ -50,20 +57,24 @@ set x_mid        [expr {$width / 2.0}]
 
 set y_digital    0.22   ;# VSS rail of the latch and kit cells
 set y_analog     [expr {$y_digital + 12.6}]   ;# clamp origin
+set y_preamp     [expr {$y_analog + $clamp_vss}]
 set y_tap        [expr {$y_analog - 0.35}]
 set height       [expr {$y_analog + $clamp_top}]
 
 set x_dlhq       [expr {$x_mid - $latch_w / 2.0 - 1.0}]   ;# east edge, mirrored
 set x_buf        [expr {$x_dlhq - $dlhq_w - $buf_w}]
 
-# Bias buses across the clamps, clamp frame
+# Bias buses across the clamps and their drops west of the OTA, clamp frame
 set bus_vref     2.2
 set bus_vbn      3.5
 set bus_vbp      4.8
+set x_vref_drop  7.2
+set x_vbp_via    9.6
+set x_vbp_drop   7.85
 
 set x_vdd_strap  15.0
 set x_vss_strap  17.0
-set x_eq         [expr {$x_mid + $latch_w / 2.0 + 1.75}]
+set y_sae_bar    0.5
 
 # ----- Helpers -------------------------------------------------------------
 proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
@@ -139,10 +150,8 @@ proc cy {y} {
 # and the kit cells exactly as the kit drew them.
 drc off
 gds readonly true
-foreach leaf {clamp sense_latch preamp} {
-    if {[file exists $leaf.gds]} {
-        gds read $leaf.gds
-    }
+foreach leaf {clamp preamp sense_latch} {
+    gds read $leaf.gds
 }
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
 
@@ -152,6 +161,7 @@ units microns
 
 place clamp         ""  0          $y_analog
 place clamp         h   $width     $y_analog
+place preamp        ""  $x_mid     $y_preamp
 place sense_latch   ""  $x_mid     $y_digital
 place sg13g2_dlhq_1 h   $x_dlhq    $y_digital
 place sg13g2_buf_2  ""  $x_buf     $y_digital
@@ -187,8 +197,15 @@ foreach side {1 -1} {
 
     set x [cx $side $x_vss_strap]
     via $x [cy $clamp_vss] 2 5 {5 {0.5 0.5}}
-    via $x $y_digital 1 5 {5 {0.5 0.5}}
+    via $x $y_digital 1 5 {5 {0.5 0.29}}
     vwire m5 $x $y_digital [cy $clamp_vss] 0.5
+}
+
+# The preamplifier's rail rises to the bus between the INT and INC columns
+foreach x $preamp_vdd_x {
+    set x [expr {$x_mid + $x}]
+    via $x [expr {$y_preamp + $preamp_vdd}] 1 4 {4 {0.6 0.6}}
+    vwire m4 $x [expr {$y_preamp + $preamp_vdd}] $y_vdd_bus 0.6
 }
 
 # ----- Bias buses ----------------------------------------------------------
@@ -199,21 +216,20 @@ foreach y [list $bus_vref $bus_vbn $bus_vbp] {
 foreach side {1 -1} {
     # VREF leaves its bar westward, clear of the cascode gate riser
     lassign $clamp_vref x y
-    set x_drop 7.2
-    hwire m2 [cx $side [expr {$x_drop - 0.145}]] [cx $side $x] [cy $y]
-    via [cx $side $x_drop] [cy $y] 2 3
-    vwire m3 [cx $side $x_drop] [cy $bus_vref] [cy $y]
-    via [cx $side $x_drop] [cy $bus_vref] 3 4
+    set x_drop [cx $side $x_vref_drop]
+    hwire m2 [cx $side [expr {$x_vref_drop - 0.145}]] [cx $side $x] [cy $y]
+    via $x_drop [cy $y] 2 3
+    vwire m3 $x_drop [cy $bus_vref] [cy $y]
+    via $x_drop [cy $bus_vref] 3 4
 
     lassign $clamp_vbp x y
-    set x_via 9.6
-    set x_drop 7.85
-    rect m1 [cx $side [expr {$x_via - 0.145}]] [cy [expr {$y - 0.105}]] [cx $side $x] [cy [expr {$y + 0.105}]]
-    via [cx $side $x_via] [cy $y] 1 2
-    hwire m2 [cx $side [expr {$x_drop - 0.145}]] [cx $side $x_via] [cy $y]
-    via [cx $side $x_drop] [cy $y] 2 3
-    vwire m3 [cx $side $x_drop] [cy $bus_vbp] [cy $y]
-    via [cx $side $x_drop] [cy $bus_vbp] 3 4
+    set x_drop [cx $side $x_vbp_drop]
+    rect m1 [cx $side [expr {$x_vbp_via - 0.145}]] [cy [expr {$y - 0.105}]] [cx $side $x] [cy [expr {$y + 0.105}]]
+    via [cx $side $x_vbp_via] [cy $y] 1 2
+    hwire m2 [cx $side [expr {$x_vbp_drop - 0.145}]] [cx $side $x_vbp_via] [cy $y]
+    via $x_drop [cy $y] 2 3
+    vwire m3 $x_drop [cy $bus_vbp] [cy $y]
+    via $x_drop [cy $bus_vbp] 3 4
 
     # VBN is met between two bleed fingers, its Metal2 kept narrow beside
     # the bleed's VSS strap
@@ -231,7 +247,12 @@ foreach side {1 -1} {
     hwire m3 [cx $side $clamp_w] [cx $side [expr {$x_scol + 0.1}]] [cy $clamp_s]
     vwire m3 $x [cy $clamp_s] $height
 
-    hwire m2 [cx $side $clamp_w] [cx $side [expr {$clamp_w + $lane}]] [cy $clamp_out]
+    # OUT meets the top of the preamplifier's input column
+    set x [expr {$x_mid + $side * [lindex $preamp_int 0]}]
+    set y [expr {$y_preamp + [lindex $preamp_int 1]}]
+    hwire m2 [cx $side $clamp_w] [expr {$x + $side * 0.145}] [cy $clamp_out]
+    via $x [cy $clamp_out] 2 3
+    vwire m3 $x $y [cy $clamp_out]
 }
 
 # ----- Sense latch, D latch and buffer -------------------------------------
@@ -255,11 +276,17 @@ via $x_qh_q $y_qh_q 1 2 {1 {0.21 0.29}}
 hwire m2 [expr {$x_qh_a - 0.145}] [expr {$x_qh_q + 0.1}] $y_qh_a
 vwire m2 $x_qh_q $y_qh_a $y_qh_q
 
-# Control and output pins leave at the south edge
+# ----- Pins on the south edge ----------------------------------------------
+# SAE is taken from both of the latch's SAE columns, so that its edge
+# couples alike into OUTP and OUTN.
 lassign $latch_sae x y
+foreach side {1 -1} {
+    via [expr {$x_mid + $side * $x}] [expr {$y_digital + $y}] 3 4 {3 {0.2 0.29}}
+    vwire m4 [expr {$x_mid + $side * $x}] $y_sae_bar [expr {$y_digital + $y}]
+}
+hwire m4 [expr {$x_mid + $x - 0.1}] [expr {$x_mid - $x + 0.1}] $y_sae_bar
 set x_sae [expr {$x_mid + $x}]
-via $x_sae [expr {$y_digital + $y}] 3 4 {3 {0.2 0.29}}
-vwire m4 $x_sae 0 [expr {$y_digital + $y}]
+vwire m4 $x_sae 0 $y_sae_bar
 
 set x_ole [expr {$x_dlhq - [lindex $dlhq_gate 0]}]
 set y_ole [expr {$y_digital + [lindex $dlhq_gate 1]}]
@@ -271,17 +298,26 @@ set y_dout [expr {$y_digital + [lindex $buf_x 1]}]
 via $x_dout $y_dout 1 2 {1 {0.21 0.29}}
 vwire m2 $x_dout 0 $y_dout
 
-vwire m5 $x_eq 0 [expr {$y_analog + 1.0}]
-
-# Latch inputs, dropped from the preamplifier on Metal5
-foreach pin [list $latch_inp $latch_inn] {
-    lassign $pin x y
-    set x [expr {$x_mid + $x}]
-    set y [expr {$y_digital + $y}]
-    via $x $y 3 5 {3 {0.2 0.29} 4 {0.29 0.5} 5 {0.2 0.29}}
-    vwire m5 $x $y [expr {$y_analog + 1.0}]
+# ----- Preamplifier to latch -----------------------------------------------
+# OUTP and OUTN drop on Metal4, each with a foot towards its input column,
+# and EQ_N runs between them on Metal5 to the south edge.
+foreach from [list $preamp_outp $preamp_outn] to [list $latch_inp $latch_inn] {
+    set x [expr {$x_mid + [lindex $from 0]}]
+    set y [expr {$y_preamp + [lindex $from 1]}]
+    via $x $y 3 4 {3 {0.2 0.29} 4 {0.2 0.29}}
+    set x_in [expr {$x_mid + [lindex $to 0]}]
+    set y_in [expr {$y_digital + [lindex $to 1]}]
+    via $x_in $y_in 3 4 {3 {0.2 0.29}}
+    vwire m4 $x [expr {$y_in - 0.145}] $y
+    hwire m4 [expr {$x - 0.1}] $x_in $y_in 0.29
 }
 
+lassign $preamp_eq x y
+set x_eq [expr {$x_mid + $x}]
+via $x_eq [expr {$y_preamp + $y}] 3 5 {3 {0.2 0.29} 5 {0.2 0.29}}
+vwire m5 $x_eq 0 [expr {$y_preamp + $y}]
+
+# QB has no wire of its own, so a piece of Metal3 carries its label
 lassign $latch_qb x y
 pad m3 [expr {$x_mid + $x}] [expr {$y_digital + $y}] 0.2 0.4
 
@@ -300,10 +336,10 @@ port_label SAE   m4 $x_sae 0.1
 port_label OLE   m3 $x_ole 0.1
 port_label DOUT  m2 $x_dout 0.1
 
-port_label INT   m2 [cx 1 [expr {$clamp_w + $lane - 0.2}]] [cy $clamp_out]
-port_label INC   m2 [cx -1 [expr {$clamp_w + $lane - 0.2}]] [cy $clamp_out]
-port_label OUTP  m5 [expr {$x_mid + [lindex $latch_inp 0]}] [expr {$y_analog - 1.0}]
-port_label OUTN  m5 [expr {$x_mid + [lindex $latch_inn 0]}] [expr {$y_analog - 1.0}]
+port_label INT   m2 [cx 1 [expr {$clamp_w + $lane}]] [cy $clamp_out]
+port_label INC   m2 [cx -1 [expr {$clamp_w + $lane}]] [cy $clamp_out]
+port_label OUTP  m4 [expr {$x_mid + [lindex $preamp_outp 0]}] [expr {$y_analog - 1.0}]
+port_label OUTN  m4 [expr {$x_mid + [lindex $preamp_outn 0]}] [expr {$y_analog - 1.0}]
 port_label Q     m4 [expr {$x_q - 1.0}] $y_q
 port_label QB    m3 [expr {$x_mid + [lindex $latch_qb 0]}] [expr {$y_digital + [lindex $latch_qb 1]}]
 port_label QH    m2 [expr {$x_qh_a + 0.4}] $y_qh_a
