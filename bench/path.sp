@@ -9,7 +9,7 @@
 .include ../spice/lovtwin.spice
 
 .param far_word=15 background=0
-.option reltol=1e-3
+.option reltol=1e-3 klu
 
 * Supplies, macro apart from the bench's own gates
 Vdd   vdd  0 {vdd}
@@ -17,8 +17,10 @@ Vbch  vddb 0 {vdd}
 Vref  vref_s 0 {vref}
 Rref  vref_s vref 1k
 
-* Clock, reset, request and address through kit buffers
-Vclk  clk_s  0 pulse(0 {vdd} 0 50p 50p 0.95n 2n)
+* Clock, reset, request and address through kit buffers. The clock is a
+* sine that the buffer squares up, which spares the solver four breakpoints
+* a cycle. Its rising edges fall 0.5 ns after each even nanosecond.
+Vclk  clk_s  0 sin({vdd/2} {vdd/2} 500meg 0 0 -90)
 Vrst  rst_s  0 pwl(0 0 3n 0 3.05n {vdd})
 Vreq  req_s  0 pwl(0 0 5n 0 5.05n {vdd})
 Va0   a0_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd} 76n {vdd} 76.05n 0)
@@ -76,7 +78,7 @@ while run < 2
     alterparam background = 15
     reset
   end
-  tran 0.1n 106n
+  tran 0.1n 107n
 
   meas tran vsup find v(vdd) at=1n
   let vh = vsup / 2
