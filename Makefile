@@ -18,7 +18,7 @@ CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
 .PHONY: all osdi netlists layout test read signoff crossings mismatch clean
 
-all: osdi netlists spice/array.spice
+all: osdi netlists spice/array.spice layout
 
 # Cell model
 osdi: $(BUILD)/rram.osdi

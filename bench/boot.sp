@@ -67,5 +67,8 @@ while bit < 4
   let bit = bit + 1
 end
 echo "words_ok = $&words_ok"
+
+* Run time, for the run-cost table
+rusage all
 .endc
 .end

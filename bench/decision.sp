@@ -56,6 +56,9 @@ print decision_ns
 meas tran fall_s TRIG v(SAE) VAL=$&half TD=9n RISE=1 TARG v(Q) VAL=$&half TD=9n FALL=1
 let decision_ns = fall_s * 1e9
 print decision_ns
+
+* Run time, for the run-cost table
+rusage all
 .endc
 
 .end

@@ -123,5 +123,8 @@ end
 let wl_ns = rise_worst * 1e9
 let wl_fall_ns = fall_worst * 1e9
 print onehot_ok idle_ok wl_ns wl_fall_ns decoder_ua
+
+* Run time, for the run-cost table
+rusage all
 .endc
 .end

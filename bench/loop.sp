@@ -164,5 +164,8 @@ repeat 2
     set idle = 1
   end
 end
+
+* Run time, for the run-cost table
+rusage all
 .endc
 .end

@@ -9,12 +9,10 @@
 .include ../spice/bias.spice
 .include ../build/netlist/col_mux.spice
 
-.param di       = 0
-.param di_prime = -10u
 
 * Cells of 20 kOhm give 10 uA on both lines at VREF.
 .model cell_20k rram r_low=20k r_high=1meg
-.option klu
+.option klu reltol=1e-3
 
 * ----- supplies, reference and bench drivers ------------------------------
 Vdd     VDD     0       {vdd}
@@ -29,7 +27,7 @@ Xbias   VDDB    0       VREF    VBP     VBN     bias
 * ----- cells and word line -------------------------------------------------
 * Each cell is a 20 kOhm element behind a kit access device, as in the array,
 * so both reads start from idle lines that carry the bleed alone.
-Vwl     WL_IN   0       PWL(0 0 0.05n {vdd} 3.95n {vdd} 4n 0 11.95n 0 12n {vdd} 15.95n {vdd} 16n 0)
+Vwl     WL_IN   0       PWL(0 0 0.05n {vdd} 3.95n {vdd} 4n 0 9.95n 0 10n {vdd} 13.95n {vdd} 14n 0)
 Xwl     WL      WL_IN   VDDD    0       sg13g2_buf_4
 XCwl    WL      0       cparasitic c=20f
 Ncellt  BLT     MIDT    cell_20k state=1
@@ -40,9 +38,15 @@ XCblt   BLT     0       cparasitic c=30f
 XCblc   BLC     0       cparasitic c=30f
 
 * The step dI is split between the lines and flows while the word line is
-* high. The first read primes the latches with di_prime and is not measured.
-Istept  BLT     0       PWL(0 0 0.1n {di_prime/2} 3.95n {di_prime/2} 4.05n 0 12n 0 12.1n {di/2} 15.95n {di/2} 16.05n 0)
-Istepc  BLC     0       PWL(0 0 0.1n {-di_prime/2} 3.95n {-di_prime/2} 4.05n 0 12n 0 12.1n {-di/2} 15.95n {-di/2} 16.05n 0)
+* high. The first read primes the latches with the step of Vprime and is
+* not measured. Both steps are set with alter, so a bisection step needs no
+* new parse of the netlist.
+Vstep   STEP    0       dc 0
+Vprime  PRIME   0       dc -10u
+Vwin    WIN     0       PWL(0 0 10n 0 10.1n 1 13.95n 1 14.05n 0)
+Vwinp   WINP    0       PWL(0 0 0.1n 1 3.95n 1 4.05n 0)
+Bstept  BLT     0       I = (v(PRIME) * v(WINP) + v(STEP) * v(WIN)) / 2
+Bstepc  BLC     0       I = -(v(PRIME) * v(WINP) + v(STEP) * v(WIN)) / 2
 
 * ----- multiplexer, pair 0 selected ----------------------------------------
 Vsel0   SEL0    0       {vdd}
@@ -51,10 +55,10 @@ Xmux    VDD     0       BLT     BLC     BLU0    BLU1    SEL0    SEL1    XT      
 XCblu0  BLU0    0       cparasitic c=30f
 XCblu1  BLU1    0       cparasitic c=30f
 
-* ----- read sequence, E0 at 0 and 12 ns ------------------------------------
-Veq     EQ_IN   0       PWL(0 0 0.95n 0 1n {vdd} 3.95n {vdd} 4n 0 12.95n 0 13n {vdd} 15.95n {vdd} 16n 0)
-Vsae    SAE_IN  0       PWL(0 0 1.95n 0 2n {vdd} 3.95n {vdd} 4n 0 13.95n 0 14n {vdd} 15.95n {vdd} 16n 0)
-Vole    OLE_IN  0       PWL(0 0 1.95n 0 2n {vdd} 3.95n {vdd} 4n 0 13.95n 0 14n {vdd} 15.95n {vdd} 16n 0)
+* ----- read sequence, E0 at 0 and 10 ns ------------------------------------
+Veq     EQ_IN   0       PWL(0 0 0.95n 0 1n {vdd} 3.95n {vdd} 4n 0 10.95n 0 11n {vdd} 13.95n {vdd} 14n 0)
+Vsae    SAE_IN  0       PWL(0 0 1.95n 0 2n {vdd} 3.95n {vdd} 4n 0 11.95n 0 12n {vdd} 13.95n {vdd} 14n 0)
+Vole    OLE_IN  0       PWL(0 0 1.95n 0 2n {vdd} 3.95n {vdd} 4n 0 11.95n 0 12n {vdd} 13.95n {vdd} 14n 0)
 Xeq     EQ_N    EQ_IN   VDDD    0       sg13g2_buf_4
 Xsae    SAE     SAE_IN  VDDD    0       sg13g2_buf_8
 Xole    OLE     OLE_IN  VDDD    0       sg13g2_buf_2
@@ -69,18 +73,17 @@ save v(VDD) v(DOUT) i(Vdd) i(Vddb)
 
 * ----- bisection on dI -----------------------------------------------------
 * DOUT high means the channel read a 1, so the flip point lies below.
-* Nine steps over 16 uA resolve 31 nA.
+* Eight steps over 16 uA resolve 63 nA.
 let lo   = -8u
 let hi   = 8u
 let step = 0
-while step < 9
+while step < 8
   let mid = (lo + hi) / 2
   let prime = mid - 4u
-  alterparam di = $&mid
-  alterparam di_prime = $&prime
-  reset
-  tran 0.1n 17n
-  meas tran dout_v FIND v(DOUT) AT=16.9n
+  alter Vstep dc = $&mid
+  alter Vprime dc = $&prime
+  tran 0.1n 15n
+  meas tran dout_v FIND v(DOUT) AT=14.9n
   let half = v(VDD)[0] / 2
   if dout_v > half
     let hi = mid
@@ -93,13 +96,16 @@ end
 * ----- results -------------------------------------------------------------
 let offset_ua = (lo + hi) / 2 * 1e6
 print offset_ua
-meas tran ibias_s  AVG i(Vddb) FROM=6n TO=12n
-meas tran iidle_s  AVG i(Vdd)  FROM=6n TO=12n
-meas tran iread_s  AVG i(Vdd)  FROM=12n TO=16n
+meas tran ibias_s  AVG i(Vddb) FROM=6n TO=10n
+meas tran iidle_s  AVG i(Vdd)  FROM=6n TO=10n
+meas tran iread_s  AVG i(Vdd)  FROM=10n TO=14n
 let ibias_ua   = -ibias_s * 1e6
 let ichan_idle_ua = -iidle_s * 1e6
 let ichan_read_ua = -iread_s * 1e6
 print ibias_ua ichan_idle_ua ichan_read_ua
+
+* Run time, for the run-cost table
+rusage all
 .endc
 
 .end

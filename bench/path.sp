@@ -21,13 +21,13 @@ Rref  vref_s vref 1k
 * sine that the buffer squares up, which spares the solver four breakpoints
 * a cycle. Its rising edges fall 0.5 ns after each even nanosecond.
 Vclk  clk_s  0 sin({vdd/2} {vdd/2} 500meg 0 0 -90)
-Vrst  rst_s  0 pwl(0 0 3n 0 3.05n {vdd})
-Vreq  req_s  0 pwl(0 0 5n 0 5.05n {vdd})
-Va0   a0_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd} 76n {vdd} 76.05n 0)
-Va1   a1_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd})
-Va2   a2_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd})
-Va3   a3_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd})
-Va4   a4_s   0 pwl(0 0 16n 0 16.05n {vdd} 36n {vdd} 36.05n 0 56n 0 56.05n {vdd} 76n {vdd} 76.05n 0)
+Vrst  rst_s  0 pwl(0 0 1n 0 1.05n {vdd})
+Vreq  req_s  0 pwl(0 0 1.5n 0 1.55n {vdd})
+Va0   a0_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0)
+Va1   a1_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
+Va2   a2_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
+Va3   a3_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
+Va4   a4_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0)
 Xbclk clk   clk_s vddb 0 sg13g2_buf_4
 Xbrst rst_n rst_s vddb 0 sg13g2_buf_1
 Xbreq req   req_s vddb 0 sg13g2_buf_1
@@ -78,13 +78,13 @@ while run < 2
     alterparam background = 15
     reset
   end
-  tran 0.1n 107n
+  tran 0.07n 103n
 
   meas tran vsup find v(vdd) at=1n
   let vh = vsup / 2
 
 * Continuous reads from E0 of the first measured read to E0 of the last
-  meas tran idd_avg avg i(vdd) from=26n to=86n
+  meas tran idd_avg avg i(vdd) from=22n to=82n
   let idd = -idd_avg * 1e6
   if idd > idd_worst
     let idd_worst = idd
@@ -95,7 +95,7 @@ while run < 2
   let k = 1
   foreach w $words
     let word = $w
-    let e0 = 6n + 20n * k
+    let e0 = 2n + 20n * k
     let wordbit0 = word - 2 * floor(word / 2)
     let row = floor(word / 2)
     if word = 31
@@ -182,5 +182,8 @@ echo "vcell_v = $&vcell_low"
 echo "vcell_v = $&vcell_high"
 echo "idd_ua = $&idd_worst"
 echo "vpeak_v = $&vpeak"
+
+* Run time, for the run-cost table
+rusage all
 .endc
 .end

@@ -86,5 +86,8 @@ if k < last & istartup_pct < 1
 else
   echo "bias not at its intended point, or start-up still on"
 end
+
+* Run time, for the run-cost table
+rusage all
 .endc
 .end

@@ -128,3 +128,71 @@ Figures come from the schematic runs named in the datasheet.
        the datasheet states.
      - boot bench: supply ramp, reset released at that limit, first word
        checked. Run in CI at every corner (boot_read).
+   * - R13
+     - A falling word line pulls the node between a high-resistance cell
+       and its access device to -0.26 V, so the cell sees 0.50 V for about
+       0.8 ns; a rising edge lifts it so that cells see -0.25 V and, on the
+       floating unselected pair, -0.32 V.
+     - high
+     - Word-line pull-down of 0.15/2 um (fall of 4 to 8 ns), access drain
+       1 um long, unselected pair opened through a delay cell once the word
+       line is up and held at VSS, reconnected at E8.
+     - cell_peak_voltage (path.vpeak_v, at most 0.25 V) at every corner,
+       the path running to the E0 after its last read. {{R13}}
+   * - R14
+     - The whole .ci/run took 341 CPU minutes, about 170 minutes on 2
+       cores against a limit of 120.
+     - high
+     - KLU in the large benches, a squared-sine bench clock, longer
+       maximum steps where a bench allowed it, nine bisection steps on a
+       shorter sequence, a lumped word-line load in the decoder bench and a
+       shorter clocked tail in the boot bench. No corner, sample, row or
+       read was dropped.
+     - User and system time of one whole .ci/run, in the README with each
+       bench's runs. {{R14}}
+   * - R15
+     - The read voltage at SAE sat 10 mV over its floor at ss_cold and the
+       typical access time 0.15 ns under its stretch goal, on the
+       schematic, while extraction slows the clamp loop.
+     - medium
+     - Bleed of 12 uA, which shrinks the sag at the word-line edge.
+       Read voltage and access time shown at every corner on the schematic
+       and on the extracted channel.
+     - read_voltage and access_time at every corner, both netlists, in the
+       README. {{R15}}
+   * - R16
+     - With only the leaves drawn, a channel that swaps or joins its
+       clamp wires would pass DRC and LVS while the path simulates the
+       hand-written channel.
+     - high
+     - The clamp, preamplifier, latch and the channel that places them
+       are drawn and listed with their layouts; the channel is extracted
+       flat into the path, offset and boot benches.
+     - DRC and LVS of all four cells in signoff/sense_channel.toml; the
+       run's note of schematic cells names none of them. {{R16}}
+   * - R17
+     - The decoder bench stepped the address every 2 ns and the path
+       bench stopped 8 ns after the last E2, so a slow fall failed the one
+       and escaped the other.
+     - medium
+     - Decoder bench on the read cycle (WLEN 4 ns high, 16 ns low, checks
+       just before the next WLEN, fall printed), word lines loaded by their
+       gates and wire; path bench to the E0 after its last read.
+     - decoder_select, decoder_idle and wordline_delay at every corner,
+       wl_fall_ns printed. {{R17}}
+   * - R18
+     - A model that runs the controller as zero-delay RTL misses the
+       clock-to-output delays and lands 15% off the transistors.
+     - medium
+     - The model bench times the synthesised controller's SAE and OLE
+       with the D latch and DOUT buffer in a block deck of its own.
+     - Not built yet: the model is an open item in signoff/pending.
+   * - R19
+     - The loop bench read the OTA headroom from a device inside the
+       clamp, which extraction renumbers.
+     - medium
+     - Benches read node voltages and port currents only; the headroom is
+       the cascode gate's distance to VDD, and G is labelled in the clamp
+       layout.
+     - Every bench ran on the extracted cells at every corner in the whole
+       .ci/run. {{R19}}
