@@ -9,7 +9,7 @@
 
 .param ramp=0.1u release=1.1u
 .param far_word=15 background=5
-.option reltol=1e-3 klu
+.option reltol=5e-4 klu
 
 * Supplies and reference, ramped together
 Vdd   vdd    0 pwl(0 0 {ramp} {vdd})

@@ -86,7 +86,9 @@ def report(outcomes, benches, command):
             "signoff/lovtwin.toml extracted and every other block on its schematic. "
             "Each corner crosses a range of the specification that the signed-off "
             "corners leave at one end. Figures are printed as the benches print "
-            "them, a range where a bench prints a figure more than once.", 76),
+            "them, a range where a bench prints a figure more than once. The "
+            "rows supply_current and access_stretch bind at tt alone, so their "
+            "verdicts at a crossing gate nothing.", 76),
         "",
         "1 Corners",
         "---------",
@@ -106,7 +108,7 @@ def report(outcomes, benches, command):
             code, results, _ = outcomes[corner]
             found = [result for result in results if result[0] == bench]
             if not found:
-                lines.append([corner, "", "no result (run failed, exit %d)" % code] + [""] * (len(FIGURES[bench]) - 1))
+                lines.append([corner, "", "no result (exit %d)" % code] + [""] * (len(FIGURES[bench]) - 1))
             for _, case, pairs in found:
                 lines.append([corner, case or "-"] + [pairs.get(name, "missing") for name in FIGURES[bench]])
         text += table(header, lines)
@@ -131,6 +133,8 @@ def main(argv):
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", default="build/crossings")
     parser.add_argument("--report", default="doc/crossings.rst")
+    parser.add_argument("--from-logs", action="store_true",
+                        help="write the report from the logs of an earlier run")
     parser.add_argument("benches", nargs="*", default=list(FIGURES))
     args = parser.parse_args(argv)
     unknown = [bench for bench in args.benches if bench not in FIGURES]
@@ -139,17 +143,31 @@ def main(argv):
 
     out = Path(args.out)
     outcomes = {}
-    with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
-        for corner, code, stdout in pool.map(lambda c: run(c, args.benches, out), CORNERS):
-            results, rows = parse(stdout, corner)
-            outcomes[corner] = (code, results, rows)
-            print(f"{corner}: exit {code}, {len(results)} results, {len(rows)} rows", flush=True)
+    if args.from_logs:
+        for corner in CORNERS:
+            log = out / f"{corner}.log"
+            if not log.is_file():
+                print(f"crossings.py: no log {log}", file=sys.stderr)
+                return 1
+            results, rows = parse(log.read_text(), corner)
+            outcomes[corner] = (0 if results else 1, results, rows)
+    else:
+        with concurrent.futures.ThreadPoolExecutor(args.jobs) as pool:
+            for corner, code, stdout in pool.map(lambda c: run(c, args.benches, out), CORNERS):
+                results, rows = parse(stdout, corner)
+                outcomes[corner] = (code, results, rows)
+                print(f"{corner}: exit {code}, {len(results)} results, {len(rows)} rows", flush=True)
 
     command = "make crossings"
     Path(args.report).write_text(report(outcomes, args.benches, command))
-    failed = [corner for corner, (code, results, _) in outcomes.items() if code != 0 or not results]
+    # A missed row is a result to record, a run with no figures is a failure
+    for corner, (_, _, rows) in outcomes.items():
+        for name, status, _ in rows:
+            if not status.startswith("met"):
+                print(f"{corner}: {name} {status}")
+    failed = [corner for corner, (_, results, _) in outcomes.items() if not results]
     if failed:
-        print("runs that failed: " + " ".join(failed), file=sys.stderr)
+        print("runs that printed no figures: " + " ".join(failed), file=sys.stderr)
         return 1
     return 0
 

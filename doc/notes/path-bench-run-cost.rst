@@ -1,0 +1,33 @@
+Path bench too slow for the run-cost budget
+===========================================
+
+A path run took 11 CPU minutes at tt with the first circuit and 15.6 with
+the read-disturb fix, against 4.5 in the run-cost budget, and the whole
+sign-off run took 341 CPU minutes.
+
+Cause: the path holds about 2,000 PSP devices (the controller alone 688),
+and every clock edge costs about ten time points of five to eight Newton
+iterations each, so the device evaluation sets the time. The extracted
+channel adds its split fingers and about 2,100 wiring capacitors, about
+12% more.
+
+Attempts, each a trial run of the path deck at tt, 46 ns or whole:
+
+1. KLU as the linear solver. Figures unchanged to the last digit, run time
+   down by about 40%. Kept in every bench that holds a channel.
+2. Looser time-step control. chgtol=1e-13 cut the time points by a
+   quarter but moved the access time by 90 ps and the supply current by
+   20 uA, trtol=20 and reltol=2e-3 moved them by 30 to 50 ps and 10 uA,
+   and a larger maximum step raised the iterations a point to 30. None
+   kept. A run at reltol=1e-4 sits within 30 ps and 5 uA of the kept
+   reltol=1e-3.
+3. The bench clock as a sine squared by the kit buffer, which removes four
+   breakpoints a cycle: about 10% faster, figures within 5 ps. Kept.
+4. A kit clock gate on the ten controller registers that change only at
+   E0, E1, E2 and E8. It saved 14 uA but made the run no faster, since the
+   counter and the clock buffer still switch at every edge. Not kept.
+
+The path bench now also starts its first read at 2.5 ns. A path run on the
+extracted channel takes about 9 CPU minutes at tt with six other runs on
+the machine (`signoff sim signoff/lovtwin.toml path --corner tt`), still
+twice its budget. The run-cost figures of the whole run are in the README.
