@@ -7,14 +7,25 @@
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
 
-.param ramp=0.1u release=1.1u
+.param release=1.1u
 .param far_word=15 background=5
 .option reltol=5e-4 klu
 
 * Supplies and reference, ramped together
-Vdd   vdd    0 pwl(0 0 {ramp} {vdd})
-Vbch  vddb   0 pwl(0 0 {ramp} {vdd})
-Vref  vref_s 0 pwl(0 0 {ramp} {vref})
+* The ramp is drawn in 2 ns segments, so the solver restarts its step at each
+* corner point. With one straight segment and a 5 ns step limit, runs at tt
+* and fs_cold stopped at about 0.45 V with 'timestep too small'.
+Vramp ramp   0 pwl(
++ 0n 0 2n 0.02 4n 0.04 6n 0.06 8n 0.08 10n 0.1 12n 0.12 14n 0.14 16n 0.16
++ 18n 0.18 20n 0.2 22n 0.22 24n 0.24 26n 0.26 28n 0.28 30n 0.3 32n 0.32
++ 34n 0.34 36n 0.36 38n 0.38 40n 0.4 42n 0.42 44n 0.44 46n 0.46 48n 0.48
++ 50n 0.5 52n 0.52 54n 0.54 56n 0.56 58n 0.58 60n 0.6 62n 0.62 64n 0.64
++ 66n 0.66 68n 0.68 70n 0.7 72n 0.72 74n 0.74 76n 0.76 78n 0.78 80n 0.8
++ 82n 0.82 84n 0.84 86n 0.86 88n 0.88 90n 0.9 92n 0.92 94n 0.94 96n 0.96
++ 98n 0.98 100n 1)
+Bdd   vdd    0 V = v(ramp) * vdd
+Bbch  vddb   0 V = v(ramp) * vdd
+Bref  vref_s 0 V = v(ramp) * vref
 Rref  vref_s vref 1k
 
 * Clock, reset, request and address through kit buffers

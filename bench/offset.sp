@@ -73,11 +73,11 @@ save v(VDD) v(DOUT) i(Vdd) i(Vddb)
 
 * ----- bisection on dI -----------------------------------------------------
 * DOUT high means the channel read a 1, so the flip point lies below.
-* Eight steps over 16 uA resolve 63 nA.
+* Seven steps over 16 uA resolve 125 nA.
 let lo   = -8u
 let hi   = 8u
 let step = 0
-while step < 8
+while step < 7
   let mid = (lo + hi) / 2
   let prime = mid - 4u
   alter Vstep dc = $&mid

@@ -9,7 +9,7 @@
 .include ../spice/lovtwin.spice
 
 .param far_word=15 background=0
-.option reltol=1e-3 klu
+.option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu
 
 * Supplies, macro apart from the bench's own gates
 Vdd   vdd  0 {vdd}

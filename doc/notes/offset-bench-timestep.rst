@@ -14,5 +14,16 @@ Fix: the offset deck uses reltol=5e-4, which kept most of the saving
 
 The boot bench met the same stop at VREF during the supply ramp at
 ss_cold with reltol=1e-3 and the default solver, and ran with KLU only by
-chance. It now uses reltol=5e-4 with KLU as well (trial runs of the boot
-deck at ss_cold).
+chance. At reltol=5e-4 with KLU it then stopped in the whole sign-off run
+at tt and fs_cold, at about 0.45 V on the ramp (40.6 ns at tt), always at
+the same instant for the same settings. Neither a higher iteration limit
+(itl4=50), rshunt=1e12 nor gmin=1e-11 moved the stop, the trapezoidal
+method moved it to ss_cold, and a 1 ns step limit or the first-order
+method ran at every corner at 1.6 to 3.3 times the cost.
+
+Fix: the ramp is a piecewise-linear source of 2 ns segments feeding the
+supplies and VREF, so the solver restarts its step at every segment while
+the supply rises and still takes long steps during the 1 us wait. Trial
+runs of the boot deck ran at all five corners with reltol=5e-4 and KLU,
+88 to 95 CPU seconds each with four other runs on the machine (1 ns
+segments also ran, at about 100 s).

@@ -27,6 +27,17 @@ Attempts, each a trial run of the path deck at tt, 46 ns or whole:
    E0, E1, E2 and E8. It saved 14 uA but made the run no faster, since the
    counter and the clock buffer still switch at every edge. Not kept.
 
+5. Newton tolerances vntol=1e-4 and abstol=1e-9 (one pattern of the path
+   deck at tt, ngspice alone): transient iterations down from 10,603 to
+   10,227 and the run 2% shorter, every figure unchanged to 1e-5. Kept.
+6. The trapezoidal method (same trial): 15% shorter, but the access time
+   85 ps later and the peak cell voltage 3 mV higher than with gear at
+   either tolerance. Not kept.
+
+The device load takes 241 s of the 271 s of a pattern's transient, about
+23 ms an iteration for some 2,000 PSP devices, so no solver setting left
+can bring the run near its budget.
+
 The path bench now also starts its first read at 2.5 ns. A path run on the
 extracted channel takes about 9 CPU minutes at tt with six other runs on
 the machine (`signoff sim signoff/lovtwin.toml path --corner tt`), still
