@@ -16,7 +16,10 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
-.PHONY: all osdi netlists layout test read signoff crossings mismatch clean
+# Read-path model for the controller benches, or their stand-in until it lands
+MODEL_SV := $(firstword $(wildcard model/lovtwin_model.sv) tests/logic/stand_in_model.sv)
+
+.PHONY: all osdi netlists layout test logic read signoff crossings mismatch clean
 
 all: osdi netlists spice/array.spice layout
 
@@ -68,7 +71,14 @@ $(BUILD) $(NETLIST) $(BUILD)/layout:
 test: all
 	verilator --lint-only -Wall rtl/read_ctrl.sv
 	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp rtl/read_ctrl.sv
+	verilator --lint-only --timing --top-module read_tb $(MODEL_SV) rtl/read_ctrl.sv tests/logic/read_tb.sv
+	iverilog -g2012 -s read_tb -o $(BUILD)/read_tb.vvp $(MODEL_SV) rtl/read_ctrl.sv tests/logic/read_tb.sv
+	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp $(MODEL_SV) rtl/read_ctrl.sv tests/logic/reset_tb.sv
 	$(PYTHON) -m pytest -q tests
+
+# Controller benches, Verilator and Icarus
+logic:
+	tests/logic/run.sh
 
 read: all
 	signoff sim $(CONFIG) path --corner tt --samples 0 -j 1
