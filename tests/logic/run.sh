@@ -25,7 +25,7 @@ total=0
 # Result line of one bench: failures added to the total
 collect() {
     local simulator=$1 top=$2 log=$3 line
-    grep '^FAIL' "$log" | head -n 20 | sed "s/^/$simulator $top: /" || true
+    grep '^FAIL' "$log" | head -n 5 | sed "s/^/$simulator $top: /" || true
     line=$(grep -E "^RESULT $top failures [0-9]+" "$log" | tail -n 1) || {
         echo "$simulator $top stopped before its result line; see $log" >&2
         tail -n 5 "$log" >&2
