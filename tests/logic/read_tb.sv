@@ -5,12 +5,12 @@
 
 module read_tb;
 
-    localparam real HALF_NS   = 1.0;
-    localparam real SAMPLE_NS = 0.75;
-    localparam real R_LOW     = 10.0e3;
-    localparam real R_HIGH    = 1.0e6;
-    localparam int  SHOWN     = 20;
-    localparam int  PATTERNS  = 7;
+    localparam real HALF_NS       = 1.0;
+    localparam real SAMPLE_NS     = 0.75;
+    localparam real R_LOW         = 10.0e3;
+    localparam real R_HIGH        = 1.0e6;
+    localparam int  SHOWN         = 20;
+    localparam int  PATTERNS      = 7;
     localparam int  RANDOM_CYCLES = 3000;
 
     logic       CLK   = 1'b0;
