@@ -1,0 +1,40 @@
+# ---------------------------------------------------------------------------
+# config.mk   read_ctrl through the stock OpenROAD flow
+# ---------------------------------------------------------------------------
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+PDK_ROOT ?= /opt/pdk
+KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
+
+# Design
+export DESIGN_NAME        = read_ctrl
+export PLATFORM           = ihp-sg13g2
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/read_ctrl.sv
+export SDC_FILE           = $(FLOW_DIR)/read_ctrl.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# Timing corners, from the kit's own Liberty
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
+export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
+
+# Floorplan and placement
+# The stock grid needs a core over 54 um wide for its TopMetal1 straps
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY     = 0.60
+
+# Liberty's fanout limit of 8 holds on the clock tree too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Repair
+export HOLD_SLACK_MARGIN = 0.05
+
+# Fillers only, since decap cells placed after detailed routing break its rules
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+# Run
+export NUM_CORES := $(shell n=$$(nproc); echo $$(( n < 2 ? n : 2 )))
+export OR_SEED    = 1
