@@ -87,5 +87,10 @@ mismatch: all
 	signoff sim $(CONFIG) offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch/offset
 	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch/path
 
+# Controller through the stock OpenROAD flow, its slack, violations and area
+.PHONY: flow
+flow:
+	flow/run.sh $(BUILD)/flow
+
 clean:
 	rm -rf $(BUILD)
