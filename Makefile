@@ -94,13 +94,13 @@ crossings: all
 # Outside CI: a longer mismatch run under another seed
 MISMATCH_SEED ?= 7
 mismatch: all
-	signoff sim $(CONFIG) offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch/offset
-	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) --out $(BUILD)/mismatch/path
-
-# Controller through the stock OpenROAD flow, its slack, violations and area
-.PHONY: flow
-flow:
-	flow/run.sh $(BUILD)/flow
+	mkdir -p $(BUILD)/mismatch
+	status=0; \
+	signoff sim $(CONFIG) offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j $(JOBS) \
+	    --out $(BUILD)/mismatch/offset > $(BUILD)/mismatch/offset.log 2>&1 || status=1; \
+	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) \
+	    --out $(BUILD)/mismatch/path > $(BUILD)/mismatch/path.log 2>&1 || status=1; \
+	tail -n 4 $(BUILD)/mismatch/offset.log $(BUILD)/mismatch/path.log; exit $$status
 
 clean:
 	rm -rf $(BUILD)
