@@ -19,7 +19,7 @@ CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 # Read-path model for the controller benches, or their stand-in until it lands
 MODEL_SV := $(firstword $(wildcard model/lovtwin_model.sv) tests/logic/stand_in_model.sv)
 
-.PHONY: all osdi netlists layout test logic read signoff crossings mismatch clean
+.PHONY: all osdi netlists layout test logic read signoff crossings mismatch noise clean
 
 all: osdi netlists spice/array.spice layout
 
@@ -101,6 +101,15 @@ mismatch: all
 	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) \
 	    --out $(BUILD)/mismatch/path > $(BUILD)/mismatch/path.log 2>&1 || status=1; \
 	tail -n 4 $(BUILD)/mismatch/offset.log $(BUILD)/mismatch/path.log; exit $$status
+
+# Outside CI: channel noise estimate at typical, from .noise
+noise: osdi netlists
+	mkdir -p $(BUILD)/noise
+	cp $(PDK_ROOT)/$(PDK)/libs.tech/ngspice/.spiceinit $(BUILD)/noise/
+	echo "osdi '$(CURDIR)/$(BUILD)/rram.osdi'" >> $(BUILD)/noise/.spiceinit
+	cd $(BUILD)/noise && ngspice -b $(CURDIR)/bench/noise.sp > noise.log 2>&1 || { cat noise.log; exit 1; }
+	grep -E "^(zt_kohm|f3db_hz|in_1meg_pa|in_100meg_pa|vout_rms_mv|in_rms_na) =" $(BUILD)/noise/noise.log | tee $(BUILD)/noise/figures.txt
+	test $$(wc -l < $(BUILD)/noise/figures.txt) -eq 6
 
 clean:
 	rm -rf $(BUILD)
