@@ -1,0 +1,96 @@
+* model control deck: controller outputs through their buffers, word line
+* ---------------------------------------------------------------------------
+* control.sp   SAE, OLE and word-line delays after the clock edge
+* ---------------------------------------------------------------------------
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+
+.option klu reltol=1e-3
+
+* ----- word-line load ------------------------------------------------------
+* Sixteen access gates behind the line's 32 Ohm and 6.4 fF, as in the
+* decoder bench
+.subckt wordline_load WL FAR VSS
+Rw  WL  FAR 32
+XCw FAR VSS cparasitic c=6.4f
+XMg VSS FAR VSS VSS sg13_lv_nmos w=16u l=0.13u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
+.ends wordline_load
+
+* ----- supplies ------------------------------------------------------------
+Vdd     vdd     0       {vdd}
+Vbch    vddb    0       {vdd}
+
+* ----- clock, reset, request and address through kit buffers ---------------
+* The same squared sine as the path bench, rising 0.5 ns after each even
+* nanosecond. Word 31 is read at E0 = 2.5 ns and SAE rises at E1.
+Vclk    clk_s   0       sin({vdd/2} {vdd/2} 500meg 0 0 -90)
+Vrst    rst_s   0       pwl(0 0 1n 0 1.05n {vdd})
+Xbclk   clk     clk_s   vddb    0       sg13g2_buf_4
+Xbrst   rst_n   rst_s   vddb    0       sg13g2_buf_1
+Xbreq   req     vddb    vddb    0       sg13g2_buf_1
+Xba     addr    vddb    vddb    0       sg13g2_buf_1
+
+Xctrl   vdd 0 clk rst_n req addr addr addr addr addr ra0 ra1 ra2 ra3
++       wlen sel0 sel1 eq_n sae ole valid read_ctrl
+
+* ----- control line drivers, as in the top level ---------------------------
+Xdsae   sae_d   sae     vdd     0       sg13g2_buf_8
+Xdole   ole_d   ole     vdd     0       sg13g2_buf_2
+
+* ----- loads: four latches on SAE, four D latches on OLE --------------------
+Xl0     vdd 0 vdd 0 sae_d q0 qb0 sense_latch
+Xl1     vdd 0 vdd 0 sae_d q1 qb1 sense_latch
+Xl2     vdd 0 vdd 0 sae_d q2 qb2 sense_latch
+Xl3     vdd 0 vdd 0 sae_d q3 qb3 sense_latch
+Xh0     qh0 q0 ole_d vdd 0 sg13g2_dlhq_1
+Xh1     qh1 q1 ole_d vdd 0 sg13g2_dlhq_1
+Xh2     qh2 q2 ole_d vdd 0 sg13g2_dlhq_1
+Xh3     qh3 q3 ole_d vdd 0 sg13g2_dlhq_1
+
+* ----- decoder and word lines ----------------------------------------------
+Xdec    vdd 0 ra0 ra1 ra2 ra3 wlen
++       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 row_decoder
+Xw0     wl0  far0  0 wordline_load
+Xw1     wl1  far1  0 wordline_load
+Xw2     wl2  far2  0 wordline_load
+Xw3     wl3  far3  0 wordline_load
+Xw4     wl4  far4  0 wordline_load
+Xw5     wl5  far5  0 wordline_load
+Xw6     wl6  far6  0 wordline_load
+Xw7     wl7  far7  0 wordline_load
+Xw8     wl8  far8  0 wordline_load
+Xw9     wl9  far9  0 wordline_load
+Xw10    wl10 far10 0 wordline_load
+Xw11    wl11 far11 0 wordline_load
+Xw12    wl12 far12 0 wordline_load
+Xw13    wl13 far13 0 wordline_load
+Xw14    wl14 far14 0 wordline_load
+Xw15    wl15 far15 0 wordline_load
+
+.control
+save v(vdd) v(clk) v(sae_d) v(ole_d) v(far15)
+tran 10p 5.5n
+let half = v(vdd)[0] / 2
+let e0 = -1
+let e1 = -1
+let wl_at = -1
+let sae_at = -1
+let ole_at = -1
+meas tran e0 when v(clk)=$&half rise=1 td=2n
+meas tran e1 when v(clk)=$&half rise=1 td=4n
+meas tran wl_at when v(far15)=$&half rise=1 td=2n
+meas tran sae_at when v(sae_d)=$&half rise=1 td=4n
+meas tran ole_at when v(ole_d)=$&half rise=1 td=4n
+let wordline_delay_s = wl_at - e0
+let sae_delay_s = sae_at - e1
+let ole_delay_s = ole_at - e1
+let clock_period_s = e1 - e0
+echo "wordline_delay_s = $&wordline_delay_s"
+echo "sae_delay_s = $&sae_delay_s"
+echo "ole_delay_s = $&ole_delay_s"
+echo "clock_period_s = $&clock_period_s"
+
+* Run time
+rusage all
+.endc
+.end
