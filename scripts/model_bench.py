@@ -35,8 +35,8 @@ SMALL_INPUT_V = 5e-3
 # ngspice lines that make a run worthless
 NGSPICE_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|simulation\(s\) aborted|"
                            r"Timestep too small|no such vector|Undefined parameter|"
-                           r"Unable to open|is not a valid .* line|failed!?\s*$", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+                           r"Unable to open|is not a valid .* line|^\s*\.?meas\w*\s.*failed!")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)\s*$")
 SPICE_SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
                 "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -237,8 +237,8 @@ def main():
         cpu = {}
         channel, cpu["channel"] = simulate("channel", (
             "preamp_gain_ohm", "latch_common_v", "channel_offset_a", "offset_edge_a", "preamp_swing_v",
-            "latch_high_v", "latch_low_v", "dout_rise_delay_s", "dout_fall_delay_s", "clamp_tau_s", "vclamp_v", "r_access_ohm",
-            "r_off_ohm"), folder, header, netlist)
+            "latch_high_v", "latch_low_v", "dout_rise_delay_s", "dout_fall_delay_s", "clamp_tau_s",
+            "vclamp_v", "r_access_ohm", "r_off_ohm"), folder, header, netlist)
         latch, cpu["latch"] = simulate("latch", (
             "decision_small_rise_s", "decision_small_fall_s", "decision_large_rise_s",
             "decision_large_fall_s"), folder, header, netlist,
@@ -248,7 +248,7 @@ def main():
             "wordline_delay_s", "sae_delay_s", "ole_delay_s"), folder, header, netlist)
 
         values = parameters(channel, control, latch, gen_array.R_SEGMENT, allowance_a)
-        parameter_file = folder / "model.params"
+        parameter_file = folder.parent / "model.params"
         write_parameters(parameter_file, values, corner)
         figures, where, cpu["model"] = run_model(folder, parameter_file, r_low, r_high)
     except BenchError as error:

@@ -118,7 +118,7 @@ let offset_edge_a = 0
 while run < 2
   let current = step * (1 - 2 * run)
   alter Vstep dc = $&current
-  tran 10p 5n
+  tran 20p 5n
   let half = v(VDD)[0] / 2
   let sae_at = -1
   meas tran sae_at when v(SAE)=$&half rise=1
@@ -143,7 +143,7 @@ let bisection = 0
 while bisection < 6
   let middle = (low + high) / 2
   alter Vstep dc = $&middle
-  tran 10p 5n
+  tran 20p 5n
   meas tran dout_end find v(DOUT) at=4.9n
   if dout_end > half
     let high = middle
@@ -161,7 +161,7 @@ echo "offset_edge_a = $&offset_edge_a"
 alter Vstep dc = 0
 alter Vena dc = 0
 alter Venb dc = 1
-tran 10p 16n
+tran 20p 16n
 let half = v(VDD)[0] / 2
 meas tran wl_at when v(WLB)=$&half rise=1
 meas tran sae_at when v(SAE)=$&half rise=1
@@ -186,10 +186,7 @@ let clamp_tau_s = int_at - wl_at
 meas tran vclamp_v avg v(BLT) from=9.5n to=9.9n
 meas tran mid_on avg v(xcellt.mid) from=9.5n to=9.9n
 meas tran cell_on avg i(Vslt) from=9.5n to=9.9n
-meas tran mid_off avg v(xofft.mid) from=9.5n to=9.9n
-meas tran cell_off avg i(Vslo) from=9.5n to=9.9n
 let r_access_ohm = mid_on / cell_on
-let r_off_ohm = mid_off / cell_off
 
 echo "preamp_swing_v = $&preamp_swing_v"
 echo "latch_high_v = $&outp_read"
@@ -199,8 +196,16 @@ echo "dout_fall_delay_s = $&dout_fall_delay_s"
 echo "clamp_tau_s = $&clamp_tau_s"
 echo "vclamp_v = $&vclamp_v"
 echo "r_access_ohm = $&r_access_ohm"
+
+* ----- access device off ---------------------------------------------------
+* Its current at -40 C lies in femtoamperes, far below the transient's
+* tolerance, so it comes from an operating point at a tight one.
+option abstol=1e-18
+op
+let r_off_ohm = v(xofft.mid) / i(Vslo)
+let off_current_a = i(Vslo)
 echo "r_off_ohm = $&r_off_ohm"
-echo "off_current_a = $&cell_off"
+echo "off_current_a = $&off_current_a"
 
 * Run time
 rusage all

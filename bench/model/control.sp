@@ -22,9 +22,10 @@ Vbch    vddb    0       {vdd}
 
 * ----- clock, reset, request and address through kit buffers ---------------
 * The same squared sine as the path bench, rising 0.5 ns after each even
-* nanosecond. Word 31 is read at E0 = 2.5 ns and SAE rises at E1.
+* nanosecond. Reset ends just before the first edge, which reads word 31
+* (E0), and SAE rises at the next (E1).
 Vclk    clk_s   0       sin({vdd/2} {vdd/2} 500meg 0 0 -90)
-Vrst    rst_s   0       pwl(0 0 1n 0 1.05n {vdd})
+Vrst    rst_s   0       pwl(0 0 0.1n 0 0.15n {vdd})
 Xbclk   clk     clk_s   vddb    0       sg13g2_buf_4
 Xbrst   rst_n   rst_s   vddb    0       sg13g2_buf_1
 Xbreq   req     vddb    vddb    0       sg13g2_buf_1
@@ -69,18 +70,18 @@ Xw15    wl15 far15 0 wordline_load
 
 .control
 save v(vdd) v(clk) v(sae_d) v(ole_d) v(far15)
-tran 10p 5.5n
+tran 20p 3.8n
 let half = v(vdd)[0] / 2
 let e0 = -1
 let e1 = -1
 let wl_at = -1
 let sae_at = -1
 let ole_at = -1
-meas tran e0 when v(clk)=$&half rise=1 td=2n
-meas tran e1 when v(clk)=$&half rise=1 td=4n
-meas tran wl_at when v(far15)=$&half rise=1 td=2n
-meas tran sae_at when v(sae_d)=$&half rise=1 td=4n
-meas tran ole_at when v(ole_d)=$&half rise=1 td=4n
+meas tran e0 when v(clk)=$&half rise=1
+meas tran e1 when v(clk)=$&half rise=2
+meas tran wl_at when v(far15)=$&half rise=1
+meas tran sae_at when v(sae_d)=$&half rise=1
+meas tran ole_at when v(ole_d)=$&half rise=1
 let wordline_delay_s = wl_at - e0
 let sae_delay_s = sae_at - e1
 let ole_delay_s = ole_at - e1
