@@ -16,7 +16,7 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
-.PHONY: all osdi netlists layout test read signoff crossings mismatch clean
+.PHONY: all osdi netlists layout test read model signoff crossings mismatch clean
 
 all: osdi netlists spice/array.spice layout
 
@@ -65,13 +65,22 @@ $(BUILD) $(NETLIST) $(BUILD)/layout:
 	mkdir -p $@
 
 # Tests and runs
+MODEL_SOURCES := model/lovtwin_model.sv rtl/read_ctrl.sv
+
 test: all
 	verilator --lint-only -Wall rtl/read_ctrl.sv
 	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp rtl/read_ctrl.sv
+	verilator --lint-only -Wall --timing $(MODEL_SOURCES)
+	verilator --lint-only -Wall --timing --top-module lovtwin_model_tb model/lovtwin_model_tb.sv $(MODEL_SOURCES)
+	iverilog -g2012 -o $(BUILD)/lovtwin_model.vvp model/lovtwin_model_tb.sv $(MODEL_SOURCES)
 	$(PYTHON) -m pytest -q tests
 
 read: all
 	signoff sim $(CONFIG) path --corner tt --samples 0 -j 1
+
+# Model from its block decks at typical
+model: all
+	signoff sim $(CONFIG) model --corner tt
 
 signoff: all
 	signoff run $(CONFIG)
