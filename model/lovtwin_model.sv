@@ -145,7 +145,7 @@ module lovtwin_model (
     // ----- Cells -------------------------------------------------------------
     real cell_ohms  [ROWS][COLUMNS];
     bit  cell_given [ROWS][COLUMNS];
-    bit  loaded;
+    bit  cell_by_task [ROWS][COLUMNS];
 
     // ----- Text input --------------------------------------------------------
     // Words of the last line split, beyond the first MAX_WORDS only counted
@@ -278,8 +278,10 @@ module lovtwin_model (
                 if (!ok || !(value > 0.0 && value < 1.0e30))
                     $fatal(1, "lovtwin_model: %s: row %0d, column %0d is no resistance: '%s'", file,
                            row, column, words[column]);
-                cell_ohms[row][column]  = value;
-                cell_given[row][column] = 1'b1;
+                if (!cell_by_task[row][column]) begin
+                    cell_ohms[row][column]  = value;
+                    cell_given[row][column] = 1'b1;
+                end
             end
             if (word_count > COLUMNS)
                 $fatal(1, "lovtwin_model: %s: row %0d holds more than %0d values", file, row, COLUMNS);
@@ -291,8 +293,8 @@ module lovtwin_model (
     endtask
 
     // ----- Loading ------------------------------------------------------------
-    // The files are read at time 0, so a bench sets cells after that, and
-    // the cell file gives way to set_cell.
+    // The files are read at time 0. A cell that a bench sets keeps its value
+    // whether the bench comes first or not.
     initial begin : load
         string file;
         if (!$value$plusargs("params=%s", file))
@@ -300,19 +302,17 @@ module lovtwin_model (
         read_parameters(file);
         if ($value$plusargs("cells=%s", file))
             read_cells(file);
-        loaded = 1'b1;
     end
 
     task automatic set_cell(input int row, input int column, input real ohms);
-        if (!loaded)
-            $fatal(1, "lovtwin_model: set_cell at time 0, before the model read its files");
         if (row < 0 || row >= ROWS || column < 0 || column >= COLUMNS)
             $fatal(1, "lovtwin_model: set_cell: no cell at row %0d, column %0d", row, column);
         if (!(ohms > 0.0 && ohms < 1.0e30))
             $fatal(1, "lovtwin_model: set_cell: row %0d, column %0d is no resistance: %g", row,
                    column, ohms);
-        cell_ohms[row][column]  = ohms;
-        cell_given[row][column] = 1'b1;
+        cell_ohms[row][column]    = ohms;
+        cell_given[row][column]   = 1'b1;
+        cell_by_task[row][column] = 1'b1;
     endtask
 
     task automatic check_cells;
