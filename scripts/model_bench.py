@@ -2,12 +2,11 @@
 # ---------------------------------------------------------------------------
 # model_bench.py   block decks, parameter file and the read-path model
 # ---------------------------------------------------------------------------
-"""Simulate the model's block decks at one corner, then run the model.
+"""Simulate the model's block decks at one corner, write its parameters and run it.
 
-Runs as the command of the sign-off bench `model`. The decks in bench/model
-are written into $SIGNOFF_DIR with the corner's header and netlist, the
-parameter file is written beside them, and the model runs in Icarus. Only
-the model's figures reach standard output.
+Only the model's figures go to standard output, since the sign-off command
+judges every 'name = value' line there. Deck and model logs stay in
+$SIGNOFF_DIR/model.
 """
 
 import math
