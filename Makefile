@@ -16,10 +16,7 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
-# Read-path model for the controller benches, or their stand-in until it lands
-MODEL_SV := $(firstword $(wildcard model/lovtwin_model.sv) tests/logic/stand_in_model.sv)
-
-.PHONY: all osdi netlists layout test logic read signoff crossings mismatch noise clean
+.PHONY: all osdi netlists layout test logic read model signoff crossings mismatch noise clean
 
 all: osdi netlists spice/array.spice layout
 
@@ -68,12 +65,17 @@ $(BUILD) $(NETLIST) $(BUILD)/layout:
 	mkdir -p $@
 
 # Tests and runs
+MODEL_SOURCES := model/lovtwin_model.sv rtl/read_ctrl.sv
+
 test: all
 	verilator --lint-only -Wall rtl/read_ctrl.sv
 	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp rtl/read_ctrl.sv
-	verilator --lint-only --timing --top-module read_tb $(MODEL_SV) rtl/read_ctrl.sv tests/logic/read_tb.sv
-	iverilog -g2012 -s read_tb -o $(BUILD)/read_tb.vvp $(MODEL_SV) rtl/read_ctrl.sv tests/logic/read_tb.sv
-	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp $(MODEL_SV) rtl/read_ctrl.sv tests/logic/reset_tb.sv
+	verilator --lint-only --timing --top-module read_tb model/lovtwin_model.sv rtl/read_ctrl.sv tests/logic/read_tb.sv
+	iverilog -g2012 -s read_tb -o $(BUILD)/read_tb.vvp model/lovtwin_model.sv rtl/read_ctrl.sv tests/logic/read_tb.sv
+	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp model/lovtwin_model.sv rtl/read_ctrl.sv tests/logic/reset_tb.sv
+	verilator --lint-only -Wall --timing $(MODEL_SOURCES)
+	verilator --lint-only -Wall --timing --top-module lovtwin_model_tb model/lovtwin_model_tb.sv $(MODEL_SOURCES)
+	iverilog -g2012 -o $(BUILD)/lovtwin_model.vvp model/lovtwin_model_tb.sv $(MODEL_SOURCES)
 	$(PYTHON) -m pytest -q tests
 
 # Controller benches, Verilator and Icarus
@@ -82,6 +84,10 @@ logic:
 
 read: all
 	signoff sim $(CONFIG) path --corner tt --samples 0 -j 1
+
+# Model from its block decks at typical
+model: all
+	signoff sim $(CONFIG) model --corner tt
 
 signoff: all
 	signoff run $(CONFIG)

@@ -37,6 +37,12 @@ module reset_tb;
     int failures = 0;
     int checks   = 0;
     logic armed  = 1'b0;
+    logic read_closed = 1'b0;
+
+    // DOUT comes from the kit D latch, which reset leaves alone, so it is
+    // held from the last read and undefined until the first read closes.
+    always @(posedge VALID)
+        read_closed = 1'b1;
 
     task automatic known(input string name, input logic [3:0] value);
         checks++;
@@ -56,7 +62,8 @@ module reset_tb;
         known("read_ctrl SAE",   {3'b0, ctrl_sae});
         known("read_ctrl OLE",   {3'b0, ctrl_ole});
         known("read_ctrl VALID", {3'b0, ctrl_valid});
-        known("model DOUT",      DOUT);
+        if (read_closed)
+            known("model DOUT",  DOUT);
         known("model VALID",     {3'b0, VALID});
         known("model RA",        RA);
         known("model WLEN",      {3'b0, WLEN});
@@ -121,7 +128,7 @@ module reset_tb;
         RST_N = 1'b1;
         step(6);
 
-        if (checks < 17 * 60) begin
+        if (checks < 16 * 60) begin
             failures++;
             $display("FAIL only %0d checks were made", checks);
         end

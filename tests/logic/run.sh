@@ -4,18 +4,17 @@
 # ---------------------------------------------------------------------------
 # Arguments are passed to every simulation as plusargs. The total number of
 # failures is printed as "failures = N". A bench that cannot be built, stops
-# early or prints no result makes the script exit non-zero.
+# early or prints no result makes the script exit non-zero. The model runs
+# with the hand-set parameters of tests/cases/model.params, since these
+# benches check the sequence and the data, not the analog figures.
 set -euo pipefail
 
 bench=tests/logic
 work=${SIGNOFF_DIR:-build/logic}
-plusargs=("$@")
+plusargs=(+params=tests/cases/model.params "$@")
 mkdir -p "$work"
 
-# Model, or the stand-in until it lands
 model=model/lovtwin_model.sv
-[[ -f $model ]] || model=$bench/stand_in_model.sv
-echo "model: $model"
 # The controller has no timescale of its own and takes the model's, which
 # Verilator requires of a design where other modules carry one.
 sources=("$model" rtl/read_ctrl.sv)
