@@ -454,7 +454,7 @@ module lovtwin_model (
                                 output int worst_data, output logic [3:0] worst_background,
                                 output real worst_time_s);
         int  row, true_column;
-        real time_s, drift, share, difference, margin;
+        real time_s, drift, share, difference, margin, step_worst;
         real low [ROWS];
         real high [ROWS];
         real selected_difference [2];
@@ -476,6 +476,7 @@ module lovtwin_model (
             /*verilator unroll_disable*/
             time_s = DRIFT_START_S * $pow(DRIFT_END_S / DRIFT_START_S, real'(step) / DRIFT_STEPS);
             drift  = $pow(time_s / DRIFT_START_S, DRIFT_EXPONENT);
+            step_worst = 1.0e30;
 
             for (int word = 0; word < 2 * ROWS; word++) begin
                 /*verilator unroll_disable*/
@@ -514,6 +515,8 @@ module lovtwin_model (
                             difference = selected_difference[data]
                                        + leakage_difference[(background >> bit_index) & 1];
                             margin = margin_a(difference, data[0]) * 1.0e6;
+                            if (margin < step_worst)
+                                step_worst = margin;
                             if (margin < worst_ua) begin
                                 worst_ua         = margin;
                                 worst_word       = word;
@@ -526,6 +529,9 @@ module lovtwin_model (
                     end
                 end
             end
+
+            // Worst margin at each drift time, for the datasheet's curve
+            $display("drift_margin t_s = %.4g margin_ua = %.4f", time_s, step_worst);
         end
     endtask
 
