@@ -11,7 +11,8 @@ Lovtwin plan review
 The plan was reviewed before design by reviewers who worked concrete cases
 through it. Each finding below is held by a bench, a row or a rule of the
 design. The last column says whether that test has been run, and where.
-Figures come from the schematic runs named in the datasheet.
+Figures come from the whole .ci/run named in the README, on the
+extracted sense channel where a bench holds it.
 
 .. list-table::
    :header-rows: 1
@@ -29,14 +30,14 @@ Figures come from the schematic runs named in the datasheet.
      - high
      - Symmetrical OTA, whose PMOS output mirror reaches VDD - 0.15 V.
      - loop bench prints ota_headroom_v with a low-resistance cell.
-       Run in CI at every corner. Lowest headroom 0.155 V at ss_cold.
+       Run in the .ci/run of commit 7af7f9f; headroom 0.29 V at the ss_cold_bcs crossing (doc/crossings.rst).
    * - R2
      - The multiplexer's drop enters the read-voltage sum, which then
        floors at 0.151 V at sf_hot.
      - medium
      - Kelvin sensing. A sense gate that carries no current feeds the OTA
        from the array side of the multiplexer.
-     - read_voltage row in the path bench, word 31 included. Run in CI at every corner. Lowest 0.160 V at ss_cold.
+     - read_voltage row in the path bench, word 31 included. Run in the .ci/run of commit 7af7f9f: 0.155 V at ss_cold, extracted.
    * - R3
      - NAND2 predecoders give active-low lines, so the NAND3 selects nine
        rows and never row 0.
@@ -52,7 +53,7 @@ Figures come from the schematic runs named in the datasheet.
      - PMOS EQ switches precharge both outputs to VDD. OLE is open from E1
        to E2 and VALID rises at E2.
      - decision bench at the precharged common mode; path sequence.
-       Run in CI at every corner. Worst decision 0.74 ns at ss_cold.
+       Run in the .ci/run of commit 7af7f9f: decision 0.84 ns at ss_cold, extracted latch.
    * - R5
      - After the operating point the SR latch and the D latch may sit at
        mid-rail, so the first read or decision shows no edge.
@@ -67,20 +68,20 @@ Figures come from the schematic runs named in the datasheet.
      - medium
      - The loop bench carries the whole array, with the unselected cells
        of the line in the state that loads it most.
-     - clamp_phase_margin at cell_state 0 and 1. Run in CI at every corner. Lowest 64.0 degrees, at ff_hot.
+     - clamp_phase_margin at cell_state 0 and 1. Run in the .ci/run of commit 7af7f9f: 62.5 deg at ff_hot, extracted clamp.
    * - R7
      - A resistor bias falls to 0.45 of typical at ss_cold and the loop
        settles in 2.3 ns against 1.0 ns.
      - medium
      - Bleed near 8 uA and a constant-gm reference with start-up.
-     - loop bench settle_ns; startup bench at both ramps. Run in CI. settle_ns is printed; settle_us at most 0.36 us at ss_cold.
+     - loop bench settle_ns; startup bench at both ramps. Run in the .ci/run of commit 7af7f9f; start-up 0.36 us at ss_cold.
    * - R8
      - Access, supply and offset budgets closed only after the missing
        terms were added.
      - medium
      - Corrected budgets (access 3.2 ns at ss_cold, supply 700 uA, offset
        3.6 uA at 3 sigma).
-     - access_time, supply_current and offset rows. Run in CI. Access 3.38 ns at ss_cold, supply 590 uA at tt.
+     - access_time, supply_current and offset rows. Run in the .ci/run of commit 7af7f9f: access 3.53 ns at ss_cold, supply 717 uA at tt, offset 3.40 uA at 3 sigma.
    * - R9
      - A planted fault on the path bench reruns the longest runs at every
        corner.
@@ -94,8 +95,9 @@ Figures come from the schematic runs named in the datasheet.
      - settle_us is taken against the intended operating point of the
        same circuit at the same corner, found with .nodeset, and the
        start-up device current must fall under 1% of the bias.
-     - bias_startup at both ramps; a planted start-up fault is still to
-       come. Run in CI at both ramps. The planted start-up fault is not built yet.
+     - bias_startup at both ramps, and the planted fault
+       bias_startup_size_swap (detector PMOS with width and length
+       exchanged), which the row catches. Run in CI at every corner. The fault is caught in the same run.
    * - R11
      - The symmetrical OTA's mirror poles slow the clamp, so the line sags
        by about 36 mV when the word line rises.
@@ -116,9 +118,10 @@ Figures come from the schematic runs named in the datasheet.
        C line, whose recharge the preamplifier takes as C current.
      - high
      - Both multiplexer pairs stay on while WLEN is low, so the clamps
-       precharge every line, and the unselected pair opens at E0.
+       precharge every line. The unselected pair opens once the word line
+       is up and goes back at E8 (R13).
      - path bench reads 31, 0, 31 in both patterns; loop bench prints the
-       phase margin of the idle state with both pairs on. Run in CI at every corner. The loop bench's lowest margin, 64.0 degrees at ff_hot, includes the idle state.
+       phase margin of the idle state with both pairs on. Run in the .ci/run of commit 7af7f9f: 8 words at every corner.
    * - S2
      - VDD ramps in 0.1 us and reset is released 0.1 us later. The bias
        is not yet settled, so the first boot read can be wrong while
@@ -138,18 +141,18 @@ Figures come from the schematic runs named in the datasheet.
        1 um long, unselected pair opened through a delay cell once the word
        line is up and held at VSS, reconnected at E8.
      - cell_peak_voltage (path.vpeak_v, at most 0.25 V) at every corner,
-       the path running to the E0 after its last read. {{R13}}
+       the path running to the E0 after its last read. Run in the .ci/run of commit 7af7f9f: 0.212 V at ff_hot, extracted channel.
    * - R14
      - The whole .ci/run took 341 CPU minutes, about 170 minutes on 2
        cores against a limit of 120.
      - high
      - KLU in the large benches, a squared-sine bench clock, longer
-       maximum steps where a bench allowed it, nine bisection steps on a
+       maximum steps where a bench allowed it, seven bisection steps on a
        shorter sequence, a lumped word-line load in the decoder bench and a
        shorter clocked tail in the boot bench. No corner, sample, row or
        read was dropped.
      - User and system time of one whole .ci/run, in the README with each
-       bench's runs. {{R14}}
+       bench's runs. The .ci/run of commit 7af7f9f took 167.2 CPU minutes; the path bench is still over its share (signoff/pending, path_run_budget).
    * - R15
      - The read voltage at SAE sat 10 mV over its floor at ss_cold and the
        typical access time 0.15 ns under its stretch goal, on the
@@ -159,7 +162,7 @@ Figures come from the schematic runs named in the datasheet.
        Read voltage and access time shown at every corner on the schematic
        and on the extracted channel.
      - read_voltage and access_time at every corner, both netlists, in the
-       README. {{R15}}
+       README. Run in the .ci/run of commit 7af7f9f: 0.155 V at ss_cold and 2.92 ns at tt, extracted.
    * - R16
      - With only the leaves drawn, a channel that swaps or joins its
        clamp wires would pass DRC and LVS while the path simulates the
@@ -169,7 +172,7 @@ Figures come from the schematic runs named in the datasheet.
        are drawn and listed with their layouts; the channel is extracted
        flat into the path, offset and boot benches.
      - DRC and LVS of all four cells in signoff/sense_channel.toml; the
-       run's note of schematic cells names none of them. {{R16}}
+       run's note of schematic cells names none of them. Run in the .ci/run of commit 7af7f9f: SIGNOFF PASS on signoff/sense_channel.toml.
    * - R17
      - The decoder bench stepped the address every 2 ns and the path
        bench stopped 8 ns after the last E2, so a slow fall failed the one
@@ -179,7 +182,7 @@ Figures come from the schematic runs named in the datasheet.
        just before the next WLEN, fall printed), word lines loaded by their
        gates and wire; path bench to the E0 after its last read.
      - decoder_select, decoder_idle and wordline_delay at every corner,
-       wl_fall_ns printed. {{R17}}
+       wl_fall_ns printed. Run in the .ci/run of commit 7af7f9f: 16 of 16 at every corner, 0.53 ns at ss_cold.
    * - R18
      - A model that runs the controller as zero-delay RTL misses the
        clock-to-output delays and lands 15% off the transistors.
@@ -195,4 +198,4 @@ Figures come from the schematic runs named in the datasheet.
        the cascode gate's distance to VDD, and G is labelled in the clamp
        layout.
      - Every bench ran on the extracted cells at every corner in the whole
-       .ci/run. {{R19}}
+       .ci/run. Run in the .ci/run of commit 7af7f9f: no run voided.

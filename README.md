@@ -19,8 +19,9 @@ column and both lines of a pair share the same wire drop. A read returns a
       |                    |
  +----v-----+  RA[3:0] +---v---------------------------------------------+
  | read_ctrl|--WLEN--->| row_decoder --WL[15:0]--> array 16 x 16 (1T1R)  |
- |  (logic) |--SEL0/1->| col_mux x4: force and sense gates a bit line    |
- |          |--EQ_N, SAE, OLE--> sense_channel x4:                      |
+ |  (logic) |--SEL0/1->| select delay -> col_mux x4: force, sense and    |
+ |          |          |   hold gates of each bit line                   |
+ |          |--EQ_N, SAE, OLE--> sense_channel x4 (drawn):              |
  +----------+          |   clamp T, clamp C -> preamp -> sense_latch     |
                        |   -> D latch -> DOUT[c]                         |
                        | bias (constant gm, start-up) -> every clamp     |
@@ -45,62 +46,208 @@ The macro has the ports given below. Logic levels are VDD and VSS.
 RST_N must stay low until at least 1 us after VDD and VREF are stable. The
 bias reference and the clamps settle in that time, and the controller
 counts clock edges only, so a read made earlier can return a wrong word with
-VALID high. While WLEN is low both pairs of every column multiplexer stay
-on, so the clamps hold every bit line at VREF between reads.
+VALID high.
 
-## 3 Results
+## 3 Read sequence
 
-The figures below come from one whole `.ci/run` on a clean clone
-(`signoff run signoff/lovtwin.toml`, SIGNOFF OPEN), all on the schematic,
-with no layout drawn yet. Worst means the worst over the five corners (tt,
-ss_cold, ff_hot, sf_hot, fs_cold) unless the row names a corner.
+The edges of a read are given below against the sampling edge E0.
 
-| Row                                   | Limit          | Worst          | Where             |
-|---------------------------------------|----------------|----------------|-------------------|
-| Words read of eight, typical          | at least 8     | 8              | tt                |
-| Words read of eight, every corner     | at least 8     | 8              | every corner      |
-| Words read of eight, 10 mismatch runs | at least 8     | 8              | every sample, tt  |
-| Access time                           | at most 6 ns   | 3.38 ns        | ss_cold           |
-| Access time at typical (stretch)      | at most 3 ns   | 2.85 ns        | tt                |
-| Latch decision, 5 mV                  | at most 1.5 ns | 0.74 ns        | ss_cold           |
-| Offset, 3 sigma of 40 samples         | within 4 uA    | 2.85 uA        | tt                |
-| Voltage across the low-resistance cell| 0.15 to 0.25 V | 0.160 V        | ss_cold           |
-| Clamp phase margin, both cell states  | at least 55 deg| 64.0 deg       | ff_hot, idle state|
-| Supply current, 50 MHz reads          | at most 800 uA | 590 uA         | tt                |
-| Bias settling after the supply ramp   | at most 1 us   | 0.36 us        | ss_cold, 0.1 us   |
-| First word after power-up             | at least 1     | 1              | every corner      |
-| Word line at 90% after RA or WLEN     | at most 0.6 ns | 0.48 ns        | ss_cold           |
-| Addresses with exactly one word line  | 16             | 16             | every corner      |
+| Time              | Event                                                              |
+|-------------------|--------------------------------------------------------------------|
+| E0 rising         | RA and WLEN set, the unselected pair's select line falls           |
+| about 0.5 ns      | word line up; the delayed select opens the unselected pair and holds it at VSS |
+| E0 falling (1 ns) | EQ released                                                       |
+| E1 (2 ns)         | SAE and OLE raised, DOUT follows the latch                         |
+| E2 (4 ns)         | OLE, SAE and WLEN lowered, VALID raised; the word line falls in 4 to 8 ns |
+| E8 (16 ns)        | both pairs back on their clamps, every bit line at VREF           |
+| E10 (20 ns)       | next request sampled                                               |
 
-The model, the controller's benches and its OpenROAD flow are not built
-yet, and their rows stand in signoff/pending with the other open items.
-The path bench also prints the peak voltage across any cell of the rows
-read, about 0.52 V for roughly 1 ns when the word line falls at E2.
+The word line falls slowly and the unselected pair never floats across a
+word-line edge, so no cell of a read row sees more than 0.25 V in either
+polarity. The note "Read disturb at the word-line edges" in doc/notes gives
+the cause and the fix.
 
-## 4 Use
+## 4 Results
+
+The figures below come from two runs of the path bench at the five
+sign-off corners. The schematic column is `signoff sim
+signoff/lovtwin.toml path --schematic` with every block on its SPICE or
+xschem netlist. The extracted column is the whole `.ci/run` of commit
+7af7f9f on a clean clone with an empty HOME, in which `signoff run
+signoff/lovtwin.toml` simulated the sense channel extracted flat from its
+layout and every undrawn block on its schematic. For a configuration of
+kind models the sign-off table labels every figure "on the schematic", and
+the run's notes list the cells that it did not extract, none of which is
+drawn. The read voltage is the lower of the two cells read at SAE rising,
+the peak cell voltage the largest across any cell of the rows read during
+the whole run, and the supply current is specified at typical only.
+
+| Corner | Access (ns) sch. | extr. | Read voltage, least (V) sch. | extr. | Peak cell voltage (V) sch. | extr. | Supply (uA) sch. | extr. |
+|---|---|---|---|---|---|---|---|---|
+| tt | 2.836 | 2.923 | 0.1763 | 0.1722 | 0.2093 | 0.2077 | 706.3 | 717.4 |
+| ss_cold | 3.419 | 3.534 | 0.1611 | 0.1553 | 0.2064 | 0.2042 | - | - |
+| ff_hot | 2.573 | 2.636 | 0.1823 | 0.1812 | 0.2143 | 0.2116 | - | - |
+| sf_hot | 3.048 | 3.168 | 0.1649 | 0.1598 | 0.2074 | 0.2053 | - | - |
+| fs_cold | 3.115 | 3.237 | 0.1696 | 0.1644 | 0.2072 | 0.2058 | - | - |
+
+The same `.ci/run` gave the rows below on the extracted channel, each at
+its worst corner.
+
+| Row                 | Limit            | Worst        | Where                      |
+|---------------------|------------------|--------------|----------------------------|
+| read_all, read_mismatch | 8 words      | 8            | every corner, 10 samples   |
+| access_time         | at most 6 ns     | 3.53 ns      | ss_cold                    |
+| access_stretch      | at most 3 ns     | 2.92 ns      | tt                         |
+| decision_time       | at most 1.5 ns   | 0.84 ns      | ss_cold (latch extracted)  |
+| offset              | 3 sigma at most 4 uA | -3.40 uA | tt, 40 samples             |
+| read_voltage        | 0.15 V to 0.25 V | 0.155 V      | ss_cold                    |
+| clamp_phase_margin  | at least 55 deg  | 62.5 deg     | ff_hot, low-resistance cell (clamp extracted) |
+| supply_current      | at most 800 uA   | 717 uA       | tt                         |
+| bias_startup        | at most 1 us     | 0.36 us      | ss_cold, 0.1 us ramp       |
+| boot_read           | 1 word           | 1            | every corner               |
+| decoder rows        | 16               | 16           | every corner               |
+| wordline_delay      | at most 0.6 ns   | 0.53 ns      | ss_cold                    |
+| cell_peak_voltage   | at most 0.25 V   | 0.212 V      | ff_hot                     |
+
+The read voltage at ss_cold and the access time at typical lose 6 mV and
+87 ps to extraction, mostly through the capacitance that the drawn clamp
+adds at its cascode gate. Both still hold, with 5 mV and 77 ps to spare.
+
+
+## 5 Layout
+
+The sense channel is drawn in Magic Tcl (layout/) with the kit's own device
+generators, as three leaves and the channel that places them. `make layout`
+writes the GDS into build/layout. The channel is extracted flat into the
+path, offset and boot benches, and each leaf into the benches that hold it
+alone (decision, loop, startup). The drawn cells are given below, with the
+figures of `signoff run signoff/sense_channel.toml` (the `.ci/run` of commit 7af7f9f, SIGNOFF PASS).
+
+| Cell          | Size (um)     | Area (um2) | Matching                                                    | DRC | LVS   |
+|---------------|---------------|------------|-------------------------------------------------------------|-----|-------|
+| clamp         | 27.2 x 13.8   | 374.8      | OTA pair ABBAABBA, mirrors paired, cascode and bleed at the centre edge | 0 | match |
+| preamp        | 18.6 x 10.3   | 192.3      | T and C interdigitated about one centroid, end dummies       | 0   | match |
+| sense_latch   | 11.5 x 11.7   | 134.4      | input quad ABBA over BAAB, a dummy at each row end           | 0   | match |
+| sense_channel | 75.0 x 26.8   | 2010       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
+
+![Sense channel layout](doc/sense_channel_layout.png)
+
+The picture is drawn by `$PYTHON_EXE scripts/layout_png.py
+build/layout/sense_channel.gds doc/sense_channel_layout.png`.
+
+## 6 Crossings
+
+`make crossings` ran the shortest bench of each block once at eight
+corners that cross the specification's ranges, with the drawn cells
+extracted. doc/crossings.rst holds every figure, with the sign-off
+command's verdict on each row. Every binding row was met at every crossing.
+The thinnest figures are given below.
+
+| Figure              | Worst crossing | Value     | Limit            |
+|---------------------|----------------|-----------|------------------|
+| read voltage        | ss_hot         | 0.153 V   | at least 0.15 V  |
+| phase margin        | ff_cold_hv     | 59.8 deg  | at least 55 deg  |
+| access time         | ss_cold_bcs    | 3.54 ns   | at most 6 ns     |
+| decision time       | ss_cold_bcs    | 0.82 ns   | at most 1.5 ns   |
+| word-line delay     | ss_hot         | 0.534 ns  | at most 0.6 ns   |
+| peak cell voltage   | ff_hot_wcs     | 0.212 V   | at most 0.25 V   |
+
+The supply current (880 to 927 uA at the fast and hot crossings) and the
+access-time stretch goal (3.5 ns at the slow ones) are specified at typical
+only, so the report prints them as missed there without any row failing.
+
+## 7 Mismatch
+
+`make mismatch` ran a longer fixed-seed mismatch run under seed 7 at tt,
+outside CI, with the benches of commit 7af7f9f and the sense channel
+extracted. Its offset part ran as the target wrote it (`-j 4`). Its path
+part was stopped at its start and run again by hand with the same command
+and `-j 6`, to share the machine with the CI run of section 8. Every run of
+both parts gave figures, and no sample failed.
+
+| Figure                       | Samples | Result                                            | Limit            |
+|------------------------------|---------|---------------------------------------------------|------------------|
+| offset, 3 sigma about mean   | 200     | -3.59 uA to 3.29 uA (mean -0.15 uA, sigma 1.15 uA) | within 4 uA      |
+| offset, single samples       | 200     | -3.81 uA to 3.19 uA                               |                  |
+| words read of eight          | 30      | 8 in every sample                                 | 8                |
+| access time                  | 30      | 2.922 ns to 2.947 ns                              | at most 6 ns (3 ns stretch) |
+| read voltage at SAE          | 30      | 0.155 V to 0.191 V                                | 0.15 V to 0.25 V |
+| peak cell voltage            | 30      | 0.209 V to 0.227 V                                | at most 0.25 V   |
+| supply current               | 30      | 683 uA to 748 uA                                  | at most 800 uA   |
+
+The read-voltage row holds the nominal read at each corner. Under mismatch
+the lowest sample at tt reads 0.155 V, 5 mV over the floor, with a spread
+of 6.5 mV sigma that this run did not break down by device. The offset
+histogram is in the datasheet.
+
+## 8 Run cost
+
+The whole `.ci/run` of commit 7af7f9f, on a clean clone with an empty
+HOME on a machine of 8 cores, took 167.2 CPU minutes (166.6 user, 0.6
+system, from the shell's own `times`) and 25.5 minutes wall. The machine
+was shared during that run with the long mismatch run of section 7 at
+lower priority and one other simulation job, so the wall time is longer
+than the run alone would take. The table below gives each bench's runs
+and the elapsed minutes that each ngspice run printed in its own log
+(`rusage all`), summed by scripts/run_cost.py. Those minutes are wall time
+of each run, so on the shared machine they add up to more than the CPU
+time of the whole run.
+
+| Configuration | Part | Bench | Runs | Minutes | Per run |
+|---|---|---|---|---|---|
+| lovtwin | fault bias_startup_size_swap | startup | 10 | 1.6 | 0.16 |
+| lovtwin | fault clamp_comp_on_source | loop | 10 | 4.7 | 0.47 |
+| lovtwin | spec | boot | 5 | 8.5 | 1.70 |
+| lovtwin | spec | decision | 5 | 0.7 | 0.15 |
+| lovtwin | spec | decoder | 5 | 2.9 | 0.59 |
+| lovtwin | spec | loop | 10 | 3.9 | 0.39 |
+| lovtwin | spec | offset | 40 | 14.9 | 0.37 |
+| lovtwin | spec | path | 15 | 150.9 | 10.06 |
+| lovtwin | spec | startup | 10 | 1.4 | 0.14 |
+| sense_channel | spec | decision | 5 | 0.9 | 0.18 |
+| all | | | | 190.6 | |
+
+The path bench takes about 80% of the run, at about 10 minutes a run
+against 4.5 in the plan's budget (signoff/pending, path_run_budget).
+
+
+## 9 Use
 
 The main job reads eight words at typical and prints the words read
 correctly and the access time:
 
     make read
 
-The tests (a Verilator lint and an Icarus compile of the controller, then
-the tests of the netlist converter and the array generator) run with:
+The tests run with the command below. It lints and compiles the
+controller, the read-path model and their benches in Verilator and Icarus,
+then runs the Python tests (netlist converter, array generator, report and
+flow scripts, and the model's margin sweep).
 
     make test
 
-A path run takes about 5.6 CPU minutes at one thread (`make read` at tt,
-schematic, measured with `time` on this machine).
+Other targets run one part alone, outside CI unless `signoff run` calls
+the same script.
 
-## 5 Tools
+| Target          | Runs                                                                    |
+|-----------------|-------------------------------------------------------------------------|
+| `make logic`    | controller testbench in Verilator and Icarus, and the Icarus reset test  |
+| `make model`    | model bench at typical: block decks, parameters, model reads and sweep  |
+| `make flow`     | controller through the stock OpenROAD flow at 500 MHz                    |
+| `make noise`    | channel noise estimate at typical from .noise (doc/datasheet.rst)        |
+| `make crossings`| block benches at eight crossing corners, into doc/crossings.rst          |
+| `make mismatch` | 200 offset and 30 path samples under seed 7 (section 7)                  |
+
+## 10 Tools
 
 The project needs the sign-off command `signoff`, which runs the benches at
 every corner and mismatch sample and holds each figure to the
 specification. Only a last line of SIGNOFF PASS is signed off. It also
-needs ngspice, OpenVAF, xschem, Yosys with read_slang, Verilator, Icarus
-Verilog and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` builds everything
-from source, runs the tests and `signoff run` on each configuration in
-signoff/.
+needs ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, Yosys with
+read_slang, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
+under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` builds
+everything from source, runs the tests and `signoff run` on each
+configuration in signoff/. The datasheet plots are drawn with matplotlib
+from PyPI, which CI does not need.
 
 Items not met or not built yet are listed in signoff/pending, which CI
-prints.
+prints. The datasheet is doc/datasheet.rst.
