@@ -110,8 +110,8 @@ extracted sense channel where a bench holds it.
        than 1.0 ns.
      - medium
      - SAE comes from a register and stays high from E1 to E2.
-     - path bench sequence; the controller's own bench is still to come.
-       Run in CI (path). Controller bench not built yet.
+     - path bench sequence, and the controller testbench (SAE and OLE
+       checked high from E1 to E2 at every cycle). Run in CI (path, logic).
    * - S1
      - A read of word 0 discharges the floating odd-pair lines through
        their row 0 cells. The next read of word 31 connects a discharged
@@ -189,7 +189,9 @@ extracted sense channel where a bench holds it.
      - medium
      - The model bench times the synthesised controller's SAE and OLE
        with the D latch and DOUT buffer in a block deck of its own.
-     - Not built yet: the model is an open item in signoff/pending.
+     - The goal model_access_error_pct, met in the .ci/run of commit
+       872c4ec: 2.941 ns from the model against 2.923 ns on the
+       extracted path at tt, 0.6% apart.
    * - R19
      - The loop bench read the OTA headroom from a device inside the
        clamp, which extraction renumbers.

@@ -109,6 +109,27 @@ its worst corner.
 | wordline_delay      | at most 0.6 ns   | 0.53 ns      | ss_cold                    |
 | cell_peak_voltage   | at most 0.25 V   | 0.212 V      | ff_hot                     |
 
+The final `.ci/run` of commit 872c4ec, with the model, the controller
+benches and the flow added, gave the same figures for every row above and
+SIGNOFF PASS on both configurations, with the rows below.
+
+| Row                  | Limit             | Result                        | Source                         |
+|----------------------|-------------------|-------------------------------|--------------------------------|
+| model_reads          | 64 words          | 64 at every corner            | model, parameters from the extracted channel |
+| model_access (stretch) | none            | 2.941 ns at tt                | model                          |
+| model_access_error_pct | at most 10%     | 0.6% (2.941 ns against 2.923 ns) | model and extracted path    |
+| model_margin (stretch) | none            | 11.33 uA at ss_cold, worst    | model sweep, word 30 bit 0 read as 0 at 1 s |
+| logic_bench          | 0 failures        | 0                             | Verilator and Icarus           |
+| flow_setup_slack     | at least 0 ns     | 0.034 ns (slow corner)        | OpenROAD flow, 5% derate       |
+| flow_hold_slack      | at least 0 ns     | 0.137 ns (fast corner)        | OpenROAD flow, 5% derate       |
+| flow_violations      | 0                 | 0                             | routing DRC, antenna, slew, capacitance, fanout |
+
+Four planted faults are caught in that run: clamp_comp_on_source
+(clamp_phase_margin), bias_startup_size_swap (bias_startup) and
+ctrl_reconnect_at_e2 (logic_bench) in signoff/lovtwin.toml, and
+preamp_outn_via2_missing (LVS of the preamplifier) in
+signoff/sense_channel.toml.
+
 The read voltage at ss_cold and the access time at typical lose 6 mV and
 87 ps to extraction, mostly through the capacitance that the drawn clamp
 adds at its cascode gate. Both still hold, with 5 mV and 77 ps to spare.
@@ -182,34 +203,41 @@ histogram is in the datasheet.
 
 ## 8 Run cost
 
-The whole `.ci/run` of commit 7af7f9f, on a clean clone with an empty
-HOME on a machine of 8 cores, took 167.2 CPU minutes (166.6 user, 0.6
-system, from the shell's own `times`) and 25.5 minutes wall. The machine
-was shared during that run with the long mismatch run of section 7 at
-lower priority and one other simulation job, so the wall time is longer
-than the run alone would take. The table below gives each bench's runs
-and the elapsed minutes that each ngspice run printed in its own log
-(`rusage all`), summed by scripts/run_cost.py. Those minutes are wall time
-of each run, so on the shared machine they add up to more than the CPU
-time of the whole run.
+The whole `.ci/run` of commit 872c4ec, on a clean clone with an empty HOME
+on a machine of 8 cores, took 180.3 CPU minutes (179.3 user and 1.0
+system, from the shell's own `times`) and 26.0 minutes wall, and ended
+SIGNOFF PASS on both configurations. That is 0.3 CPU minutes over the
+180-minute budget (signoff/pending, ci_run_budget). One sample of the long
+mismatch run of section 7 was still running during the first minutes of
+the CI run.
+
+The table below gives each bench's runs with the elapsed minutes that each
+ngspice run printed in its own log (`rusage all`), summed by
+scripts/run_cost.py. Those are wall minutes of each run, so they include
+the wait for a shared core. The model and flow benches count their own CPU
+time (the `CPU seconds` and `flow_cpu_min` lines of their logs). The logic
+bench takes about half a minute and prints no time.
 
 | Configuration | Part | Bench | Runs | Minutes | Per run |
 |---|---|---|---|---|---|
-| lovtwin | fault bias_startup_size_swap | startup | 10 | 1.6 | 0.16 |
-| lovtwin | fault clamp_comp_on_source | loop | 10 | 4.7 | 0.47 |
-| lovtwin | spec | boot | 5 | 8.5 | 1.70 |
-| lovtwin | spec | decision | 5 | 0.7 | 0.15 |
-| lovtwin | spec | decoder | 5 | 2.9 | 0.59 |
-| lovtwin | spec | loop | 10 | 3.9 | 0.39 |
-| lovtwin | spec | offset | 40 | 14.9 | 0.37 |
-| lovtwin | spec | path | 15 | 150.9 | 10.06 |
-| lovtwin | spec | startup | 10 | 1.4 | 0.14 |
-| sense_channel | spec | decision | 5 | 0.9 | 0.18 |
-| all | | | | 190.6 | |
+| lovtwin | fault bias_startup_size_swap | startup | 10 | 1.1 | 0.11 |
+| lovtwin | fault clamp_comp_on_source | loop | 10 | 4.2 | 0.42 |
+| lovtwin | spec | boot | 5 | 7.7 | 1.54 |
+| lovtwin | spec | decision | 5 | 0.6 | 0.13 |
+| lovtwin | spec | decoder | 5 | 2.6 | 0.53 |
+| lovtwin | spec | loop | 10 | 4.1 | 0.41 |
+| lovtwin | spec | offset | 40 | 17.8 | 0.44 |
+| lovtwin | spec | path | 15 | 136.9 | 9.13 |
+| lovtwin | spec | startup | 10 | 1.5 | 0.15 |
+| sense_channel | spec | decision | 5 | 0.8 | 0.17 |
+| lovtwin | spec | model (own CPU count) | 5 | 4.5 | 0.89 |
+| lovtwin | spec | flow (own CPU count) | 1 | 2.7 | 2.73 |
 
-The path bench takes about 80% of the run, at about 10 minutes a run
-against 4.5 in the plan's budget (signoff/pending, path_run_budget).
-
+The path bench takes about three quarters of the run, at about 9 minutes a
+run against 4.5 in the plan's budget (signoff/pending, path_run_budget).
+The earlier CI run of commit 7af7f9f, before the model, the controller
+benches, the flow and the logic fault were in, took 167.2 CPU minutes and
+25.5 minutes wall on a shared machine.
 
 ## 9 Use
 
