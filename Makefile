@@ -70,9 +70,9 @@ MODEL_SOURCES := model/lovtwin_model.sv rtl/read_ctrl.sv
 test: all
 	verilator --lint-only -Wall rtl/read_ctrl.sv
 	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp rtl/read_ctrl.sv
-	verilator --lint-only --timing --top-module read_tb model/lovtwin_model.sv rtl/read_ctrl.sv tests/logic/read_tb.sv
-	iverilog -g2012 -s read_tb -o $(BUILD)/read_tb.vvp model/lovtwin_model.sv rtl/read_ctrl.sv tests/logic/read_tb.sv
-	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp model/lovtwin_model.sv rtl/read_ctrl.sv tests/logic/reset_tb.sv
+	verilator --lint-only --timing --top-module read_tb $(MODEL_SOURCES) tests/logic/read_tb.sv
+	iverilog -g2012 -s read_tb -o $(BUILD)/read_tb.vvp $(MODEL_SOURCES) tests/logic/read_tb.sv
+	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp $(MODEL_SOURCES) tests/logic/reset_tb.sv
 	verilator --lint-only -Wall --timing $(MODEL_SOURCES)
 	verilator --lint-only -Wall --timing --top-module lovtwin_model_tb model/lovtwin_model_tb.sv $(MODEL_SOURCES)
 	iverilog -g2012 -o $(BUILD)/lovtwin_model.vvp model/lovtwin_model_tb.sv $(MODEL_SOURCES)

@@ -10,10 +10,8 @@
 """
 
 import argparse
-import csv
 import re
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
@@ -21,24 +19,14 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"]
+from results_table import CORNERS, load  # noqa: E402
+
 FIGURE_SIZE = (6.0, 3.2)
 DPI = 110
 
 
 def fail(message):
     raise SystemExit(f"datasheet_plots.py: {message}")
-
-
-def read_values(folder):
-    path = Path(folder) / "spec" / "values.csv"
-    if not path.is_file():
-        fail(f"no {path}")
-    values = defaultdict(list)
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            values[(record["row"], record["where"])].append(float(record["value"]))
-    return values
 
 
 def per_corner(values, row, reduce):
@@ -52,7 +40,7 @@ def per_corner(values, row, reduce):
 
 # Access time and read voltage over the corners
 def plot_corners(schematic_run, extracted_run, out):
-    schematic, extracted = read_values(schematic_run), read_values(extracted_run)
+    schematic, extracted = load(schematic_run), load(extracted_run)
     figure, (left, right) = plt.subplots(1, 2, figsize=FIGURE_SIZE, dpi=DPI)
     positions = range(len(CORNERS))
 
