@@ -12,6 +12,8 @@ set w_pre      1.0
 set w_inv1_n   0.5
 set w_inv1_p   1.0
 set w_logic    1.0     ;# second inverters and NAND gates
+set l_logic_n  0.13    ;# their NMOS and PMOS lengths, drawn apart
+set l_logic_p  0.13
 
 # ----- drawing helpers -----------------------------------------------------
 proc um {value} {format %.3fum $value}
@@ -96,15 +98,24 @@ drc off
 # ----- floorplan -----------------------------------------------------------
 # Finger pitch of the generator, and half widths of one and n fingers
 set pitch  [expr {$l_all + 0.38}]
-proc half_width {fingers} {expr {$fingers * $::pitch / 2.0 + 0.15}}
+proc half_width {fingers {pitch ""}} {
+    if {$pitch eq ""} {set pitch $::pitch}
+    expr {$fingers * $pitch / 2.0 + 0.15}
+}
+# The logic column holds the NMOS and PMOS of the second inverters and the
+# NAND latch; each row keeps its own finger pitch, and the column is as wide
+# as the wider of the two.
+set pitch_n [expr {$l_logic_n + 0.38}]
+set pitch_p [expr {$l_logic_p + 0.38}]
+set half_chain [expr {max([half_width 3 $pitch_n], [half_width 3 $pitch_p])}]
 set gap    0.21
 
 # Column centres, mirrored about x = 0
 set x_dummy  [expr {[half_width 4] + $gap + [half_width 1]}]
 set x_tail   [expr {$x_dummy + 2 * [half_width 1] + $gap}]
 set x_regen  [expr {$x_tail + 2 * [half_width 1] + $gap}]
-set x_chain  [expr {$x_dummy + [half_width 1] + $gap + [half_width 3]}]
-set x_inv1   [expr {$x_chain + [half_width 3] + $gap + [half_width 1]}]
+set x_chain  [expr {$x_dummy + [half_width 1] + $gap + $half_chain}]
+set x_inv1   [expr {$x_chain + $half_chain + $gap + [half_width 1]}]
 set x_pre    [expr {[half_width 2] + $gap + [half_width 1]}]
 
 # Rows and routing levels; pads sit 0.22 um outside the diffusion.
@@ -145,11 +156,11 @@ set dummy_top   [device sg13_lv_nmos $w_input   $l_all 1 top]
 set dummy_bot   [device sg13_lv_nmos $w_input   $l_all 1 bottom]
 set tail        [device sg13_lv_nmos $w_tail    $l_all 1 top]
 set regen_n     [device sg13_lv_nmos $w_regen_n $l_all 1 top]
-set chain_n     [device sg13_lv_nmos $w_logic   $l_all 3 top]
+set chain_n     [device sg13_lv_nmos $w_logic   $l_logic_n 3 top]
 set inv1_n      [device sg13_lv_nmos $w_inv1_n  $l_all 1 top]
 set regen_p     [device sg13_lv_pmos $w_regen_p $l_all 2 bottom]
 set pre         [device sg13_lv_pmos $w_pre     $l_all 1 bottom]
-set chain_p     [device sg13_lv_pmos $w_logic   $l_all 3 bottom]
+set chain_p     [device sg13_lv_pmos $w_logic   $l_logic_p 3 bottom]
 set inv1_p      [device sg13_lv_pmos $w_inv1_p  $l_all 1 bottom]
 
 # Row 1: ABBA half of the input quad, tail fingers, regenerative NMOS
@@ -216,7 +227,7 @@ foreach side {-1 1} {
     set inner [expr {$side * ($x_dummy - $pitch / 2.0)}]
     hwire m2 [expr {$inner - $side * 0.145}] [expr {$side * ($x_edge - 0.005)}] $track2d
     via1 [expr {$side * ($x_edge - 0.15)}] $track2d v
-    via1 [expr {$side * ($x_chain + $pitch / 2.0)}] $track2d v
+    via1 [expr {$side * ($x_chain + $pitch_n / 2.0)}] $track2d v
     via1 [expr {$side * ($x_inv1 + $pitch / 2.0)}] $track2d v
 }
 
@@ -225,7 +236,7 @@ set strip3_top [expr {$row3_bottom + $w_logic - 0.1}]
 vwire m1 [node 0 2 1] [expr {$y_row3 + $w_regen_p / 2.0 - 0.1}] $y_vdd
 foreach side {-1 1} {
     foreach x [list [expr {$x_pre + $pitch / 2.0}] [expr {$x_inv1 + $pitch / 2.0}] \
-                   [expr {$x_chain + $pitch / 2.0}] [expr {$x_chain - 1.5 * $pitch}]] {
+                   [expr {$x_chain + $pitch_p / 2.0}] [expr {$x_chain - 1.5 * $pitch_p}]] {
         vwire m1 [expr {$side * $x}] $strip3_top $y_vdd
     }
 }
@@ -371,16 +382,27 @@ vwire m3 $x_gatev  [expr {$level_l2 - 0.145}] [expr {$level_c1 + 0.145}] 0.2
 # ----- inverters and NAND latch --------------------------------------------
 # Chain nodes from the outside in: SETB VSS|VDD QSTACK|Q Q|VDD,
 # gates SETI QB SETB.  The right side is the mirror image with the
-# RESET nets and Q and QB exchanged.
-set x_setb  [expr {$x_chain + 1.5 * $pitch}]
-set x_seti  [expr {$x_inv1 - $pitch / 2.0}]
-set x_q     [expr {$x_chain - 1.5 * $pitch}]
+# RESET nets and Q and QB exchanged.  NMOS nodes and gates sit at the NMOS
+# pitch, PMOS ones at the PMOS pitch; where the two differ, each outer gate
+# joins its two pads through a Metal1 jog along the NMOS pads.
+set x_setb   [expr {$x_chain + 1.5 * $pitch_n}]
+set x_setb_p [expr {$x_chain + 1.5 * $pitch_p}]
+set x_seti   [expr {$x_inv1 - $pitch / 2.0}]
+set x_q      [expr {$x_chain - 1.5 * $pitch_n}]
 foreach side {-1 1} {
-    set gate_seti [expr {$side * ($x_chain + $pitch)}]
-    set gate_qb   [expr {$side * $x_chain}]
-    set gate_setb [expr {$side * ($x_chain - $pitch)}]
-    foreach x [list $gate_seti $gate_qb $gate_setb] {
-        vwire m1 $x [expr {$level_p2 - 0.08}] [expr {$level_p3 + 0.08}]
+    set gate_seti   [expr {$side * ($x_chain + $pitch_n)}]
+    set gate_seti_p [expr {$side * ($x_chain + $pitch_p)}]
+    set gate_qb     [expr {$side * $x_chain}]
+    set gate_setb   [expr {$side * ($x_chain - $pitch_n)}]
+    set gate_setb_p [expr {$side * ($x_chain - $pitch_p)}]
+    vwire m1 $gate_qb [expr {$level_p2 - 0.08}] [expr {$level_p3 + 0.08}]
+    foreach {x_n x_p} [list $gate_seti $gate_seti_p $gate_setb $gate_setb_p] {
+        if {$x_n == $x_p} {
+            vwire m1 $x_n [expr {$level_p2 - 0.08}] [expr {$level_p3 + 0.08}]
+            continue
+        }
+        hwire m1 [expr {min($x_n, $x_p) - 0.08}] [expr {max($x_n, $x_p) + 0.08}] $level_p2 0.21
+        vwire m1 $x_p [expr {$level_p2 - 0.105}] [expr {$level_p3 + 0.08}]
     }
 
     # SETI: inverter drains and the second inverter gates
@@ -394,36 +416,41 @@ foreach side {-1 1} {
     # Left SETI sits on p2 next to SETN, right RESETI on p3 next to RESETN
     if {$side < 0} {
         set level $level_p2
-        padvia $gate_seti $level up
+        set x_gate $gate_seti
+        padvia $x_gate $level up
     } else {
         set level $level_p3
-        padvia $gate_seti $level down
+        set x_gate $gate_seti_p
+        padvia $x_gate $level down
     }
     via2 $x $level
-    hwire m2 [expr {min($x, $gate_seti) - 0.145}] [expr {max($x, $gate_seti) + 0.145}] $level
+    hwire m2 [expr {min($x, $x_gate) - 0.145}] [expr {max($x, $x_gate) + 0.145}] $level
     vwire m3 $x [expr {$track2c - 0.145}] [expr {$track3b + 0.145}] 0.2
 
-    # SETB: second inverter drains and the NAND input
-    set x [expr {$side * $x_setb}]
-    foreach track [list $track2c $track3b] {
-        via1 $x $track v
-        via2 $x $track
-        hwire m2 [expr {$x + $side * 0.145}] [expr {$x - $side * 0.61}] $track
+    # SETB: second inverter drains and the NAND input, joined on level c2
+    set x   [expr {$side * $x_setb}]
+    set x_p [expr {$side * $x_setb_p}]
+    foreach {x_node track} [list $x $track2c $x_p $track3b] {
+        via1 $x_node $track v
+        via2 $x_node $track
+        hwire m2 [expr {$x_node + $side * 0.145}] [expr {$x_node - $side * 0.61}] $track
+        via2 $x_node $level_c2
     }
-    via1 $gate_setb $level_c2 h
-    via2 $x $level_c2
-    hwire m2 [expr {min($x, $gate_setb) - 0.15}] [expr {max($x, $gate_setb) + 0.15}] $level_c2
-    vwire m3 $x [expr {$track2c - 0.145}] [expr {$track3b + 0.145}] 0.2
+    via1 $gate_setb_p $level_c2 h
+    hwire m2 [expr {min($x, $x_p, $gate_setb_p) - 0.15}] [expr {max($x, $x_p, $gate_setb_p) + 0.15}] $level_c2
+    vwire m3 $x   [expr {$track2c - 0.145}] [expr {$level_c2 + 0.145}] 0.2
+    vwire m3 $x_p [expr {$level_c2 - 0.145}] [expr {$track3b + 0.145}] 0.2
 
     # Q: NAND output in both rows
     set x [expr {$side * $x_q}]
-    set x_pq [expr {$side * ($x_chain - $pitch / 2.0)}]
+    set x_pq [expr {$side * ($x_chain - $pitch_p / 2.0)}]
     via1 $x $track2c v
     via2 $x $track2c
     hwire m2 [expr {$x - $side * 0.145}] [expr {$x + $side * 0.61}] $track2c
     via1 $x_pq $track3b v
     via2 $x $track3b
     hwire m2 [expr {min($x, $x_pq) - 0.145}] [expr {max($x, $x_pq) + 0.145}] $track3b
+    hwire m2 $x [expr {$x + $side * 0.61}] $track3b
     vwire m3 $x [expr {$track2c - 0.145}] [expr {$track3b + 0.145}] 0.2
 }
 
