@@ -113,8 +113,13 @@ def fit_decision(small_v, swing_v, small_rise_s, small_fall_s, large_rise_s, lar
         raise BenchError("the small input decided no slower than the large one, so there is no regeneration to fit")
 
     # Fixed point on tau and the offset, which lies well below the small input
+    # A fit whose offset reaches the small input has no tau: the small input
+    # of one sign then barely decides, and the two edges say nothing more.
     offset = 0.0
     for _ in range(50):
+        if not abs(offset) < 0.999 * small_v:
+            raise BenchError(f"the latch's offset fit reaches the small input of {small_v:g} V "
+                             f"(small-input edges {small_rise_s:g} s and {small_fall_s:g} s), so it gives no regeneration time")
         tau = (rise_extra + fall_extra) / math.log(swing_v ** 2 / (small_v ** 2 - offset ** 2))
         offset = small_v * math.tanh((rise_extra - fall_extra) / (2 * tau))
     return large_rise_s, large_fall_s, tau, offset
