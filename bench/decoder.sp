@@ -6,6 +6,10 @@
 .include ../build/netlist/col_mux.spice
 
 .param vdd=1.2 vref=0.2
+* Newton tolerance of the boot and offset benches; wl_ns reads 2% later than
+* at the configuration's 1e-4 (0.348 against 0.341 ns at tt) in two thirds
+* of the time
+.option reltol=5e-4
 
 * ----- Word-line load ------------------------------------------------------
 * Sixteen access gates, lumped at the far end behind the line's 32 Ohm and

@@ -73,11 +73,13 @@ save v(VDD) v(DOUT) i(Vdd) i(Vddb)
 
 * ----- bisection on dI -----------------------------------------------------
 * DOUT high means the channel read a 1, so the flip point lies below.
-* Seven steps over 16 uA resolve 125 nA.
-let lo   = -8u
-let hi   = 8u
+* Six steps over 12 uA resolve 188 nA. The range is five sigma of the
+* 200-sample run (1.15 uA), and a channel beyond it reads at its edge,
+* outside the offset row.
+let lo   = -6u
+let hi   = 6u
 let step = 0
-while step < 7
+while step < 6
   let mid = (lo + hi) / 2
   let prime = mid - 4u
   alter Vstep dc = $&mid

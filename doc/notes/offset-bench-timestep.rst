@@ -27,3 +27,8 @@ the supply rises and still takes long steps during the 1 us wait. Trial
 runs of the boot deck ran at all five corners with reltol=5e-4 and KLU,
 88 to 95 CPU seconds each with four other runs on the machine (1 ns
 segments also ran, at about 100 s).
+
+A later trial of reltol=1e-3 on the boot deck, with the 2 ns segments and
+KLU (signoff sim boot at all five corners, on the drawn channel), read the
+word at four corners and stopped at tt with 'timestep too small' at node
+VREF 171 ns into the run, in the 1 us wait. The boot deck stays at 5e-4.
