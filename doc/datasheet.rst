@@ -74,18 +74,18 @@ reads 1 when the true cell is the low-resistance one.
 
 The read path is specified over the conditions below.
 
-==================== =========== ======= =========== ======
-Parameter            Min         Typ     Max         Unit
-==================== =========== ======= =========== ======
-Supply VDD           1.08        1.20    1.32        V
-Junction temperature -40         25      105         C
-VREF                 --          0.20    --          V
-VREF source          --          1       --          kOhm
-CLK frequency        --          500     500         MHz
-Cell, low resistance --          10      --          kOhm
-Cell, high resistance --         1       --          MOhm
-Reset after supply   1           --      --          us
-==================== =========== ======= =========== ======
+===================== =========== ======= =========== ======
+Parameter             Min         Typ     Max         Unit
+===================== =========== ======= =========== ======
+Supply VDD            1.08        1.20    1.32        V
+Junction temperature  -40         25      105         C
+VREF                  --          0.20    --          V
+VREF source           --          1       --          kOhm
+CLK frequency         --          500     500         MHz
+Cell, low resistance  --          10      --          kOhm
+Cell, high resistance --          1       --          MOhm
+Reset after supply    1           --      --          us
+===================== =========== ======= =========== ======
 
 RST_N must stay low until at least 1 us after VDD and VREF are stable,
 because the bias reference and the clamps settle in that time. The
@@ -140,27 +140,27 @@ layout with the other blocks on their schematics, "sch." every block on
 its schematic, and "model" the real-number model with its parameters from
 block decks on the extracted channel.
 
-=============================================== ========= ========= ========= ====== =============
-Parameter                                       Min       Typ       Max       Unit   Netlist, run
-=============================================== ========= ========= ========= ====== =============
-Access time, CLK at E0 to DOUT                  2.636     2.923     3.534     ns     extr., A
-Access time, CLK at E0 to DOUT                  2.573     2.836     3.419     ns     sch., B
-Read voltage across the low cell at SAE         0.155     0.172     0.182     V      extr., A
-Peak voltage across any cell of a read row      0.204     0.208     0.212     V      extr., A
-Supply current, 50 MHz continuous reads         --        717       --        uA     extr., A
-Latch decision time, 5 mV input                 0.230     0.414     0.839     ns     extr., A
-Input-referred offset, 3 sigma about the mean   -3.40     --        3.10      uA     extr., A (40 samples)
-Input-referred offset, 3 sigma about the mean   -3.59     --        3.29      uA     extr., C (200 samples)
-Clamp loop phase margin, either cell state      62.5      66.8      87.7      deg    extr., A
-Bias settling after a 0.1 us supply ramp        0.17      0.26      0.36      us     sch., A
-RA or WLEN to the far word line at 90%          0.252     0.341     0.530     ns     sch., A
-Channel transresistance at the latch input      --        137       --        kOhm   sch., D
+=============================================== ========= ========= ========= ======= =============
+Parameter                                       Min       Typ       Max       Unit    Netlist, run
+=============================================== ========= ========= ========= ======= =============
+Access time, CLK at E0 to DOUT                  2.636     2.923     3.534     ns      extr., A
+Access time, CLK at E0 to DOUT                  2.573     2.836     3.419     ns      sch., B
+Read voltage across the low cell at SAE         0.155     0.172     0.182     V       extr., A
+Peak voltage across any cell of a read row      0.204     0.208     0.212     V       extr., A
+Supply current, 50 MHz continuous reads         --        717       --        uA      extr., A
+Latch decision time, 5 mV input                 0.230     0.414     0.839     ns      extr., A
+Input-referred offset, 3 sigma about the mean   -3.44     --        3.09      uA      extr., A (40 samples)
+Input-referred offset, 3 sigma about the mean   -3.59     --        3.29      uA      extr., C (200 samples)
+Clamp loop phase margin, either cell state      62.5      66.8      87.7      deg     extr., A
+Bias settling after a 0.1 us supply ramp        0.17      0.26      0.36      us      sch., A
+RA or WLEN to the far word line at 90%          0.257     0.348     0.542     ns      sch., A
+Channel transresistance at the latch input      --        137       --        kOhm    sch., D
 Input-referred current noise at 1 MHz           --        9.8       --        pA/rtHz sch., D
 Input-referred current noise at 100 MHz         --        6.0       --        pA/rtHz sch., D
-Input-referred current noise, total             --        76        --        nA rms sch., D
-Access time, model                              2.668     2.941     3.522     ns     model, A
-Worst read margin over cells, data and drift    11.33     12.54     13.07     uA     model, A
-=============================================== ========= ========= ========= ====== =============
+Input-referred current noise, total             --        76        --        nA rms  sch., D
+Access time, model                              2.668     2.941     3.522     ns      model, A
+Worst read margin over cells, data and drift    11.33     12.54     13.07     uA      model, A
+=============================================== ========= ========= ========= ======= =============
 
 Typical is the worst figure at tt. The decision time, the phase margin
 and the bias settling come from the latch, the clamp and the bias alone at
@@ -246,13 +246,13 @@ The runs that made these figures are listed below.
 ===  ===========================================================================
 Run  Command and state
 ===  ===========================================================================
-A    `.ci/run` of commit 872c4ec on a clean clone with an empty HOME:
+A    `.ci/run` of commit 498381d on a clean clone with an empty HOME:
      `signoff run signoff/lovtwin.toml` and `signoff/sense_channel.toml`,
      SIGNOFF PASS on both, five corners, 10 path and 40 offset samples
 B    `signoff sim signoff/lovtwin.toml path --schematic`, five corners,
      same path bench as run A
 C    `make mismatch`, seed 7, 200 offset and 30 path samples at tt, with the
-     benches of commit 7af7f9f
+     benches of commit 7af7f9f (offset by seven bisection steps over 16 uA)
 D    `make noise`, bench/noise.sp at tt, .noise around the read state
 E    `signoff sim signoff/lovtwin.toml model --corner tt` of the model with
      its drift printout, for the drift curve

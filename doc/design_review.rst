@@ -87,7 +87,16 @@ extracted sense channel where a bench holds it.
        corner.
      - note
      - Faults aim at block benches.
-     - faults in signoff/lovtwin.toml. The planted clamp fault aims at the loop bench.
+     - faults in signoff/lovtwin.toml. The planted clamp fault aims at the loop bench. The model's
+       circuit fault, latch_logic_pmos_long (the latch's logic PMOS drawn at l = 1.3 um), aims at
+       the decision row and, in a second entry, at model_reads_typical, one model run at tt. In the
+       .ci/run of commit 498381d the decision row read 2.33 ns at ss_cold and the model 1 word of
+       64, its access time 4.242 ns against 2.941 ns. Slips tried first left both rows met or broke
+       the model's block decks: the latch tail at half width, the tail and regenerative NMOS at
+       twice their length, the first inverters at l = 1.3 um (decision 1.46 ns at ss_cold on the
+       extracted latch with the lengths edited in, model access 3.25 ns at tt on the schematic), the
+       regenerative NMOS at w = 0.2 um (on the schematic, decision 2.0 ns at ss_cold and model access
+       0.07 ns later), and the whole logic column at l = 1.3 um, whose channel deck lost DOUT.
    * - R10
      - A beta multiplier that never starts is within 5% of its own final
        value, so the start-up row could not fail.
@@ -147,12 +156,13 @@ extracted sense channel where a bench holds it.
        cores against a limit of 120.
      - high
      - KLU in the large benches, a squared-sine bench clock, longer
-       maximum steps where a bench allowed it, seven bisection steps on a
-       shorter sequence, a lumped word-line load in the decoder bench and a
+       maximum steps where a bench allowed it, six bisection steps over
+       12 uA on a shorter sequence, reltol=5e-4 on the loop and decoder
+       benches, a lumped word-line load in the decoder bench and a
        shorter clocked tail in the boot bench. No corner, sample, row or
        read was dropped.
      - User and system time of one whole .ci/run, in the README with each
-       bench's runs. The .ci/run of commit 7af7f9f took 167.2 CPU minutes; the path bench is still over its share (signoff/pending, path_run_budget).
+       bench's runs. The .ci/run of commit 7af7f9f took 167.2 CPU minutes and that of 872c4ec 180.3 on the machine of the earlier runs; that of 498381d took 77.0 on a faster machine. The path bench is still over its share (signoff/pending, path_run_budget).
    * - R15
      - The read voltage at SAE sat 10 mV over its floor at ss_cold and the
        typical access time 0.15 ns under its stretch goal, on the

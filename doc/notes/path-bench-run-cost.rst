@@ -42,3 +42,14 @@ The path bench now also starts its first read at 2.5 ns. A path run on the
 extracted channel takes about 9 CPU minutes at tt with six other runs on
 the machine (`signoff sim signoff/lovtwin.toml path --corner tt`), still
 twice its budget. The run-cost figures of the whole run are in the README.
+
+7. The tran step, which ngspice also takes as the maximum step (trial on
+   the extracted channel at tt, ngspice on the deck of `signoff sim
+   signoff/lovtwin.toml path --corner tt --samples 0`, beside up to six
+   other runs): 225 s at 70 ps, 234 s at 50 ps, 265 s at 35 ps, 240 s at
+   100 ps and 250 s at 140 ps. The longer steps are rejected more often
+   (499 and 609 of about 2,000 time points in the second pattern against
+   299). The figures moved by at most 9 ps and 2 uA. The step stays at 70 ps.
+
+On the faster machine of the .ci/run of commit 498381d a path run took
+3.93 minutes, and the whole run 77.0 CPU minutes.

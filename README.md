@@ -90,8 +90,10 @@ the whole run, and the supply current is specified at typical only.
 | sf_hot | 3.048 | 3.168 | 0.1649 | 0.1598 | 0.2074 | 0.2053 | - | - |
 | fs_cold | 3.115 | 3.237 | 0.1696 | 0.1644 | 0.2072 | 0.2058 | - | - |
 
-The same `.ci/run` gave the rows below on the extracted channel, each at
-its worst corner.
+The final `.ci/run`, of commit 498381d on a clean clone with an empty HOME,
+gave the same path figures to the last digit printed, SIGNOFF PASS on both
+configurations, and the rows below on the extracted channel, each at its
+worst corner.
 
 | Row                 | Limit            | Worst        | Where                      |
 |---------------------|------------------|--------------|----------------------------|
@@ -99,23 +101,23 @@ its worst corner.
 | access_time         | at most 6 ns     | 3.53 ns      | ss_cold                    |
 | access_stretch      | at most 3 ns     | 2.92 ns      | tt                         |
 | decision_time       | at most 1.5 ns   | 0.84 ns      | ss_cold (latch extracted)  |
-| offset              | 3 sigma at most 4 uA | -3.40 uA | tt, 40 samples             |
+| offset              | 3 sigma at most 4 uA | -3.44 uA | tt, 40 samples             |
 | read_voltage        | 0.15 V to 0.25 V | 0.155 V      | ss_cold                    |
 | clamp_phase_margin  | at least 55 deg  | 62.5 deg     | ff_hot, low-resistance cell (clamp extracted) |
 | supply_current      | at most 800 uA   | 717 uA       | tt                         |
 | bias_startup        | at most 1 us     | 0.36 us      | ss_cold, 0.1 us ramp       |
 | boot_read           | 1 word           | 1            | every corner               |
 | decoder rows        | 16               | 16           | every corner               |
-| wordline_delay      | at most 0.6 ns   | 0.53 ns      | ss_cold                    |
+| wordline_delay      | at most 0.6 ns   | 0.54 ns      | ss_cold                    |
 | cell_peak_voltage   | at most 0.25 V   | 0.212 V      | ff_hot                     |
 
-The final `.ci/run` of commit 872c4ec, with the model, the controller
-benches and the flow added, gave the same figures for every row above and
-SIGNOFF PASS on both configurations, with the rows below.
+The same run gave the rows below for the model, the controller benches
+and the flow.
 
 | Row                  | Limit             | Result                        | Source                         |
 |----------------------|-------------------|-------------------------------|--------------------------------|
 | model_reads          | 64 words          | 64 at every corner            | model, parameters from the extracted channel |
+| model_reads_typical  | 64 words          | 64 at tt                      | model, the project's row for the model's circuit fault |
 | model_access (stretch) | none            | 2.941 ns at tt                | model                          |
 | model_access_error_pct | at most 10%     | 0.6% (2.941 ns against 2.923 ns) | model and extracted path    |
 | model_margin (stretch) | none            | 11.33 uA at ss_cold, worst    | model sweep, word 30 bit 0 read as 0 at 1 s |
@@ -124,11 +126,26 @@ SIGNOFF PASS on both configurations, with the rows below.
 | flow_hold_slack      | at least 0 ns     | 0.137 ns (fast corner)        | OpenROAD flow, 5% derate       |
 | flow_violations      | 0                 | 0                             | routing DRC, antenna, slew, capacitance, fanout |
 
-Four planted faults are caught in that run: clamp_comp_on_source
-(clamp_phase_margin), bias_startup_size_swap (bias_startup) and
-ctrl_reconnect_at_e2 (logic_bench) in signoff/lovtwin.toml, and
-preamp_outn_via2_missing (LVS of the preamplifier) in
-signoff/sense_channel.toml.
+Five planted faults are caught in that run, each a patch under
+tests/faults applied to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| clamp_comp_on_source | clamp compensation capacitor on the cascode source in place of its gate, schematic and layout | clamp_phase_margin, -12.0 deg at ff_hot |
+| bias_startup_size_swap | start-up detector PMOS with width and length exchanged | bias_startup, no settling at any run |
+| latch_logic_pmos_long | latch logic PMOS drawn at l = 1.3 um in place of 0.13 um, layout and schematic | decision_time, 2.33 ns at ss_cold |
+| latch_logic_pmos_long_model | the same patch | model_reads_typical, 1 word of 64 at tt |
+| ctrl_reconnect_at_e2 | controller reconnects the unselected pair at E2 | logic_bench, 14456 failures |
+
+with preamp_outn_via2_missing (LVS of the preamplifier) in
+signoff/sense_channel.toml. The latch fault is the circuit fault that moves
+the model: in the fault's own model run at tt, on the patched copy in the
+same sign-off run, the model reads 1 word of 64 and its access time goes
+from 2.941 ns to 4.242 ns, since the model takes its latch delays from the
+same drawn latch and loses each decision still pending when SAE falls. Its
+margin moves only from 12.54 uA to 12.60 uA, since the latch lies outside
+the current margin. The slips tried before it are in the design review's
+row R9.
 
 The read voltage at ss_cold and the access time at typical lose 6 mV and
 87 ps to extraction, mostly through the capacitance that the drawn clamp
@@ -142,7 +159,12 @@ generators, as three leaves and the channel that places them. `make layout`
 writes the GDS into build/layout. The channel is extracted flat into the
 path, offset and boot benches, and each leaf into the benches that hold it
 alone (decision, loop, startup). The drawn cells are given below, with the
-figures of `signoff run signoff/sense_channel.toml` (the `.ci/run` of commit 7af7f9f, SIGNOFF PASS).
+figures of `signoff run signoff/sense_channel.toml` (the `.ci/run` of commit 7af7f9f, SIGNOFF PASS;
+the `.ci/run` of commit 498381d gave the same). The latch script sets the
+lengths of its logic column's NMOS and PMOS apart (l_logic_n, l_logic_p)
+and draws each row at its own finger pitch; at the lengths of the
+schematic it draws the same cell as before, and the latch fault of section
+4 draws the PMOS row ten times longer, clean in DRC and LVS.
 
 | Cell          | Size (um)     | Area (um2) | Matching                                                    | DRC | LVS   |
 |---------------|---------------|------------|-------------------------------------------------------------|-----|-------|
@@ -203,41 +225,53 @@ histogram is in the datasheet.
 
 ## 8 Run cost
 
-The whole `.ci/run` of commit 872c4ec, on a clean clone with an empty HOME
-on a machine of 8 cores, took 180.3 CPU minutes (179.3 user and 1.0
-system, from the shell's own `times`) and 26.0 minutes wall, and ended
-SIGNOFF PASS on both configurations. That is 0.3 CPU minutes over the
-180-minute budget (signoff/pending, ci_run_budget). One sample of the long
-mismatch run of section 7 was still running during the first minutes of
-the CI run.
+The whole `.ci/run` of commit 498381d, on a clean clone with an empty HOME
+on a machine of 8 cores with no other simulation running, took 77.0 CPU minutes
+(76.4 user and 0.6 system, from the shell's own `times`) and 11.2 minutes
+wall, and ended SIGNOFF PASS on both configurations, within the budget of
+180 CPU minutes.
 
 The table below gives each bench's runs with the elapsed minutes that each
 ngspice run printed in its own log (`rusage all`), summed by
 scripts/run_cost.py. Those are wall minutes of each run, so they include
-the wait for a shared core. The model and flow benches count their own CPU
+any wait for a shared core. The model and flow benches count their own CPU
 time (the `CPU seconds` and `flow_cpu_min` lines of their logs). The logic
 bench takes about half a minute and prints no time.
 
 | Configuration | Part | Bench | Runs | Minutes | Per run |
 |---|---|---|---|---|---|
-| lovtwin | fault bias_startup_size_swap | startup | 10 | 1.1 | 0.11 |
-| lovtwin | fault clamp_comp_on_source | loop | 10 | 4.2 | 0.42 |
-| lovtwin | spec | boot | 5 | 7.7 | 1.54 |
-| lovtwin | spec | decision | 5 | 0.6 | 0.13 |
-| lovtwin | spec | decoder | 5 | 2.6 | 0.53 |
-| lovtwin | spec | loop | 10 | 4.1 | 0.41 |
-| lovtwin | spec | offset | 40 | 17.8 | 0.44 |
-| lovtwin | spec | path | 15 | 136.9 | 9.13 |
-| lovtwin | spec | startup | 10 | 1.5 | 0.15 |
-| sense_channel | spec | decision | 5 | 0.8 | 0.17 |
-| lovtwin | spec | model (own CPU count) | 5 | 4.5 | 0.89 |
-| lovtwin | spec | flow (own CPU count) | 1 | 2.7 | 2.73 |
+| lovtwin | fault bias_startup_size_swap | startup | 10 | 0.5 | 0.05 |
+| lovtwin | fault clamp_comp_on_source | loop | 10 | 1.4 | 0.14 |
+| lovtwin | fault latch_logic_pmos_long | decision | 5 | 0.3 | 0.05 |
+| lovtwin | fault latch_logic_pmos_long_model | model (own CPU count) | 1 | 0.4 | 0.41 |
+| lovtwin | spec | boot | 5 | 3.3 | 0.67 |
+| lovtwin | spec | decision | 5 | 0.2 | 0.05 |
+| lovtwin | spec | decoder | 5 | 0.6 | 0.12 |
+| lovtwin | spec | loop | 10 | 1.5 | 0.15 |
+| lovtwin | spec | offset | 40 | 5.0 | 0.12 |
+| lovtwin | spec | path | 15 | 59.0 | 3.93 |
+| lovtwin | spec | startup | 10 | 0.5 | 0.05 |
+| sense_channel | spec | decision | 5 | 0.3 | 0.05 |
+| lovtwin | spec | model (own CPU count) | 5 | 1.8 | 0.37 |
+| lovtwin | spec | flow (own CPU count) | 1 | 1.1 | 1.09 |
 
-The path bench takes about three quarters of the run, at about 9 minutes a
-run against 4.5 in the plan's budget (signoff/pending, path_run_budget).
-The earlier CI run of commit 7af7f9f, before the model, the controller
-benches, the flow and the logic fault were in, took 167.2 CPU minutes and
-25.5 minutes wall on a shared machine.
+The same benches cost far more on the machine of the earlier runs. There
+the `.ci/run` of commit 872c4ec took 180.3 CPU minutes and 26.0 minutes
+wall (179.3 user and 1.0 system, with one sample of the long mismatch run
+of section 7 still running during its first minutes), with a path run at
+9.13 minutes against 3.93 here for the same deck, boot at 1.54 against
+0.67 and offset at 0.44 against 0.12 with seven bisection steps. The
+`.ci/run` of commit 7af7f9f took 167.2 CPU minutes there. Between 872c4ec
+and 498381d the offset bench went from seven bisection steps over 16 uA to
+six over 12 uA, and the loop and decoder benches to reltol=5e-4; the new
+latch fault adds six runs. On the earlier machine those changes would
+leave the run about 4 CPU minutes lighter. That figure is an estimate
+from the per-run costs of the two runs; this commit was not run there.
+
+The path bench takes about three quarters of the run. On the earlier
+machine a path run took about 9 minutes against 4.5 in the plan's budget,
+which was set against a first circuit whose path run took about 11 minutes
+there (signoff/pending, path_run_budget).
 
 ## 9 Use
 
