@@ -450,6 +450,7 @@ foreach side {-1 1} {
     via1 $x_pq $track3b v
     via2 $x $track3b
     hwire m2 [expr {min($x, $x_pq) - 0.145}] [expr {max($x, $x_pq) + 0.145}] $track3b
+    # A stub keeps the Metal2 area where the two Q nodes lie close
     hwire m2 $x [expr {$x + $side * 0.61}] $track3b
     vwire m3 $x [expr {$track2c - 0.145}] [expr {$track3b + 0.145}] 0.2
 }
