@@ -189,13 +189,13 @@ def test_fit_decision_without_regeneration_fails():
         model_bench.fit_decision(5e-3, 0.35, float("nan"), 300e-12, 220e-12, 300e-12)
 
 
-
 @pytest.mark.parametrize("rise_extra, fall_extra", [(10e-12, 2e-9), (2e-9, 10e-12)])
 def test_fit_decision_offset_at_the_small_input_fails(rise_extra, fall_extra):
     # One sign of the small input decides at once and the other barely, as
     # in a latch with an offset near 5 mV: the fit has no tau to give
     with pytest.raises(model_bench.BenchError, match="reaches the small input"):
         model_bench.fit_decision(5e-3, 0.35, 220e-12 + rise_extra, 300e-12 + fall_extra, 220e-12, 300e-12)
+
 
 def test_read_values_last_one_and_failures():
     text = "gain = 1\nnoise line\ngain = 2.5e3\noffset_a = -1E-07\n"
