@@ -270,3 +270,45 @@ N 920 630 920 650 {lab=VSS}
 C {lab_pin.sym} 920 650 0 1 {name=l414 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 920 600 0 1 {name=l415 sig_type=std_logic lab=VSS}
 T {18 uA of a low-resistance cell at under 40 mV} 50 520 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 900 0 0 {name=MKT0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N -20 900 -40 900 {lab=sel0_n}
+C {lab_pin.sym} -40 900 0 0 {name=l500 sig_type=std_logic lab=sel0_n}
+N 20 870 20 850 {lab=XT}
+C {lab_pin.sym} 20 850 0 1 {name=l501 sig_type=std_logic lab=XT}
+N 20 930 20 950 {lab=park_t}
+C {lab_pin.sym} 20 950 0 1 {name=l502 sig_type=std_logic lab=park_t}
+C {lab_pin.sym} 20 900 0 1 {name=l503 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 900 0 0 {name=MKT1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N 280 900 260 900 {lab=sel1_n}
+C {lab_pin.sym} 260 900 0 0 {name=l504 sig_type=std_logic lab=sel1_n}
+N 320 870 320 850 {lab=park_t}
+C {lab_pin.sym} 320 850 0 1 {name=l505 sig_type=std_logic lab=park_t}
+N 320 930 320 950 {lab=ST}
+C {lab_pin.sym} 320 950 0 1 {name=l506 sig_type=std_logic lab=ST}
+C {lab_pin.sym} 320 900 0 1 {name=l507 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 900 0 0 {name=MKC0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N 580 900 560 900 {lab=sel0_n}
+C {lab_pin.sym} 560 900 0 0 {name=l508 sig_type=std_logic lab=sel0_n}
+N 620 870 620 850 {lab=XC}
+C {lab_pin.sym} 620 850 0 1 {name=l509 sig_type=std_logic lab=XC}
+N 620 930 620 950 {lab=park_c}
+C {lab_pin.sym} 620 950 0 1 {name=l510 sig_type=std_logic lab=park_c}
+C {lab_pin.sym} 620 900 0 1 {name=l511 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 900 0 0 {name=MKC1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
+ad=0.17p as=0.17p pd=1.68u ps=1.68u}
+N 880 900 860 900 {lab=sel1_n}
+C {lab_pin.sym} 860 900 0 0 {name=l512 sig_type=std_logic lab=sel1_n}
+N 920 870 920 850 {lab=park_c}
+C {lab_pin.sym} 920 850 0 1 {name=l513 sig_type=std_logic lab=park_c}
+N 920 930 920 950 {lab=SC}
+C {lab_pin.sym} 920 950 0 1 {name=l514 sig_type=std_logic lab=SC}
+C {lab_pin.sym} 920 900 0 1 {name=l515 sig_type=std_logic lab=VSS}
+T {Park gates join S to X while both selects are low} 0 760 0 0 0.4 0.4 {}
+T {a reset leaves no clamp open} 50 820 0 0 0.25 0.25 {}
