@@ -1,9 +1,10 @@
 * boot bench: first read after the supply ramp, reset released at its limit
 * ---------------------------------------------------------------------------
 * VDD and VREF ramp from zero in 0.1 us. RST_N is released 1 us after the
-* ramp ends, the least the datasheet allows, and word 0 is read at the next
-* clock edge with no priming read. The clock starts 5 ns before the release,
-* so the long settling runs with no clock activity to simulate.
+* ramp ends, the least the datasheet allows, and REQ rises with it, so word 0
+* is read at the first edge that READY allows, with no priming read. The
+* clock starts 5 ns before the release, so the long settling runs with no
+* clock activity to simulate. The run ends 2 ns after that read's E8.
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
 
@@ -37,7 +38,7 @@ Xbrst rst_n rst_s vddb 0 sg13g2_buf_1
 Xbreq req   req_s vddb 0 sg13g2_buf_1
 Xbadr a0    0     vddb 0 sg13g2_buf_1
 
-Xtop vdd 0 clk rst_n req a0 a0 a0 a0 a0 vref d0 d1 d2 d3 valid lovtwin
+Xtop vdd 0 clk rst_n req a0 a0 a0 a0 a0 vref d0 d1 d2 d3 valid ready lovtwin
 + far_word={far_word} background={background}
 
 * DOUT loads, a kit gate and 10 fF each
@@ -50,16 +51,29 @@ XCl1 d1 0 cparasitic c=10f
 XCl2 d2 0 cparasitic c=10f
 XCl3 d3 0 cparasitic c=10f
 XCv  valid 0 cparasitic c=10f
+XCr  ready 0 cparasitic c=10f
 
 .control
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(valid)
-tran 1n 1.1112u 0 5n uic
+let r = 0
+while r < 16
+  let c = 0
+  while c < 16
+    save v(xtop.xarr.bl{$&c}_{$&r}) v(xtop.xarr.xr{$&r}c{$&c}.mid)
+    let c = c + 1
+  end
+  let r = r + 1
+end
 
-* E0 is the clock edge 1 ns after the release, data sampled 10 ns later
+* E0 is the edge after two through the reset synchroniser and seven from
+* the sequence's state after E2, 19 ns after the release; data is sampled
+* 10 ns after it
+tran 1n 1.137u 0 5n uic
+
 meas tran vsup find v(vdd) at=1.1u
 let vh = vsup / 2
 let words_ok = 1
-meas tran vvalid find v(valid) at=1.111u
+meas tran vvalid find v(valid) at=1.129u
 if vvalid < vh
   let words_ok = 0
 end
@@ -67,7 +81,7 @@ let data = 5
 let bit = 0
 while bit < 4
   let expect = floor(data / 2^bit) - 2 * floor(data / 2^(bit + 1))
-  meas tran dbit find v(d{$&bit}) at=1.111u
+  meas tran dbit find v(d{$&bit}) at=1.129u
   let got = 0
   if dbit > vh
     let got = 1
@@ -78,6 +92,23 @@ while bit < 4
   let bit = bit + 1
 end
 echo "words_ok = $&words_ok"
+
+* Peak voltage across any cell of the array, ramp included
+let vpeak = 0
+let r = 0
+while r < 16
+  let c = 0
+  while c < 16
+    let across = vecmax(abs(v(xtop.xarr.bl{$&c}_{$&r}) - v(xtop.xarr.xr{$&r}c{$&c}.mid)))
+    if across > vpeak
+      let vpeak = across
+      echo "peak so far: row $&r column $&c $&across V"
+    end
+    let c = c + 1
+  end
+  let r = r + 1
+end
+echo "vpeak_v = $&vpeak"
 
 * Run time, for the run-cost table
 rusage all

@@ -1,8 +1,9 @@
 * path bench: Lovtwin read path, eight words in two array patterns
 * ---------------------------------------------------------------------------
-* Reads 0 (priming, not measured), 31, 0, 31, 14 at 50 MHz, first with word
-* 31 at 1111 over a background of 0000, then with both inverted. Each read
-* returns the inverse of the one before, so every DOUT bit toggles. Each
+* Reads 31, 0, 31, 14 at 50 MHz from the first edge that READY allows after
+* reset, first with word 31 at 1111 over a background of 0000, then with
+* both inverted. Each read returns the inverse of the one before, and the
+* latches start at the inverse of the first, so every DOUT bit toggles. Each
 * pattern runs to the E0 after its last read, so the last word-line fall and
 * the reconnection of the unselected pairs lie inside the peak cell voltage.
 * ---------------------------------------------------------------------------
@@ -19,15 +20,19 @@ Rref  vref_s vref 1k
 
 * Clock, reset, request and address through kit buffers. The clock is a
 * sine that the buffer squares up, which spares the solver four breakpoints
-* a cycle. Its rising edges fall 0.5 ns after each even nanosecond.
+* a cycle. Its rising edges fall 0.5 ns after each even nanosecond. Reset is
+* held through the operating point, and REQ stays high, so the first read
+* starts at the first edge that READY allows and the next ones follow at 50 MHz.
+* E0 of the first read, 0.5 ns before its edge, as the control block repeats
+.param first=20n
 Vclk  clk_s  0 sin({vdd/2} {vdd/2} 500meg 0 0 -90)
 Vrst  rst_s  0 pwl(0 0 1n 0 1.05n {vdd})
 Vreq  req_s  0 pwl(0 0 1.5n 0 1.55n {vdd})
-Va0   a0_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0)
-Va1   a1_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
-Va2   a2_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
-Va3   a3_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd})
-Va4   a4_s   0 pwl(0 0 12n 0 12.05n {vdd} 32n {vdd} 32.05n 0 52n 0 52.05n {vdd} 72n {vdd} 72.05n 0)
+Va0   a0_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd} {first+50n} {vdd} {first+50.05n} 0)
+Va1   a1_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd})
+Va2   a2_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd})
+Va3   a3_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd})
+Va4   a4_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd} {first+50n} {vdd} {first+50.05n} 0)
 Xbclk clk   clk_s vddb 0 sg13g2_buf_4
 Xbrst rst_n rst_s vddb 0 sg13g2_buf_1
 Xbreq req   req_s vddb 0 sg13g2_buf_1
@@ -39,6 +44,25 @@ Xba4  a4    a4_s  vddb 0 sg13g2_buf_1
 
 Xtop vdd 0 clk rst_n req a0 a1 a2 a3 a4 vref d0 d1 d2 d3 valid lovtwin
 + far_word={far_word} background={background}
+
+* Latch state
+* The SR latch of every channel starts at the inverse of the first word
+* read, so its access time is measured on every bit with no unmeasured
+* priming read. OLE is held high through the operating point only, so each
+* kit D latch takes its SR latch's state and holds it once OLE falls at 0 s.
+.param q0={vdd*(1 - floor(far_word/1) + 2*floor(far_word/2))}
+.param q1={vdd*(1 - floor(far_word/2) + 2*floor(far_word/4))}
+.param q2={vdd*(1 - floor(far_word/4) + 2*floor(far_word/8))}
+.param q3={vdd*(1 - floor(far_word/8) + 2*floor(far_word/16))}
+.ic v(xtop.xch0.q)={q0}
+.ic v(xtop.xch0.qb)={vdd-q0}
+.ic v(xtop.xch1.q)={q1}
+.ic v(xtop.xch1.qb)={vdd-q1}
+.ic v(xtop.xch2.q)={q2}
+.ic v(xtop.xch2.qb)={vdd-q2}
+.ic v(xtop.xch3.q)={q3}
+.ic v(xtop.xch3.qb)={vdd-q3}
+.ic v(xtop.ole_d)={vdd}
 
 * DOUT loads, a kit gate and 10 fF each
 Xl0 n0 d0 vddb 0 sg13g2_inv_1
@@ -71,6 +95,8 @@ let vcell_high = 0
 let vpeak = 0
 let idd_worst = 0
 let run = 0
+let first = 20n
+let tstop = first + 81n
 
 while run < 2
   if run = 1
@@ -78,13 +104,15 @@ while run < 2
     alterparam background = 15
     reset
   end
-  tran 0.07n 103n
+  tran 0.07n $&tstop
 
   meas tran vsup find v(vdd) at=1n
   let vh = vsup / 2
 
-* Continuous reads from E0 of the first measured read to E0 of the last
-  meas tran idd_avg avg i(vdd) from=22n to=82n
+* Continuous reads from E0 of the first read to E0 of the last
+  let idd_from = first
+  let idd_to = first + 60n
+  meas tran idd_avg avg i(vdd) from=$&idd_from to=$&idd_to
   let idd = -idd_avg * 1e6
   if idd > idd_worst
     let idd_worst = idd
@@ -92,10 +120,10 @@ while run < 2
 
   let far = 15 - 15 * run
   let back = 15 * run
-  let k = 1
+  let k = 0
   foreach w $words
     let word = $w
-    let e0 = 2n + 20n * k
+    let e0 = first + 20n * k
     let wordbit0 = word - 2 * floor(word / 2)
     let row = floor(word / 2)
     if word = 31

@@ -46,6 +46,24 @@ def test_run_cost_missing_folder_fails(tmp_path):
     assert run_cost.main([str(tmp_path / "absent")]) == 1
 
 
+# Run cost in reference path runs: 7.5 minutes against a 2.5-minute reference
+def test_run_cost_reference_count(tmp_path, capsys):
+    write_log(tmp_path, "run/spec/path/tt", 120.0)
+    write_log(tmp_path, "run/spec/loop/tt_cell_state_0", 330.0)
+    write_log(tmp_path, "reference", 150.0)
+    assert run_cost.main([str(tmp_path / "run"), "--reference", str(tmp_path / "reference/run.log")]) == 0
+    lines = capsys.readouterr().out.strip().splitlines()
+    assert lines[-1].split()[-1] == "3.00"
+    assert lines[-1].split()[-2] == "7.5"
+
+
+def test_run_cost_reference_without_time_fails(tmp_path):
+    write_log(tmp_path, "run/spec/path/tt", 120.0)
+    write_log(tmp_path, "reference", None)
+    assert run_cost.main([str(tmp_path / "run"), "--reference", str(tmp_path / "reference/run.log")]) == 1
+    assert run_cost.main([str(tmp_path / "run"), "--reference", str(tmp_path / "absent.log")]) == 1
+
+
 # Crossings: the sign-off command's summary and row lines
 def test_crossings_parse_known_lines():
     text = "\n".join([
