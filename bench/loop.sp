@@ -1,4 +1,4 @@
-* loop bench: clamp loop gain and phase on a full bit line, read and idle
+* loop bench: clamp loop gain and phase on a full bit line, read, idle and parked
 * ---------------------------------------------------------------------------
 * loop.sp   clamp margin, headroom, error and settling
 * ---------------------------------------------------------------------------
@@ -41,7 +41,7 @@ Rsel1 SEL1S SEL1  200
 Veq   EQS   0     dc {vdd}
 Req   EQS   EQ_N  200
 
-* ----- Decoder, array and multiplexer of channel 3 -------------------------
+* ----- Decoder and array ---------------------------------------------------
 * Word 31 bit 3 sits on BL14 (T) and BL15 (C). The selected T cell takes
 * cell_state and every other cell on BL14 is low resistance, which loads
 * the line most.
@@ -50,13 +50,9 @@ Xdec  VDD 0 RA RA RA RA WLEN WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10
 Xarr  BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 +     WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 +     0 array far_word={15*cell_state} background=15
-Xmux  VDD 0 BL12 BL13 BL14 BL15 SEL0 SEL1 XT ST XC SC col_mux
 
-* ----- Clamps, bias and preamplifier ---------------------------------------
-Xbias VDD 0 VREF VBP VBN bias
-XclT  VDD 0 VREF VBP VBN XCL ST INT clamp
-XclC  VDD 0 VREF VBP VBN XC  SC INC clamp
-Xpre  VDD 0 INT INC EQ_N OUTP OUTN preamp
+* ----- Multiplexer of channel 3 --------------------------------------------
+Xmux  VDD 0 BL12 BL13 BL14 BL15 SEL0 SEL1 XT ST XC SC col_mux
 
 * ----- Loop break ----------------------------------------------------------
 * The cascode gate is inside the clamp cell, so the probe sits in the wire
@@ -65,22 +61,18 @@ Xpre  VDD 0 INT INC EQ_N OUTP OUTN preamp
 Vinj  XT    XCL   dc 0 ac 0
 Iinj  0     XT    dc 0 ac 0
 
+* ----- Clamps, bias and preamplifier ---------------------------------------
+Xbias VDD 0 VREF VBP VBN bias
+XclT  VDD 0 VREF VBP VBN XCL ST INT clamp
+XclC  VDD 0 VREF VBP VBN XC  SC INC clamp
+Xpre  VDD 0 INT INC EQ_N OUTP OUTN preamp
+
 .control
 save v(VDD) v(VREF) v(XCL) v(XT) v(ST) v(SC) v(WL15) i(Vinj)
-save v(XclT.G) v(XclC.G) @n.xbias.xmn1.nsg13_lv_nmos[ids]
+save v(XclT.G) v(XclC.G) v(XclT.TAIL) v(XclC.TAIL) @n.xbias.xmn1.nsg13_lv_nmos[ids]
 
-* ----- Read state ----------------------------------------------------------
-* One clamp of the pair carries the low-resistance cell, and its gate sits
-* highest, so the worse of the two is taken. The headroom is the cascode
-* gate's distance to VDD, read from nodes since extraction renumbers the
-* devices. The OTA's PMOS output device needs about 0.15 V of it.
+* ----- Read state, operating point -----------------------------------------
 op
-let room_t = v(VDD) - v(XclT.G)
-let room_c = v(VDD) - v(XclC.G)
-let ota_headroom_v = room_t
-if room_c < room_t
-  let ota_headroom_v = room_c
-end
 let err_t = abs(v(VREF) - v(ST))
 let err_c = abs(v(VREF) - v(SC))
 let vbl_err_mv = 1000 * err_t
@@ -92,12 +84,25 @@ let vddv = v(VDD)
 set vdd_now = $&vddv
 let vhalf = vddv / 2
 set vhalf = $&vhalf
-echo "ota_headroom_v = $&ota_headroom_v"
 echo "vbl_err_mv = $&vbl_err_mv"
 echo "ibias_ua = $&ibias_ua"
 
-set idle = 0
-repeat 2
+* Read: word line up, selected pair on its clamps. Idle: word lines off,
+* both pairs on. Parked: word lines off and both selects low, so the park
+* gates join each clamp's S to its X and the hold switches keep every bit
+* line at VSS.
+foreach state read idle parked
+  strcmp other $state idle
+  if $other = 0
+    alter Vwlen dc=0
+    alter Vsel0 dc=$vdd_now
+    alter Veq dc=0
+  end
+  strcmp other $state parked
+  if $other = 0
+    alter Vsel0 dc=0
+    alter Vsel1 dc=0
+  end
 
 * ----- Voltage, then current injection -------------------------------------
   alter Vinj acmag=1
@@ -115,23 +120,26 @@ repeat 2
   let tph = 180/pi*cph(tl)
 
 * ----- Phase margin at the last unity crossing -----------------------------
-* A loop whose low-frequency phase is not near zero is not negative
-* feedback, and gets no margin.
+* A state with no unity crossing, or whose low-frequency phase is not near
+* zero and so is no negative feedback, prints a margin of 0 to fail the row.
   let fc = -1
   meas ac fc when tmag=1 fall=last
+  let pm_deg = 0
   if fc > 0 & abs(tph[0]) < 30
     meas ac phc find tph at=fc
     let pm_deg = 180 + phc
     let fc_mhz = fc/1e6
     let loop_db = 20*log10(tmag[0])
-    echo "pm_deg = $&pm_deg"
     echo "fc_mhz = $&fc_mhz"
     echo "loop_db = $&loop_db"
   else
-    echo "no margin: no unity crossing or positive feedback"
+    echo "no margin in the $state state: no unity crossing or positive feedback"
   end
+  echo "pm_deg = $&pm_deg"
+  echo "pm_{$state}_deg = $&pm_deg"
 
-  if $idle = 0
+  strcmp other $state read
+  if $other = 0
 
 * ----- Settling after the word-line edge -----------------------------------
 * vbl_sae_mv is the bit line's distance from its final value 1.5 ns after
@@ -161,11 +169,27 @@ repeat 2
     echo "sag_mv = $&sag_mv"
     echo "vbl_sae_mv = $&vbl_sae_mv"
 
-* ----- Idle precharge: word lines off, both pairs on -----------------------
-    alter Vwlen dc=0
-    alter Vsel0 dc=$vdd_now
-    alter Veq dc=0
-    set idle = 1
+* ----- Headroom during the word-line step ----------------------------------
+* Both clamps, from labelled nets, since extraction renumbers the devices.
+* The OTA's PMOS output device needs about 0.15 V between G and VDD.
+    let room_t = v(VDD) - v(XclT.G)
+    let room_c = v(VDD) - v(XclC.G)
+    let tail_t = v(VDD) - v(XclT.TAIL)
+    let tail_c = v(VDD) - v(XclC.TAIL)
+    meas tran room_t_min min room_t from=2n to=22n
+    meas tran room_c_min min room_c from=2n to=22n
+    meas tran tail_t_min min tail_t from=2n to=22n
+    meas tran tail_c_min min tail_c from=2n to=22n
+    let ota_headroom_v = room_t_min
+    if room_c_min < room_t_min
+      let ota_headroom_v = room_c_min
+    end
+    let tail_vds_v = tail_t_min
+    if tail_c_min < tail_t_min
+      let tail_vds_v = tail_c_min
+    end
+    echo "ota_headroom_v = $&ota_headroom_v"
+    echo "tail_vds_v = $&tail_vds_v"
   end
 end
 

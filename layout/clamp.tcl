@@ -477,7 +477,10 @@ port_label VBN  m1 $x_vbn $y_bleed
 port_label X    m2 [expr {$x_east - 0.1}] $y_x_bus
 port_label S    m3 [expr {$x_east - 0.1}] $y_s
 port_label OUT  m2 [expr {$x_east - 0.1}] $y_out_bus
+
+# Inner nets that the loop bench reads
 port_label G    m4 $xm $y_g
+port_label TAIL m2 [strip $xm $tail_fingers $tail_l 2] $y_tail_bus
 
 # ----- Output --------------------------------------------------------------
 select top cell
