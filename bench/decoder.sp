@@ -1,4 +1,4 @@
-* decoder bench: row decoder on the read cycle, one-hot, rise and fall
+* decoder bench: row decoder on the read cycle, one-hot, idle, rise and fall
 * ---------------------------------------------------------------------------
 * decoder.sp   row decoder timing and force gate resistance
 * ---------------------------------------------------------------------------
@@ -26,11 +26,18 @@ VDD  vdd  0 {vdd}
 Vdec vdec 0 {vdd}
 
 * One read every 20 ns, as the controller makes them: RA and WLEN change
-* together at E0, WLEN falls 4 ns later. RA counts 0 to 15.
-Vra0 ra0_src 0 pulse(0 {vdd} 21n  50p 50p 19.95n  40n)
-Vra1 ra1_src 0 pulse(0 {vdd} 41n  50p 50p 39.95n  80n)
-Vra2 ra2_src 0 pulse(0 {vdd} 81n  50p 50p 79.95n  160n)
-Vra3 ra3_src 0 pulse(0 {vdd} 161n 50p 50p 159.95n 320n)
+* at E0, WLEN falls 4 ns later. RA counts 0 to 15.
+* Every RA bit lags WLEN by the controller's clock-to-output spread, from
+* OpenSTA on the flow's routed controller at the slow corner, with the
+* flow's constraints and 5% derate: the latest RA bit (RA[1] rising) at
+* 0.862 ns against WLEN rising at 0.784 ns, both late. The kit buffers add
+* their own load difference on top, which stays inside the 0.17 ns that an
+* early WLEN (0.692 ns) would give.
+.param ra_skew = 0.078n
+Vra0 ra0_src 0 pulse(0 {vdd} {21n + ra_skew}  50p 50p 19.95n  40n)
+Vra1 ra1_src 0 pulse(0 {vdd} {41n + ra_skew}  50p 50p 39.95n  80n)
+Vra2 ra2_src 0 pulse(0 {vdd} {81n + ra_skew}  50p 50p 79.95n  160n)
+Vra3 ra3_src 0 pulse(0 {vdd} {161n + ra_skew} 50p 50p 159.95n 320n)
 Vwlen wlen_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 20n)
 
 * Kit buffers stand in for the controller outputs
@@ -72,7 +79,7 @@ Ixt1 0 fxt1 20u
 Ixc1 0 fxc1 20u
 
 .control
-save v(vdd) i(vdec) v(wlen) v(fbl) v(fxt0) v(fxc0) v(fxt1) v(fxc1)
+save v(vdd) i(vdec) v(wlen) v(ra0) v(fbl) v(fxt0) v(fxc0) v(fxt1) v(fxc1)
 foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   save v(far{$row})
 end
@@ -93,40 +100,73 @@ let vsup = mean(v(vdd))
 let vhalf = vsup / 2
 let v90 = 0.9 * vsup
 let vh10 = 0.1 * vsup
-let high = 0 * time
-let low = 0 * time
-foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let high = high + (v(far{$row}) gt 0.9 * vsup)
-  let low = low + (v(far{$row}) lt 0.1 * vsup)
-end
 
 meas tran charge integ i(vdec) from=1n to=321n
 let decoder_ua = -charge / 16 / 20n * 1e6
 
-* Selected while WLEN is high, every line down just before the next WLEN
+* A word line counts as high above 0.1 V. At ff_hot an access device with
+* 0.2 V on its drain passes 10 nA there, 5% of a high-resistance cell's
+* read current, and eight times its own leakage with the gate at VSS.
+let wl_on = 0.1
+
+* Each step runs from its E0 to the next. The rise is timed from the later
+* of WLEN and RA at the decoder, since RA0 changes at every step but the
+* first. The addressed line must be up before WLEN falls, and no other line
+* may pass wl_on at any time of the step. While WLEN is low no line may
+* pass wl_on either, except the line just deselected, which falls slowly on
+* purpose and is judged from its crossing of wl_on on. A line that never
+* gets there fails the step.
 let rise_worst = 0
 let fall_worst = 0
 let onehot_ok = 0
 let idle_ok = 0
+let unselected_peak_v = 0
+let idle_peak_v = 0
 foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let start = 1n + 20n * $address
+  let stop = start + 20n
   let fall = start + 3.9n
-  let before = start + 19.9n
-  meas tran rise trig v(wlen) val=$&vhalf td=$&start rise=1 targ v(far{$address}) val=$&v90 td=$&start rise=1
+  meas tran wlen_up when v(wlen)=$&vhalf rise=1 td=$&start
+  meas tran ra_edge when v(ra0)=$&vhalf cross=1 td=$&start
+  meas tran line_up when v(far{$address})=$&v90 rise=1 td=$&start
+  let inputs = wlen_up
+  if ra_edge > wlen_up & ra_edge < start + 2n
+    let inputs = ra_edge
+  end
+  let rise = line_up - inputs
   meas tran down trig v(wlen) val=$&vhalf td=$&start fall=1 targ v(far{$address}) val=$&vh10 td=$&start fall=1
-  meas tran highs find high at=$&fall
-  meas tran lows find low at=$&fall
   meas tran addressed find v(far{$address}) at=$&fall
-  meas tran lows_idle find low at=$&before
+  meas tran wlen_low when v(wlen)=$&vhalf fall=1 td=$&start
+  let deselected = -1
+  meas tran deselected when v(far{$address})=$&wl_on fall=1 td=$&wlen_low
+
+  let others = 0
+  let quiet = 0
+  foreach row 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    if $row <> $address
+      meas tran peak max v(far{$row}) from=$&start to=$&stop
+      meas tran idle max v(far{$row}) from=$&wlen_low to=$&stop
+      let others = others + (peak - others) * (peak gt others)
+      let quiet = quiet + (idle - quiet) * (idle gt quiet)
+    end
+  end
+  let idle = vsup
+  if deselected > wlen_low
+    meas tran idle max v(far{$address}) from=$&deselected to=$&stop
+  end
+  let quiet = quiet + (idle - quiet) * (idle gt quiet)
+
   let rise_worst = rise_worst + (rise - rise_worst) * (rise gt rise_worst)
   let fall_worst = fall_worst + (down - fall_worst) * (down gt fall_worst)
-  let onehot_ok = onehot_ok + ((highs eq 1) and (lows eq 15) and (addressed gt v90))
-  let idle_ok = idle_ok + (lows_idle eq 16)
+  let unselected_peak_v = unselected_peak_v + (others - unselected_peak_v) * (others gt unselected_peak_v)
+  let idle_peak_v = idle_peak_v + (quiet - idle_peak_v) * (quiet gt idle_peak_v)
+  let onehot_ok = onehot_ok + ((addressed gt v90) and (others lt wl_on))
+  let idle_ok = idle_ok + (quiet lt wl_on)
 end
 
 let wl_ns = rise_worst * 1e9
 let wl_fall_ns = fall_worst * 1e9
-print onehot_ok idle_ok wl_ns wl_fall_ns decoder_ua
+print onehot_ok idle_ok wl_ns wl_fall_ns decoder_ua unselected_peak_v idle_peak_v
 
 * Run time, for the run-cost table
 rusage all
