@@ -5,7 +5,9 @@
 .include ../spice/sense_latch.spice
 
 * The preamplifier outputs sit 0.1 V to 0.15 V below VDD when SAE rises.
-.param vcm  = {vdd - 0.1}
+* The control block runs both ends.
+.param drop = 0.1
+.param vcm  = {vdd - drop}
 .param vin  = 5m
 
 * ----- supplies ------------------------------------------------------------
@@ -46,16 +48,24 @@ Xout    DOUT    Q       SAE     VDD     VSS     sg13g2_dlhq_1
 * ----- measures ------------------------------------------------------------
 .control
 save v(VDD) v(SAE) v(Q)
-tran 10p 13n
-let half = v(VDD)[0] / 2
+foreach common 0.1 0.15
+  alterparam drop = $common
+  reset
+  echo "common mode VDD - $common V"
+  tran 10p 13n
+  let half = v(VDD)[0] / 2
 
-* Q rises at the second decision and falls at the third
-meas tran rise_s TRIG v(SAE) VAL=$&half TD=5n RISE=1 TARG v(Q) VAL=$&half TD=5n RISE=1
-let decision_ns = rise_s * 1e9
-print decision_ns
-meas tran fall_s TRIG v(SAE) VAL=$&half TD=9n RISE=1 TARG v(Q) VAL=$&half TD=9n FALL=1
-let decision_ns = fall_s * 1e9
-print decision_ns
+* Q rises at the second decision and falls at the third. A missing edge
+* leaves its preset of 1 s, which fails the row.
+  let rise_s = 1
+  meas tran rise_s TRIG v(SAE) VAL=$&half TD=5n RISE=1 TARG v(Q) VAL=$&half TD=5n RISE=1
+  let decision_ns = rise_s * 1e9
+  print decision_ns
+  let fall_s = 1
+  meas tran fall_s TRIG v(SAE) VAL=$&half TD=9n RISE=1 TARG v(Q) VAL=$&half TD=9n FALL=1
+  let decision_ns = fall_s * 1e9
+  print decision_ns
+end
 
 * Run time, for the run-cost table
 rusage all
