@@ -22,10 +22,11 @@ fs_cold    0.1 us    no start, 0.0011 uA
 fs_cold    10 us     no start, 0.0007 uA
 =========  ========  =================================================
 
-Cause: subthreshold leakage of the core. In the ff_hot run on the 0.1 us
-ramp, XMn2 (80 um wide) already carried 1.1 uA with its gate at 17 mV when
-VDD was halfway up, and XMn1 0.15 uA, so the loop left its zero state
-during the ramp.
+Cause: leakage of the core's wide NMOS. In the ff_hot run on the 0.1 us
+ramp, XMn2 (80 um wide) already carried 1.1 uA with its gate below its
+source when VDD was halfway up. It pulled VBP 0.23 V below VDD by the end
+of the ramp, which turned the PMOS mirror on, and the loop left its zero
+state without XMs.
 
 The bias_startup row therefore shows that the start-up device works only
 at tt on the short ramp and at the two cold corners, where the fault is
