@@ -16,9 +16,9 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
 
-.PHONY: all osdi netlists layout test logic read model signoff crossings mismatch noise clean
+.PHONY: all osdi netlists layout floorplan test logic read model signoff crossings mismatch noise clean
 
-all: osdi netlists spice/array.spice layout
+all: osdi netlists spice/array.spice layout spice/wires.spice
 
 # Cell model
 osdi: $(BUILD)/rram.osdi
@@ -52,6 +52,20 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	rm -f $(BUILD)/layout/$*.mag $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
+
+# Top-level wires from the macro floorplan, generated and committed
+FLOORPLAN_INPUTS := scripts/floorplan.py scripts/gen_array.py \
+    spice/clamp.spice spice/preamp.spice spice/sense_latch.spice spice/bias.spice \
+    $(NETLIST)/col_mux.spice $(NETLIST)/row_decoder.spice \
+    $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/sense_channel.gds
+
+spice/wires.spice: $(FLOORPLAN_INPUTS)
+	$(PYTHON) scripts/floorplan.py > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# Floorplan picture and tables, matplotlib from PyPI
+floorplan: $(FLOORPLAN_INPUTS)
+	$(PYTHON) scripts/floorplan.py --plot doc/plots/floorplan.png --tables
 
 # Controller, synthesised to the kit's standard cells
 $(BUILD)/read_ctrl.json: rtl/read_ctrl.sv scripts/synth.tcl | $(BUILD)
