@@ -70,11 +70,15 @@ MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # ----- Spacing -------------------------------------------------------------
 
 # Eight X and S wires and three control wires pass over each half of the
-# row, at the 0.42 um pitch of Metal3
+# row, at the 0.42 um pitch of Metal3. The channel-line drivers sit in
+# the same channel, under the controller's corner.
 ROUTING_CHANNEL_UM = 5.0
-# Three control wires drop between channels 1 and 2 at the 0.48 um pitch
+# Three control lines drop between channels 1 and 2 at the 0.48 um pitch
 # of Metal2, so the bias buses are bridged there
 LANE_UM = 2.0
+# The control lines run under the channels on Metal3, Metal4 and Metal5,
+# as the channel's pins are, so they share one track
+STRIP_UM = 2.0
 BLOCK_GAP_UM = 2.0
 PIN_INSET_UM = 0.1
 
@@ -357,15 +361,22 @@ def point_to_point(name, net, source, sink, points, layer):
     return Wire(name, net, source, sink, layer, ["A", "B"], [Segment("A", "B", points, layer)])
 
 
-def tapped(name, net, source, sink, driver, loads, track, layer):
-    """One driver and its loads on a horizontal trunk, a stub to each pin."""
-    segments = []
-    positions = sorted({driver[0]} | {load[0] for load in loads})
+def tapped(name, net, source, sink, driver, loads, track, layer, feed=()):
+    """One driver and its loads on a horizontal trunk, a stub to each pin.
+
+    The driver reaches the trunk through the feed points, if any, and
+    otherwise straight down or up.
+    """
+    path = [driver] + list(feed)
+    entry = path[-1][0]
+    path.append((entry, track))
+    positions = sorted({entry} | {load[0] for load in loads})
     trunk = {x: f"t{index}" for index, x in enumerate(positions)}
+    segments = [Segment("A", trunk[entry], path, layer)]
     for left, right in zip(positions, positions[1:]):
         segments.append(Segment(trunk[left], trunk[right], [(left, track), (right, track)], layer))
     ports = ["A"] + [f"B{index}" for index in range(len(loads))]
-    for port, (x, y) in zip(ports, [driver] + list(loads)):
+    for port, (x, y) in zip(ports[1:], loads):
         segments.append(Segment(port, trunk[x], [(x, y), (x, track)], layer))
     return Wire(name, net, source, sink, layer, ports, segments)
 
@@ -452,9 +463,10 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
         blocks[name] = Block(name, x, y, width, height, source, basis)
         return blocks[name]
 
-    # Driver row, channel row, routing channel, multiplexers, array
-    driver_y = 0.0
-    channel_y = driver_y + row_height
+    # Control-line strip, channel row, routing channel, multiplexers, array
+    strip_y = 0.0
+    track = strip_y + STRIP_UM / 2
+    channel_y = strip_y + STRIP_UM
     channel_top = channel_y + channel_height
     route_y = channel_top + ROUTING_CHANNEL_UM / 2
     mux_y = channel_top + ROUTING_CHANNEL_UM
@@ -471,17 +483,6 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
         for name, (px, py, layer) in pins.items():
             block.pin(name, px, py, layer)
 
-    # Channel-line drivers under the lane
-    x = centre - driver_width / 2
-    drivers = add("channel drivers", x, driver_y, driver_width, row_height, "budgeted",
-                  "kit cells " + ", ".join(sorted(set(CHANNEL_DRIVER_CELLS.values()))) + " in one row")
-    offset = 0.0
-    for name, cell in CHANNEL_DRIVER_CELLS.items():
-        middle = offset + cells[cell][0] / 2
-        drivers.pin(f"{name}_in", middle, row_height)
-        drivers.pin(f"{name}_out", middle, row_height / 2)
-        offset += cells[cell][0]
-
     # Multiplexers at the array's column pitch
     for index in range(4):
         block = add(f"mux{index}", array_x + index * mux_width, mux_y, mux_width, mux_height,
@@ -491,7 +492,7 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
         block.pin("SEL0", mux_width / 2, 0.75 * mux_height)
         block.pin("SEL1", mux_width / 2, 0.25 * mux_height)
 
-    # Array, decoder and select drivers
+    # Array and decoder, the select drivers under the decoder
     add("array", array_x, array_y, array_width, array_height, "budgeted",
         f"{gen_array.COLUMNS} x {gen_array.COLUMN_PITCH_UM:g} um columns, "
         f"{gen_array.ROWS} x {gen_array.ROW_PITCH_UM:g} um rows")
@@ -500,23 +501,38 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
     address = [f"RA{bit}" for bit in range(4)] + ["WLEN"]
     for index, name in enumerate(address):
         decoder.pin(name, 0.0, (index + 1) * array_height / (len(address) + 1))
-    select = add("select drivers", array_x - select_row, mux_y, select_row, select_height,
-                 "budgeted", "kit cells " + ", ".join(SELECT_CELLS) + ", two rows")
+    if decoder.x + select_row > array_x:
+        fail("the select drivers are wider than the decoder")
+    select = add("select drivers", decoder.x, mux_y, select_row, select_height,
+                 "budgeted", "kit cells " + ", ".join(SELECT_CELLS) + ", one row a select")
     for index, name in enumerate(("SEL0", "SEL1")):
         y = (1.5 - index) * row_height
         select.pin(f"{name}_in", 0.0, y)
         select.pin(f"{name}_out", select_row, y)
 
     # Controller beside the decoder
-    east = min(decoder.x, select.x) - BLOCK_GAP_UM
+    east = decoder.x - BLOCK_GAP_UM
     controller = add("read_ctrl", east - controller_width, mux_y, controller_width,
                      controller_height, "drawn", "die of the flow run, CORE_UTILIZATION 30")
     for name in address:
         controller.pin(name, controller_width, decoder.pins[name][1] - mux_y)
     for name in ("SEL0", "SEL1"):
         controller.pin(name, controller_width, select.pins[f"{name}_in"][1] - mux_y)
-    for index, name in enumerate(CHANNEL_DRIVER_CELLS):
-        controller.pin(name, controller_width - 1.0 - 0.48 * index, 0.0)
+
+    # Channel-line drivers under the controller's corner, so that the
+    # controller's own weak outputs see only a short stub and the buffers
+    # drive the long lines
+    x = east - driver_width
+    y = channel_top + (ROUTING_CHANNEL_UM - row_height) / 2
+    drivers = add("channel drivers", x, y, driver_width, row_height, "budgeted",
+                  "kit cells " + ", ".join(CHANNEL_DRIVER_CELLS.values()) + " in one row")
+    offset = 0.0
+    for name, cell in CHANNEL_DRIVER_CELLS.items():
+        middle = offset + cells[cell][0] / 2
+        drivers.pin(f"{name}_in", middle, row_height)
+        drivers.pin(f"{name}_out", middle, row_height / 2)
+        controller.pin(name, x + middle - controller.x, 0.0)
+        offset += cells[cell][0]
 
     # Bias beside the channels, its lines onto the channels' own buses
     row_end = channel_x[3] + channel_width
@@ -547,12 +563,14 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
         wires.append(tapped(f"wire_{name.lower()}", name, "select drivers", "mux0 to mux3",
                             driver, loads, driver[1], "Metal3"))
 
-    # Channel lines along the driver row
-    for name in CHANNEL_DRIVER_CELLS:
+    # Channel lines down the lane and along the strip
+    for index, name in enumerate(CHANNEL_DRIVER_CELLS):
         driver = drivers.at(f"{name}_out")
         loads = [channel.at(name) for channel in channels]
+        down = centre + 0.48 * (index - 1)
         wires.append(tapped(f"wire_{name.lower()}", name, "channel drivers", "channel0 to channel3",
-                            driver, loads, driver[1], channels[0].pins[name][2]))
+                            driver, loads, track, channels[0].pins[name][2],
+                            feed=[(down, driver[1])]))
 
     # Bias lines: across the gap to channel 3, then along each channel's own
     # bus, whose capacitance is in the channel's extraction, and over the lane
@@ -584,18 +602,16 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
         start, end = controller.at(name), select.at(f"{name}_in")
         wires.append(point_to_point(f"wire_ctrl_{name.lower()}", f"{name} in", "read_ctrl",
                                     "select drivers", [start, end], "Metal3"))
-    for index, name in enumerate(CHANNEL_DRIVER_CELLS):
+    for name in CHANNEL_DRIVER_CELLS:
         start, end = controller.at(name), drivers.at(f"{name}_in")
-        down = lane_x + LANE_UM / 2 + 0.48 * (index - 1)
-        points = [start, (start[0], route_y), (down, route_y), (down, row_height), end]
         wires.append(point_to_point(f"wire_ctrl_{name.lower()}", f"{name} in", "read_ctrl",
-                                    "channel drivers", points, "Metal2"))
+                                    "channel drivers", [start, end], "Metal2"))
 
     # Data out to the macro's south edge
     for index, channel in enumerate(channels):
         start = channel.at("DOUT")
         wires.append(point_to_point(f"wire_dout{index}", f"DOUT{index}", f"channel{index}",
-                                    "macro edge", [start, (start[0], driver_y)],
+                                    "macro edge", [start, (start[0], strip_y)],
                                     channel.pins["DOUT"][2]))
 
     floorplan = Floorplan(blocks, wires, overhead, (channel_width, channel_height))
@@ -773,11 +789,12 @@ def tables(floorplan):
             continue
         shown.add(name)
         count = sum(1 for other in floorplan.blocks.values() if re.sub(r"\d+$", "", other.name) == name)
+        name = {"channel": "sense_channel", "mux": "col_mux"}.get(name, name)
         label = f"{name} (x{count})" if count > 1 else name
         lines.append(f"| {label} | {block.width:.1f} x {block.height:.1f} | "
                      f"{block.width * block.height:.0f} | {block.source} | {block.basis} |")
     lines.append(f"| macro outline | {right - left:.1f} x {top - bottom:.1f} | "
-                 f"{(right - left) * (top - bottom):.0f} | | every block above |")
+                 f"{(right - left) * (top - bottom):.0f} | | bounding box of the blocks |")
 
     lines += ["", "| Net | Subcircuit | From | To | Length (um) | Layer | R (Ohm) | C (fF) |",
               "|---|---|---|---|---|---|---|---|"]
@@ -814,19 +831,19 @@ def draw(floorplan, path):
             axes.plot(xs, ys, color=colour, linewidth=0.5,
                       linestyle="-" if segment.capacitive else ":")
 
-    # Labels, small blocks beside their outline
+    # Labels, small blocks by a leader from the empty space above the row
+    notes = {"mux3": "col_mux x4", "select drivers": "select drivers",
+             "channel drivers": "channel drivers"}
+    note_x = floorplan.blocks["array"].x + floorplan.blocks["array"].width + 25
+    note_y = floorplan.blocks["array"].y + floorplan.blocks["array"].height
     for block in floorplan.blocks.values():
-        name = block.name.replace("_", " ")
-        x, y, align = block.x + block.width / 2, block.y + block.height / 2, "center"
-        if block.name.startswith("mux"):
-            if block.name != "mux3":
-                continue
-            name, x, align = "mux x4", block.x + block.width + 1.5, "left"
-        elif block.name == "select drivers":
-            x, align = block.x - 1.5, "right"
-        elif block.name == "channel drivers":
-            y = block.y - 2.5
-        axes.text(x, y, name, ha=align, va="center", fontsize=6)
+        centre = (block.x + block.width / 2, block.y + block.height / 2)
+        if block.name in notes:
+            axes.annotate(notes[block.name], centre, (note_x, note_y), fontsize=6, va="center",
+                          arrowprops={"arrowstyle": "-", "linewidth": 0.4, "color": "#555555"})
+            note_y -= 9
+        elif not block.name.startswith("mux"):
+            axes.text(*centre, block.name.replace("_", " "), ha="center", va="center", fontsize=6)
 
     # Scale
     bar = 50.0

@@ -90,6 +90,16 @@ def test_fan_out_taps(reverse):
     assert wire.resistance == pytest.approx(SHEET * 55.0 / 0.2)
 
 
+# Fan-out through a feed: 50 um across and 10 um down to the trunk
+def test_fan_out_through_feed():
+    wire = floorplan.tapped("wire_test", "TEST", "a", "b", (0, 10), [(20, 2), (90, 3)], 0.0,
+                            "Metal4", feed=[(50, 10)])
+    ports, resistors, caps = parse(floorplan.wire_subckt(wire))
+    assert path_resistance(resistors, "A", "B0") == pytest.approx(SHEET * 92.0 / 0.2, rel=1e-3)
+    assert path_resistance(resistors, "A", "B1") == pytest.approx(SHEET * 103.0 / 0.2, rel=1e-3)
+    assert sum(caps.values()) == pytest.approx(0.2e-15 * 135.0, rel=1e-3)
+
+
 def test_coinciding_pins_fail():
     wire = floorplan.tapped("wire_test", "TEST", "a", "b", (50, 0), [(50, 0), (80, 0)], 0.0, "Metal3")
     with pytest.raises(ValueError, match="coincide"):
@@ -131,12 +141,14 @@ def test_every_net_has_a_wire(plan):
 
 def test_channel_lines_tap_every_channel(plan):
     wire = next(wire for wire in plan.wires if wire.net == "SAE")
-    driver = plan.blocks["channel drivers"].at("SAE_out")
+    feed = next(segment for segment in wire.segments if segment.start == "A")
+    entry = feed.points[-1]
+    assert feed.points[0] == plan.blocks["channel drivers"].at("SAE_out")
     ports, resistors, _ = parse(floorplan.wire_subckt(wire))
     assert ports == ["A", "B0", "B1", "B2", "B3", "VSS"]
     for index in range(4):
         pin = plan.blocks[f"channel{index}"].at("SAE")
-        length = abs(pin[0] - driver[0]) + abs(pin[1] - driver[1])
+        length = feed.length + abs(pin[0] - entry[0]) + abs(pin[1] - entry[1])
         assert path_resistance(resistors, "A", f"B{index}") == pytest.approx(
             SHEET * length / 0.2, rel=1e-3)
 
