@@ -178,7 +178,136 @@ schematic it draws the same cell as before, and the latch fault of section
 The picture is drawn by `$PYTHON_EXE scripts/layout_png.py
 build/layout/sense_channel.gds doc/sense_channel_layout.png`.
 
-## 6 Crossings
+## 6 Floorplan
+
+The macro floorplan places the array with the row decoder on its left
+edge, the four column multiplexers under the array at its column pitch,
+and the four drawn sense channels in a row below them. The bias stands at
+the east end of the channel row and the controller beside the decoder.
+scripts/floorplan.py builds it from the drawn cells' GDS and the netlists
+of the undrawn blocks, and writes the top-level wires into
+spice/wires.spice, which `make` regenerates and spice/lovtwin.spice
+instantiates on every net between blocks. `make floorplan` draws the
+picture below and prints both tables.
+
+![Macro floorplan](doc/plots/floorplan.png)
+
+The blocks are given below. A drawn size comes from the cell's GDS, or
+for the controller from the die of `flow/run.sh build/flow` on commit
+06d5d09. A budgeted size is the device area of the block's netlist times
+3.26, the ratio of the three drawn leaves' area to their own device area.
+Each MOS finger counts with 0.34 um of diffusion on either side, each MIM
+plate with a 1 um margin outside the factor, and kit cells at their
+library size.
+
+| Block | Size (um) | Area (um2) | Source | Basis |
+|---|---|---|---|---|
+| sense_channel (x4) | 75.0 x 26.8 | 2010 | drawn | sense_channel layout |
+| col_mux (x4) | 8.0 x 8.7 | 70 | budgeted | devices x 3.26 |
+| array | 32.0 x 24.0 | 768 | budgeted | 16 x 2 um columns, 16 x 1.5 um rows |
+| row_decoder | 40.2 x 24.0 | 964 | budgeted | devices x 3.26, at the row pitch |
+| select drivers | 10.1 x 7.6 | 76 | budgeted | kit cells sg13g2_dlygate4sd1_1, sg13g2_or2_1, sg13g2_buf_4, one row for each select |
+| read_ctrl | 96.1 x 96.1 | 9232 | drawn | die of the flow run, CORE_UTILIZATION 30 |
+| channel drivers | 12.5 x 3.8 | 47 | budgeted | kit cells sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_2 in one row |
+| bias | 43.8 x 43.8 | 1918 | budgeted | devices x 3.26, MIM plates with 1 um margins |
+| macro outline | 351.0 x 127.9 | 44892 | | bounding box of the blocks |
+
+The channels abut in pairs, with a lane of 2 um between channels 1 and 2
+where the control lines drop to a strip under the row, since the
+channel's EQ_N, SAE and OLE pins lie on its south edge. The bias lines
+enter the channels' own Metal4 buses at channel 3 and run through all
+four channels on them. The controller's pins are placed on its east edge
+(RA, WLEN, SEL0, SEL1) and its south edge (EQ_N, SAE, OLE), against the
+drivers. The flow's own pin placer does not follow that yet, and in the
+run above it put SAE and OLE on the north edge, so the flow needs pin
+constraints before these lengths hold for the hardened controller.
+
+The wires are given below, with R to the farthest load. Each length is
+Manhattan between the pins, along a trunk with a stub to each load where
+one driver has four loads. R uses the typical sheet resistance of the
+kit's Magic extraction rules (88 mOhm a square for Metal2 to Metal5) at a
+width of 0.2 um, and C is 0.2 fF/um, placed with the kit's cparasitic as
+in the array. Each wire is a pi ladder whose sections keep its two-port
+within 1% of the distributed line at 1 GHz, which one section does for
+every wire here. The channels' bias buses (0.3 um) add resistance only,
+because their capacitance is in the channel's extraction. Vias and the
+high-resistance metal corner, 17% to 23% above typical, are left out.
+
+| Net | Subcircuit | From | To | Length (um) | Layer | R (Ohm) | C (fF) |
+|---|---|---|---|---|---|---|---|
+| XT0 | wire_xt0 | mux0 | channel0 | 113.6 | Metal3 | 50.0 | 22.7 |
+| ST0 | wire_st0 | mux0 | channel0 | 114.9 | Metal3 | 50.6 | 23.0 |
+| XC0 | wire_xc0 | mux0 | channel0 | 99.7 | Metal3 | 43.8 | 19.9 |
+| SC0 | wire_sc0 | mux0 | channel0 | 98.2 | Metal3 | 43.2 | 19.6 |
+| XT1 | wire_xt1 | mux1 | channel1 | 46.6 | Metal3 | 20.5 | 9.3 |
+| ST1 | wire_st1 | mux1 | channel1 | 47.9 | Metal3 | 21.1 | 9.6 |
+| XC1 | wire_xc1 | mux1 | channel1 | 32.6 | Metal3 | 14.4 | 6.5 |
+| SC1 | wire_sc1 | mux1 | channel1 | 31.3 | Metal3 | 13.8 | 6.2 |
+| XT2 | wire_xt2 | mux2 | channel2 | 32.7 | Metal3 | 14.4 | 6.5 |
+| ST2 | wire_st2 | mux2 | channel2 | 31.3 | Metal3 | 13.8 | 6.2 |
+| XC2 | wire_xc2 | mux2 | channel2 | 46.5 | Metal3 | 20.5 | 9.3 |
+| SC2 | wire_sc2 | mux2 | channel2 | 47.9 | Metal3 | 21.1 | 9.6 |
+| XT3 | wire_xt3 | mux3 | channel3 | 99.7 | Metal3 | 43.8 | 19.9 |
+| ST3 | wire_st3 | mux3 | channel3 | 98.2 | Metal3 | 43.2 | 19.6 |
+| XC3 | wire_xc3 | mux3 | channel3 | 113.5 | Metal3 | 50.0 | 22.7 |
+| SC3 | wire_sc3 | mux3 | channel3 | 115.0 | Metal3 | 50.6 | 23.0 |
+| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 61.6 | Metal3 | 25.9 | 12.3 |
+| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 59.3 | Metal3 | 25.7 | 11.9 |
+| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 329.9 | Metal5 | 94.0 | 66.0 |
+| SAE | wire_sae | channel drivers | channel0 to channel3 | 325.4 | Metal4 | 92.7 | 65.1 |
+| OLE | wire_ole | channel drivers | channel0 to channel3 | 321.5 | Metal3 | 96.2 | 64.3 |
+| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
+| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
+| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
+| RA0 | wire_ra0 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
+| RA1 | wire_ra1 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
+| RA2 | wire_ra2 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
+| RA3 | wire_ra3 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
+| WLEN | wire_wlen | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
+| SEL0 in | wire_ctrl_sel0 | read_ctrl | select drivers | 2.0 | Metal3 | 0.9 | 0.4 |
+| SEL1 in | wire_ctrl_sel1 | read_ctrl | select drivers | 2.0 | Metal3 | 0.9 | 0.4 |
+| EQ_N in | wire_ctrl_eq_n | read_ctrl | channel drivers | 0.6 | Metal2 | 0.3 | 0.1 |
+| SAE in | wire_ctrl_sae | read_ctrl | channel drivers | 0.6 | Metal2 | 0.3 | 0.1 |
+| OLE in | wire_ctrl_ole | read_ctrl | channel drivers | 0.6 | Metal2 | 0.3 | 0.1 |
+| DOUT0 | wire_dout0 | channel0 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
+| DOUT1 | wire_dout1 | channel1 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
+| DOUT2 | wire_dout2 | channel2 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
+| DOUT3 | wire_dout3 | channel3 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
+
+The X and S wires of the outer channels run 98 um to 115 um, because each
+channel is 75 um wide while its multiplexer spans 8 um of array. Folding
+each channel to half its width, in the same row, would bring the longest
+to about 53 um. Stacking the channels in two rows of two, with the lower
+pair reached through a lane between the upper pair, leaves it at about
+100 um, so folding is the arrangement that shortens them. Neither is
+drawn.
+
+The path bench was run with the wires in, on the extracted channel, at
+ss_cold and tt (`signoff sim signoff/lovtwin.toml path --corner CORNER
+--samples 0`) on commit d326fd4, and at both corners on commit 06d5d09
+without them. The figures are given below. The columns
+without wires differ from section 4 by the multiplexer's park gates,
+which that commit added.
+
+| Figure                   | ss_cold, no wires | ss_cold, wires | tt, no wires | tt, wires |
+|--------------------------|-------------------|----------------|--------------|-----------|
+| words read of eight      | 8                 | 8              | 8            | 8         |
+| access time (ns)         | 3.535             | 3.594          | 2.923        | 2.971     |
+| read voltage, least (V)  | 0.1544            | 0.1494         | 0.1711       | 0.1668    |
+| supply current (uA)      | 522.6             | 535.0          | 717.5        | 731.0     |
+| peak cell voltage (V)    | 0.2041            | 0.2036         | 0.2068       | 0.2062    |
+
+With the wires in, the read voltage at ss_cold falls under its floor of
+0.15 V. The lowest reads are on channels 0 and 3, whose X and S wires are
+the longest (0.1494 V and 0.1499 V, against 0.153 V to 0.157 V on
+channels 1 and 2). A run with only the X wires (the S wires set to
+nothing in a copy) read 0.1524 V, so the X wires take about 2 mV and the
+S wires about 3 mV at ss_cold. The S wire lies in the clamp's feedback
+path behind the sense gate, and the X wire loads the bit line that the
+clamp must recover before SAE. The access time holds its stretch goal at
+tt by 29 ps.
+
+## 7 Crossings
 
 `make crossings` ran the shortest bench of each block once at eight
 corners that cross the specification's ranges, with the drawn cells
@@ -199,13 +328,13 @@ The supply current (880 to 927 uA at the fast and hot crossings) and the
 access-time stretch goal (3.5 ns at the slow ones) are specified at typical
 only, so the report prints them as missed there without any row failing.
 
-## 7 Mismatch
+## 8 Mismatch
 
 `make mismatch` ran a longer fixed-seed mismatch run under seed 7 at tt,
 outside CI, with the benches of commit 7af7f9f and the sense channel
 extracted. Its offset part ran as the target wrote it (`-j 4`). Its path
 part was stopped at its start and run again by hand with the same command
-and `-j 6`, to share the machine with the CI run of section 8. Every run of
+and `-j 6`, to share the machine with the CI run of section 9. Every run of
 both parts gave figures, and no sample failed.
 
 | Figure                       | Samples | Result                                            | Limit            |
@@ -223,7 +352,7 @@ the lowest sample at tt reads 0.155 V, 5 mV over the floor, with a spread
 of 6.5 mV sigma that this run did not break down by device. The offset
 histogram is in the datasheet.
 
-## 8 Run cost
+## 9 Run cost
 
 The whole `.ci/run` of commit 498381d, on a clean clone with an empty HOME
 on a machine of 8 cores with no other simulation running, took 77.0 CPU minutes
@@ -258,7 +387,7 @@ bench takes about half a minute and prints no time.
 The same benches cost far more on the machine of the earlier runs. There
 the `.ci/run` of commit 872c4ec took 180.3 CPU minutes and 26.0 minutes
 wall (179.3 user and 1.0 system, with one sample of the long mismatch run
-of section 7 still running during its first minutes), with a path run at
+of section 8 still running during its first minutes), with a path run at
 9.13 minutes against 3.93 here for the same deck, boot at 1.54 against
 0.67 and offset at 0.44 against 0.12 with seven bisection steps. The
 `.ci/run` of commit 7af7f9f took 167.2 CPU minutes there. Between 872c4ec
@@ -273,7 +402,7 @@ machine a path run took about 9 minutes against 4.5 in the plan's budget,
 which was set against a first circuit whose path run took about 11 minutes
 there (signoff/pending, path_run_budget).
 
-## 9 Use
+## 10 Use
 
 The main job reads eight words at typical and prints the words read
 correctly and the access time:
@@ -282,8 +411,8 @@ correctly and the access time:
 
 The tests run with the command below. It lints and compiles the
 controller, the read-path model and their benches in Verilator and Icarus,
-then runs the Python tests (netlist converter, array generator, report and
-flow scripts, and the model's margin sweep).
+then runs the Python tests (netlist converter, array generator, floorplan,
+report and flow scripts, and the model's margin sweep).
 
     make test
 
@@ -295,11 +424,12 @@ the same script.
 | `make logic`    | controller testbench in Verilator and Icarus, and the Icarus reset test  |
 | `make model`    | model bench at typical: block decks, parameters, model reads and sweep  |
 | `make flow`     | controller through the stock OpenROAD flow at 500 MHz                    |
+| `make floorplan`| floorplan picture and its block and wire tables (section 6)              |
 | `make noise`    | channel noise estimate at typical from .noise (doc/datasheet.rst)        |
 | `make crossings`| block benches at eight crossing corners, into doc/crossings.rst          |
-| `make mismatch` | 200 offset and 30 path samples under seed 7 (section 7)                  |
+| `make mismatch` | 200 offset and 30 path samples under seed 7 (section 8)                  |
 
-## 10 Tools
+## 11 Tools
 
 The project needs the sign-off command `signoff`, which runs the benches at
 every corner and mismatch sample and holds each figure to the
@@ -308,8 +438,9 @@ needs ngspice, OpenVAF, xschem, Magic, Netgen, KLayout, Yosys with
 read_slang, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
 under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` builds
 everything from source, runs the tests and `signoff run` on each
-configuration in signoff/. The datasheet plots are drawn with matplotlib
-from PyPI, which CI does not need.
+configuration in signoff/. scripts/floorplan.py reads the drawn cells' GDS
+through KLayout's Python module. The datasheet plots and the floorplan
+picture are drawn with matplotlib from PyPI, which CI does not need.
 
 Items not met or not built yet are listed in signoff/pending, which CI
 prints. The datasheet is doc/datasheet.rst.
