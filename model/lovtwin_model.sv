@@ -106,6 +106,11 @@ module lovtwin_model (
     localparam int  DRIFT_STEPS    = 10;
 
     // ----- Controller --------------------------------------------------------
+    // READY is no port of the model, and the testbenches read it here
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic ready;
+    /* verilator lint_on UNUSEDSIGNAL */
+
     read_ctrl controller (
         .CLK   (CLK),
         .RST_N (RST_N),
@@ -118,7 +123,8 @@ module lovtwin_model (
         .EQ_N  (EQ_N),
         .SAE   (SAE),
         .OLE   (OLE),
-        .VALID (VALID)
+        .VALID (VALID),
+        .READY (ready)
     );
 
     // ----- Parameters --------------------------------------------------------

@@ -63,6 +63,15 @@ module lovtwin_model_tb;
 
     task automatic read_word(input int word, input bit inverse);
         @(negedge CLK);
+
+        // A request is taken only with READY high, which a reset holds low
+        // for ten cycles
+        for (int cycle = 0; dut.ready !== 1'b1; cycle++) begin
+            if (cycle == 12)
+                $fatal(1, "lovtwin_model_tb: READY stayed low for 12 cycles at %t", $realtime);
+            @(negedge CLK);
+        end
+
         REQ  = 1'b1;
         ADDR = 5'(word);
         @(posedge CLK);
@@ -76,7 +85,7 @@ module lovtwin_model_tb;
             $display("model read word %0d pattern %0d: DOUT %b, expected %b", word, inverse, DOUT,
                      expected(word, inverse));
 
-        // back to idle at E10
+        // READY again at E10
         repeat (7) @(posedge CLK);
     endtask
 

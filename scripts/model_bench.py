@@ -26,7 +26,7 @@ import gen_array  # noqa: E402
 DECKS = ROOT / "bench" / "model"
 LIMITS = ROOT / "signoff" / "lovtwin.limits.toml"
 BITCELL = ROOT / "spice" / "bitcell.spice"
-SOURCES = ["model/lovtwin_model_tb.sv", "model/lovtwin_model.sv", "rtl/read_ctrl.sv"]
+SOURCES = ["model/lovtwin_model_tb.sv", "model/lovtwin_model.sv", "rtl/clock_gate.sv", "rtl/read_ctrl.sv"]
 
 # Size of the small decision input, the specification's decision row
 SMALL_INPUT_V = 5e-3

@@ -22,6 +22,8 @@ module read_tb;
 
     lovtwin_model dut (.*);
 
+    wire ready = dut.ready;
+
     always #(HALF_NS) CLK = !CLK;
 
     // Fixed-seed generator, the same in every simulator
@@ -37,9 +39,11 @@ module read_tb;
     // =======================================================================
     // Reference sequence
     // =======================================================================
-    // Rising edges since E0 of the read in progress
+    // Rising edges since E0 of the read in progress, and since the release
+    // of RST_N up to the two of the synchroniser
     int         phase  = 0;
     logic       busy   = 1'b0;
+    int         released_edges = 2;
     logic [3:0] memory [32];
     logic [3:0] ra_expected    = '0;
     logic       sel0_expected  = 1'b1;
@@ -49,12 +53,16 @@ module read_tb;
 
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
-            busy           = 1'b0;
-            phase          = 0;
+            // after E2, both pairs parked
+            busy           = 1'b1;
+            phase          = 2;
+            released_edges = 0;
             ra_expected    = '0;
-            sel0_expected  = 1'b1;
-            sel1_expected  = 1'b1;
+            sel0_expected  = 1'b0;
+            sel1_expected  = 1'b0;
             valid_expected = 1'b0;
+        end else if (released_edges < 2) begin
+            released_edges++;
         end else begin
             if (busy) begin
                 phase = phase + 1;
@@ -87,6 +95,10 @@ module read_tb;
     // =======================================================================
     // Checks
     // =======================================================================
+    function automatic logic ready_expected();
+        return !busy || phase == 9;
+    endfunction
+
     int failures = 0;
     int checks   = 0;
     int reads    = 0;
@@ -126,6 +138,7 @@ module read_tb;
         check_bit("SEL0",  SEL0,  sel0_expected);
         check_bit("SEL1",  SEL1,  sel1_expected);
         check_word("RA",   RA,    ra_expected);
+        check_bit("READY", ready, ready_expected());
         if (valid_expected) begin
             check_word("DOUT", DOUT, word_expected);
             if (busy && phase == 2 && CLK)
@@ -155,6 +168,18 @@ module read_tb;
         REQ  = 1'b0;
         ADDR = 5'(draw(32));
         step(9);
+    endtask
+
+    // Idle until READY, at most one reset sequence
+    task automatic wait_ready();
+        REQ = 1'b0;
+        for (int cycle = 0; ready !== 1'b1; cycle++) begin
+            if (cycle == 12) begin
+                fail("READY stayed low for 12 cycles");
+                break;
+            end
+            step();
+        end
     endtask
 
     // Asynchronous reset a quarter cycle after a falling edge
@@ -203,7 +228,7 @@ module read_tb;
         #(HALF_NS / 4);
         RST_N = 1'b1;
         step();
-        idle(2);
+        wait_ready();
 
         // Every address in every pattern, back to back
         for (int pattern = 0; pattern < PATTERNS; pattern++) begin
@@ -260,6 +285,7 @@ module read_tb;
             #(HALF_NS / 4);
             RST_N = 1'b1;
             step();
+            wait_ready();
             read_word(5'(half));
             idle(1);
         end
@@ -269,6 +295,89 @@ module read_tb;
         idle(2);
         reset_pulse(2);
         idle(2);
+
+        // =====================================================================
+        // READY and the reset sequence
+        // =====================================================================
+        // A request during a read is refused while READY is low, and the
+        // read runs on to its own data
+        load_pattern(5);
+        wait_ready();
+        REQ  = 1'b1;
+        ADDR = 5'd7;
+        step();
+        ADDR = 5'd24;
+        for (int edge_index = 1; edge_index <= 9; edge_index++) begin
+            check_bit($sformatf("READY at E%0d under a request", edge_index), ready, 1'b0);
+            step();
+        end
+        REQ = 1'b0;
+        check_bit("READY at E10 after refused requests", ready, 1'b1);
+        check_bit("VALID after refused requests", VALID, 1'b1);
+        check_word("RA after refused requests", RA, 4'd3);
+        check_word("DOUT after refused requests", DOUT, memory[7]);
+        step(3);
+        check_word("RA three cycles later", RA, 4'd3);
+        check_bit("VALID three cycles later", VALID, 1'b1);
+
+        // Reset at E1 of a read of an even word
+        load_pattern(2);
+        wait_ready();
+        REQ  = 1'b1;
+        ADDR = 5'd10;
+        step();
+        REQ = 1'b0;
+        @(posedge CLK);
+        #(HALF_NS / 4);
+        check_bit("SAE at E1", SAE, 1'b1);
+        RST_N = 1'b0;
+        #(HALF_NS / 4);
+        check_bit("WLEN at the reset", WLEN, 1'b0);
+        check_bit("SAE at the reset", SAE, 1'b0);
+        check_bit("OLE at the reset", OLE, 1'b0);
+        check_bit("EQ_N at the reset", EQ_N, 1'b0);
+        check_bit("SEL0 at the reset", SEL0, 1'b0);
+        check_bit("SEL1 at the reset", SEL1, 1'b0);
+        check_bit("VALID at the reset", VALID, 1'b0);
+        check_bit("READY at the reset", ready, 1'b0);
+        check_word("RA at the reset", RA, 4'd0);
+        repeat (3) @(negedge CLK);
+        #(HALF_NS / 4);
+        RST_N = 1'b1;
+
+        // The sequence takes two edges to leave reset, then runs from E3.
+        // The odd word is requested at the first edge after the release,
+        // which is refused, and at E10, the first edge that READY allows.
+        REQ  = 1'b1;
+        ADDR = 5'd11;
+        for (int edge_index = 1; edge_index <= 10; edge_index++) begin
+            check_bit($sformatf("READY before edge %0d after release", edge_index), ready, edge_index == 10);
+            @(posedge CLK);
+            #(SAMPLE_NS);
+            REQ = edge_index == 9;
+            check_bit($sformatf("WLEN after edge %0d", edge_index), WLEN, edge_index == 10);
+            check_bit($sformatf("SEL0 after edge %0d", edge_index), SEL0, edge_index == 8 || edge_index == 9);
+            check_bit($sformatf("SEL1 after edge %0d", edge_index), SEL1, edge_index >= 8);
+            check_word($sformatf("RA after edge %0d", edge_index), RA, (edge_index == 10) ? 4'd5 : 4'd0);
+        end
+        REQ = 1'b0;
+
+        // READY from E9 of that read until the next request
+        for (int edge_index = 1; edge_index <= 14; edge_index++) begin
+            @(posedge CLK);
+            #(SAMPLE_NS);
+            check_bit($sformatf("READY after E%0d", edge_index), ready, edge_index >= 9);
+        end
+        check_bit("VALID after the read", VALID, 1'b1);
+        check_word("DOUT after the reset sequence", DOUT, memory[11]);
+        @(negedge CLK);
+        REQ  = 1'b1;
+        ADDR = 5'd12;
+        step();
+        REQ = 1'b0;
+        check_bit("READY once a request is taken", ready, 1'b0);
+        check_word("RA once a request is taken", RA, 4'd6);
+        step(9);
 
         // Random requests and resets on a random pattern
         load_pattern(6);

@@ -17,14 +17,14 @@ module reset_tb;
     logic [4:0] ADDR     = 'x;
 
     logic [3:0] ctrl_ra;
-    logic       ctrl_wlen, ctrl_sel0, ctrl_sel1, ctrl_eq_n, ctrl_sae, ctrl_ole, ctrl_valid;
+    logic       ctrl_wlen, ctrl_sel0, ctrl_sel1, ctrl_eq_n, ctrl_sae, ctrl_ole, ctrl_valid, ctrl_ready;
     logic [3:0] DOUT, RA;
     logic       VALID, WLEN, SEL0, SEL1, EQ_N, SAE, OLE;
 
     read_ctrl control (
         .CLK, .RST_N, .REQ, .ADDR,
         .RA(ctrl_ra), .WLEN(ctrl_wlen), .SEL0(ctrl_sel0), .SEL1(ctrl_sel1),
-        .EQ_N(ctrl_eq_n), .SAE(ctrl_sae), .OLE(ctrl_ole), .VALID(ctrl_valid)
+        .EQ_N(ctrl_eq_n), .SAE(ctrl_sae), .OLE(ctrl_ole), .VALID(ctrl_valid), .READY(ctrl_ready)
     );
 
     lovtwin_model dut (.*);
@@ -62,6 +62,7 @@ module reset_tb;
         known("read_ctrl SAE",   {3'b0, ctrl_sae});
         known("read_ctrl OLE",   {3'b0, ctrl_ole});
         known("read_ctrl VALID", {3'b0, ctrl_valid});
+        known("read_ctrl READY", {3'b0, ctrl_ready});
         if (read_closed)
             known("model DOUT",  DOUT);
         known("model VALID",     {3'b0, VALID});
@@ -72,6 +73,7 @@ module reset_tb;
         known("model EQ_N",      {3'b0, EQ_N});
         known("model SAE",       {3'b0, SAE});
         known("model OLE",       {3'b0, OLE});
+        known("model READY",     {3'b0, dut.ready});
     endtask
 
     always @(CLK) begin
@@ -101,13 +103,14 @@ module reset_tb;
         check_all();
         armed = 1'b1;
 
-        // Clock running under reset, then released with ADDR unknown
+        // Clock running under reset, then released with ADDR unknown, until
+        // READY ends the reset sequence
         clock_on = 1'b1;
         step(4);
         REQ = 1'b0;
         #(HALF_NS / 4);
         RST_N = 1'b1;
-        step(6);
+        step(12);
 
         // One read, then reset in the middle of the next
         REQ  = 1'b1;
@@ -126,9 +129,9 @@ module reset_tb;
         REQ = 1'b0;
         #(HALF_NS / 4);
         RST_N = 1'b1;
-        step(6);
+        step(12);
 
-        if (checks < 16 * 60) begin
+        if (checks < 18 * 80) begin
             failures++;
             $display("FAIL only %0d checks were made", checks);
         end

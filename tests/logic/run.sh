@@ -17,7 +17,7 @@ mkdir -p "$work"
 model=model/lovtwin_model.sv
 # The controller has no timescale of its own and takes the model's, which
 # Verilator requires of a design where other modules carry one.
-sources=("$model" rtl/read_ctrl.sv)
+sources=("$model" rtl/clock_gate.sv rtl/read_ctrl.sv)
 
 total=0
 
