@@ -9,7 +9,7 @@ KIT_LIB  := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 # Design
 export DESIGN_NAME        = read_ctrl
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(ROOT_DIR)/rtl/read_ctrl.sv
+export VERILOG_FILES      = $(ROOT_DIR)/rtl/clock_gate.sv $(ROOT_DIR)/rtl/read_ctrl.sv
 export SDC_FILE           = $(FLOW_DIR)/read_ctrl.sdc
 export SYNTH_HDL_FRONTEND = slang
 
@@ -25,12 +25,26 @@ export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
-# Liberty's fanout limit of 8 holds on the clock tree too
-export CTS_CLUSTER_SIZE = 8
+# Clock tree
+# Liberty's fanout limit of 8 holds on the clock tree too. The tree is built
+# on CLK alone, with no latency balancing: balancing put two delay buffers
+# before every ungated register to match the gate cells, and the outputs
+# then missed their half cycle at the slow corner. Each gate cell drives its
+# two or four registers directly.
 export CTS_BUF_DISTANCE = 100
+export CTS_CLUSTER_SIZE = 8
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
+                  -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
+                  -clk_nets CLK -no_insertion_delay \
+                  -root_buf sg13g2_buf_8 -buf_list {sg13g2_buf_4 sg13g2_buf_8}
 
 # Repair
 export HOLD_SLACK_MARGIN = 0.05
+
+# The platform bars the kit's clock-gate cell, which gates the address and
+# select registers. The list is set here with override, since the platform
+# appends to it after this file is read.
+override export DONT_USE_CELLS = sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2
 
 # Fillers only, since decap cells placed after detailed routing break its rules
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

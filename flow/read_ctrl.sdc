@@ -28,6 +28,7 @@ set_load 0.005 [get_ports EQ_N]
 set_load 0.010 [get_ports SAE]
 set_load 0.005 [get_ports OLE]
 set_load 0.010 [get_ports VALID]
+set_load 0.010 [get_ports READY]
 
 # Inputs
 # The path bench moves REQ and ADDR half a cycle after the rising edge and
@@ -38,8 +39,10 @@ set_input_delay -clock clk -max 0.6 [get_ports RST_N]
 set_input_delay -clock clk -min 0.4 [get_ports RST_N]
 
 # Outputs
-# Every output must settle within half a cycle of the edge that launches it,
-# so each control line is steady at the next edge of either polarity. EQ_N
-# is launched by both edges.
+# Every control line must settle within half a cycle of the edge that
+# launches it, so it is steady at the next edge of either polarity. EQ_N is
+# launched by both edges. READY goes only to the host, which samples it with
+# REQ at the next rising edge, so it is timed over the whole cycle.
+set controls [get_ports {RA* WLEN SEL0 SEL1 EQ_N SAE OLE VALID}]
 set_output_delay -clock clk 0.0 [all_outputs]
-set_output_delay -clock clk 0.0 -clock_fall -add_delay [all_outputs]
+set_output_delay -clock clk 0.0 -clock_fall -add_delay $controls
