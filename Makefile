@@ -14,9 +14,9 @@ NETLIST := $(BUILD)/netlist
 CONFIG  := signoff/lovtwin.toml
 
 XSCHEM_CELLS := row_decoder col_mux
-CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID
+CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID READY
 
-.PHONY: all osdi netlists layout test logic read model signoff crossings mismatch noise clean
+.PHONY: all osdi netlists layout flow test logic read model signoff crossings mismatch noise clean
 
 all: osdi netlists spice/array.spice layout
 
@@ -53,23 +53,35 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@
 
-# Controller, synthesised to the kit's standard cells
-$(BUILD)/read_ctrl.json: rtl/read_ctrl.sv scripts/synth.tcl | $(BUILD)
-	TMPDIR=/tmp LIBERTY=$(LIBERTY) yosys -q -l $(BUILD)/synth.log -c scripts/synth.tcl
+# Controller, as the stock OpenROAD flow routes it
+# The benches simulate the flow's final netlist, clock tree and port buffers
+# included. Fillers and decaps hold no logic and are left out.
+CTRL_SOURCES := rtl/clock_gate.sv rtl/read_ctrl.sv
+FLOW_FINAL   := $(BUILD)/flow/results/$(PDK)/read_ctrl/base/6_final.v
+
+flow: $(FLOW_FINAL)
+
+$(FLOW_FINAL): $(CTRL_SOURCES) flow/config.mk flow/read_ctrl.sdc flow/run.sh flow/report.tcl scripts/flow_figures.py
+	flow/run.sh $(BUILD)/flow
+
+$(BUILD)/read_ctrl.json: $(FLOW_FINAL) scripts/final_netlist.tcl | $(BUILD)
+	TMPDIR=/tmp LIBERTY=$(LIBERTY) NETLIST=$< TOP=read_ctrl JSON=$@.tmp \
+	    yosys -q -l $(BUILD)/final_netlist.log -c scripts/final_netlist.tcl || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
 
 $(NETLIST)/read_ctrl.spice: $(BUILD)/read_ctrl.json scripts/netlist2spice.py | $(NETLIST)
 	$(PYTHON) scripts/netlist2spice.py --top read_ctrl --cells $(STDCELL)/spice/sg13g2_stdcell.spice \
-	    --ports "$(CTRL_PORTS)" $< > $@.tmp && mv $@.tmp $@
+	    --ports "$(CTRL_PORTS)" --leave-out "sg13g2_fill_* sg13g2_decap_*" $< > $@.tmp && mv $@.tmp $@
 
 $(BUILD) $(NETLIST) $(BUILD)/layout:
 	mkdir -p $@
 
 # Tests and runs
-MODEL_SOURCES := model/lovtwin_model.sv rtl/read_ctrl.sv
+MODEL_SOURCES := model/lovtwin_model.sv $(CTRL_SOURCES)
 
 test: all
-	verilator --lint-only -Wall rtl/read_ctrl.sv
-	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp rtl/read_ctrl.sv
+	verilator --lint-only -Wall $(CTRL_SOURCES)
+	iverilog -g2012 -o $(BUILD)/read_ctrl.vvp $(CTRL_SOURCES)
 	verilator --lint-only --timing --top-module read_tb $(MODEL_SOURCES) tests/logic/read_tb.sv
 	iverilog -g2012 -s read_tb -o $(BUILD)/read_tb.vvp $(MODEL_SOURCES) tests/logic/read_tb.sv
 	iverilog -g2012 -s reset_tb -o $(BUILD)/reset_tb.vvp $(MODEL_SOURCES) tests/logic/reset_tb.sv

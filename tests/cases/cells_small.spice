@@ -1,7 +1,11 @@
-* Port orders of three kit cells, written for the converter's tests
+* Port orders of five kit cells, written for the converter's tests
 .subckt sg13g2_inv_1 Y A VDD VSS
 .ends
 .subckt sg13g2_dfrbpq_1 Q CLK D RESET_B VDD VSS
 .ends
 .subckt sg13g2_tiehi L_HI VDD VSS
+.ends
+.subckt sg13g2_buf_4 X A VDD VSS
+.ends
+.subckt sg13g2_fill_1 VDD VSS
 .ends
