@@ -37,7 +37,7 @@ Xbrst rst_n rst_s vddb 0 sg13g2_buf_1
 Xbreq req   req_s vddb 0 sg13g2_buf_1
 Xbadr a0    0     vddb 0 sg13g2_buf_1
 
-Xtop vdd 0 clk rst_n req a0 a0 a0 a0 a0 vref d0 d1 d2 d3 valid lovtwin
+Xtop vdd 0 clk rst_n req a0 a0 a0 a0 a0 vref d0 d1 d2 d3 valid ready lovtwin
 + far_word={far_word} background={background}
 
 * DOUT loads, a kit gate and 10 fF each
@@ -50,6 +50,7 @@ XCl1 d1 0 cparasitic c=10f
 XCl2 d2 0 cparasitic c=10f
 XCl3 d3 0 cparasitic c=10f
 XCv  valid 0 cparasitic c=10f
+XCr  ready 0 cparasitic c=10f
 
 .control
 save v(vdd) v(d0) v(d1) v(d2) v(d3) v(valid)

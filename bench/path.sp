@@ -37,7 +37,7 @@ Xba2  a2    a2_s  vddb 0 sg13g2_buf_1
 Xba3  a3    a3_s  vddb 0 sg13g2_buf_1
 Xba4  a4    a4_s  vddb 0 sg13g2_buf_1
 
-Xtop vdd 0 clk rst_n req a0 a1 a2 a3 a4 vref d0 d1 d2 d3 valid lovtwin
+Xtop vdd 0 clk rst_n req a0 a1 a2 a3 a4 vref d0 d1 d2 d3 valid ready lovtwin
 + far_word={far_word} background={background}
 
 * DOUT loads, a kit gate and 10 fF each
@@ -50,6 +50,7 @@ XCl1 d1 0 cparasitic c=10f
 XCl2 d2 0 cparasitic c=10f
 XCl3 d3 0 cparasitic c=10f
 XCv  valid 0 cparasitic c=10f
+XCr  ready 0 cparasitic c=10f
 
 .control
 * rows 0, 7 and 15 are the ones read; a cell on any other row carries no current

@@ -13,11 +13,11 @@
 .include ../build/netlist/read_ctrl.spice
 
 .subckt lovtwin VDD VSS CLK RST_N REQ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 VREF
-+ DOUT0 DOUT1 DOUT2 DOUT3 VALID far_word=15 background=0
++ DOUT0 DOUT1 DOUT2 DOUT3 VALID READY far_word=15 background=0
 
 * Sequencer
 Xctrl VDD VSS CLK RST_N REQ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 RA0 RA1 RA2 RA3
-+ WLEN SEL0 SEL1 EQ_N SAE OLE VALID read_ctrl
++ WLEN SEL0 SEL1 EQ_N SAE OLE VALID READY read_ctrl
 
 * Control line drivers, each line runs past four channels
 * A select line falls only after a delay cell, so the unselected pair leaves

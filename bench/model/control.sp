@@ -22,8 +22,9 @@ Vbch    vddb    0       {vdd}
 
 * ----- clock, reset, request and address through kit buffers ---------------
 * The same squared sine as the path bench, rising 0.5 ns after each even
-* nanosecond. Reset ends just before the first edge, which reads word 31
-* (E0), and SAE rises at the next (E1).
+* nanosecond. Reset ends just before the first edge. The synchroniser and the
+* reset's own sequence hold READY low until the tenth edge, which reads word
+* 31 (E0), and SAE rises at the eleventh (E1).
 Vclk    clk_s   0       sin({vdd/2} {vdd/2} 500meg 0 0 -90)
 Vrst    rst_s   0       pwl(0 0 0.1n 0 0.15n {vdd})
 Xbclk   clk     clk_s   vddb    0       sg13g2_buf_4
@@ -32,7 +33,7 @@ Xbreq   req     vddb    vddb    0       sg13g2_buf_1
 Xba     addr    vddb    vddb    0       sg13g2_buf_1
 
 Xctrl   vdd 0 clk rst_n req addr addr addr addr addr ra0 ra1 ra2 ra3
-+       wlen sel0 sel1 eq_n sae ole valid read_ctrl
++       wlen sel0 sel1 eq_n sae ole valid ready read_ctrl
 
 * ----- control line drivers, as in the top level ---------------------------
 Xdsae   sae_d   sae     vdd     0       sg13g2_buf_8
@@ -70,15 +71,15 @@ Xw15    wl15 far15 0 wordline_load
 
 .control
 save v(vdd) v(clk) v(sae_d) v(ole_d) v(far15)
-tran 20p 3.8n
+tran 20p 21.8n
 let half = v(vdd)[0] / 2
 let e0 = -1
 let e1 = -1
 let wl_at = -1
 let sae_at = -1
 let ole_at = -1
-meas tran e0 when v(clk)=$&half rise=1
-meas tran e1 when v(clk)=$&half rise=2
+meas tran e0 when v(clk)=$&half rise=10
+meas tran e1 when v(clk)=$&half rise=11
 meas tran wl_at when v(far15)=$&half rise=1
 meas tran sae_at when v(sae_d)=$&half rise=1
 meas tran ole_at when v(ole_d)=$&half rise=1
