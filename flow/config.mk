@@ -30,13 +30,14 @@ export PLACE_DENSITY     = 0.60
 # on CLK alone, with no latency balancing: balancing put two delay buffers
 # before every ungated register to match the gate cells, and the outputs
 # then missed their half cycle at the slow corner. Each gate cell drives its
-# two or four registers directly.
+# two or four registers directly. The tree gets no dummy load, which only
+# drew supply current.
 export CTS_BUF_DISTANCE = 100
 export CTS_CLUSTER_SIZE = 8
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
                   -clk_nets CLK -no_insertion_delay \
-                  -root_buf sg13g2_buf_8 -buf_list {sg13g2_buf_4 sg13g2_buf_8}
+                  -root_buf sg13g2_buf_8 -buf_list {sg13g2_buf_4 sg13g2_buf_8} -dont_use_dummy_load
 
 # Repair
 export HOLD_SLACK_MARGIN = 0.05
