@@ -57,12 +57,13 @@ Pin         Direction Description
 =========== ========= ========================================================
 VDD, VSS    supply    core supply, 1.08 V to 1.32 V
 CLK         input     500 MHz clock, both edges used
-RST_N       input     asynchronous reset, active low
+RST_N       input     reset, active low, asserted asynchronously, released on CLK
 REQ         input     read request, sampled on the rising CLK edge
 ADDR[4:0]   input     word address, sampled with REQ
 VREF        input     clamp reference, 0.2 V from a source of 1 kOhm
 DOUT[3:0]   output    read data, held until the next read
 VALID       output    high from the output-latch close until the next read
+READY       output    high from E9 until a request is taken
 =========== ========= ========================================================
 
 Word w is stored in row w >> 1. Bit c of word w is the pair on bit lines
@@ -95,8 +96,9 @@ wrong word with VALID high.
 5 Read timing
 -------------
 
-A read starts at the rising CLK edge E0 that samples REQ high, and takes
-ten cycles. The next request is sampled at E10.
+A read starts at the rising CLK edge E0 that samples REQ and READY high,
+and takes ten cycles. READY rises after E9, so the next request is taken
+at E10. A request made while READY is low is refused, not held.
 
 ::
 
@@ -110,6 +112,7 @@ ten cycles. The next request is sampled at E10.
     OLE    _________/~~~~~~~\____________________________________
     DOUT   =========X=== new word, held ========================
     VALID  ~\_______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+    READY  ~~\_________________________________________/~~~~~~~~
     SELx   ~~\_(unselected pair)_____________________/~~~~~~~~~~~
 
 The edges are given below against E0.
@@ -117,14 +120,22 @@ The edges are given below against E0.
 ================= ==============================================================
 Time              Event
 ================= ==============================================================
-E0 (0 ns)         RA and WLEN set, VALID cleared, the unselected select falls
+E0 (0 ns)         RA and WLEN set, VALID and READY cleared, the unselected select falls
 about 0.5 ns      word line up, the unselected pair held at VSS
 E0 falling (1 ns) EQ released, the preamplifier outputs diverge
 E1 (2 ns)         SAE and OLE raised, DOUT follows the latch
 E2 (4 ns)         SAE, OLE and WLEN lowered, VALID raised, DOUT held
 E8 (16 ns)        both pairs back on their clamps
+E9 (18 ns)        READY raised
 E10 (20 ns)       next request sampled
 ================= ==============================================================
+
+A reset lowers WLEN, SAE, OLE, VALID and READY at once and drives both
+selects low, which parks every pair while the multiplexer joins each
+clamp's sense line to its force line. RST_N is released through two
+flip-flops on CLK, and the sequence then runs on from its state after E2.
+The selects return at its E8, and the first request is taken at its E10,
+the tenth rising edge after RST_N rises, after power-up as well.
 
 6 Electrical characteristics
 ----------------------------

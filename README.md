@@ -36,12 +36,13 @@ The macro has the ports given below. Logic levels are VDD and VSS.
 |-------------|-----------|----------------------------------------------------------|
 | VDD, VSS    | supply    | 1.08 V to 1.32 V                                         |
 | CLK         | input     | 500 MHz clock                                            |
-| RST_N       | input     | asynchronous reset, active low                           |
+| RST_N       | input     | reset, active low, asserted asynchronously, released on CLK |
 | REQ         | input     | read request, sampled on the rising CLK edge             |
 | ADDR[4:0]   | input     | word address, sampled with REQ                           |
 | VREF        | input     | clamp reference, 0.2 V from a source of 1 kOhm           |
 | DOUT[3:0]   | output    | read data, held until the next read                      |
 | VALID       | output    | high from the output-latch close until the next read     |
+| READY       | output    | high from E9 until a request is taken                    |
 
 RST_N must stay low until at least 1 us after VDD and VREF are stable. The
 bias reference and the clamps settle in that time, and the controller
@@ -54,18 +55,29 @@ The edges of a read are given below against the sampling edge E0.
 
 | Time              | Event                                                              |
 |-------------------|--------------------------------------------------------------------|
-| E0 rising         | RA and WLEN set, the unselected pair's select line falls           |
+| E0 rising         | RA and WLEN set, READY lowered, the unselected pair's select line falls |
 | about 0.5 ns      | word line up; the delayed select opens the unselected pair and holds it at VSS |
 | E0 falling (1 ns) | EQ released                                                       |
 | E1 (2 ns)         | SAE and OLE raised, DOUT follows the latch                         |
 | E2 (4 ns)         | OLE, SAE and WLEN lowered, VALID raised; the word line falls in 4 to 8 ns |
 | E8 (16 ns)        | both pairs back on their clamps, every bit line at VREF           |
+| E9 (18 ns)        | READY raised                                                       |
 | E10 (20 ns)       | next request sampled                                               |
 
 The word line falls slowly and the unselected pair never floats across a
 word-line edge, so no cell of a read row sees more than 0.25 V in either
 polarity. The note "Read disturb at the word-line edges" in doc/notes gives
 the cause and the fix.
+
+A request is taken only at a rising edge that sees READY high. A request
+made while READY is low is refused, not held, so the host must repeat it.
+A reset lowers WLEN, SAE, OLE, VALID and READY at once and drives both
+selects low, which parks every pair while the multiplexer joins each
+clamp's sense line to its force line. RST_N is released through two
+flip-flops on CLK, and the sequence then runs on from its state after E2,
+as after a read. The selects return at its E8, and the first request is
+taken at its E10, the tenth rising edge after RST_N rises. This holds after
+power-up as well.
 
 ## 4 Results
 
@@ -280,6 +292,11 @@ correctly and the access time:
 
     make read
 
+`make all` runs the controller through the flow once. The path, boot and
+model benches simulate the flow's final netlist as kit transistors, with
+its clock tree, clock gates, port buffers and resized cells, and without
+its fillers.
+
 The tests run with the command below. It lints and compiles the
 controller, the read-path model and their benches in Verilator and Icarus,
 then runs the Python tests (netlist converter, array generator, report and
@@ -294,7 +311,7 @@ the same script.
 |-----------------|-------------------------------------------------------------------------|
 | `make logic`    | controller testbench in Verilator and Icarus, and the Icarus reset test  |
 | `make model`    | model bench at typical: block decks, parameters, model reads and sweep  |
-| `make flow`     | controller through the stock OpenROAD flow at 500 MHz                    |
+| `make flow`     | controller through the stock OpenROAD flow at 500 MHz, into build/flow   |
 | `make noise`    | channel noise estimate at typical from .noise (doc/datasheet.rst)        |
 | `make crossings`| block benches at eight crossing corners, into doc/crossings.rst          |
 | `make mismatch` | 200 offset and 30 path samples under seed 7 (section 7)                  |
