@@ -14,11 +14,11 @@
 .include wires.spice
 
 .subckt lovtwin VDD VSS CLK RST_N REQ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 VREF
-+ DOUT0 DOUT1 DOUT2 DOUT3 VALID far_word=15 background=0
++ DOUT0 DOUT1 DOUT2 DOUT3 VALID READY far_word=15 background=0
 
 * Sequencer
 Xctrl VDD VSS CLK RST_N REQ ADDR0 ADDR1 ADDR2 ADDR3 ADDR4 RA0 RA1 RA2 RA3
-+ WLEN SEL0 SEL1 EQ_N SAE OLE VALID read_ctrl
++ WLEN SEL0 SEL1 EQ_N SAE OLE VALID READY read_ctrl
 
 * Controller to the control-line drivers
 Xwire_ctrl_sel0 SEL0 sel0_w VSS wire_ctrl_sel0
