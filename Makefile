@@ -75,7 +75,7 @@ FLOW_FINAL   := $(BUILD)/flow/results/$(PDK)/read_ctrl/base/6_final.v
 
 flow: $(FLOW_FINAL)
 
-$(FLOW_FINAL): $(CTRL_SOURCES) flow/config.mk flow/read_ctrl.sdc flow/run.sh flow/report.tcl scripts/flow_figures.py
+$(FLOW_FINAL): $(CTRL_SOURCES) flow/config.mk flow/post_cts.tcl flow/read_ctrl.sdc flow/run.sh flow/report.tcl scripts/flow_figures.py
 	flow/run.sh $(BUILD)/flow
 
 $(BUILD)/read_ctrl.json: $(FLOW_FINAL) scripts/final_netlist.tcl | $(BUILD)

@@ -9,6 +9,7 @@
 .include ../spice/preamp.spice
 .include ../spice/clamp.spice
 .include ../spice/bias.spice
+.include ../spice/wires.spice
 
 .param cell_state=1
 .param vdd=1.2 vref=0.2
@@ -54,21 +55,30 @@ Xarr  BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 * ----- Multiplexer of channel 3 --------------------------------------------
 Xmux  VDD 0 BL12 BL13 BL14 BL15 SEL0 SEL1 XT ST XC SC col_mux
 
+* ----- Wires of the farthest channel --------------------------------------
+* Channel 3 of the floorplan, X and S apart. ST and SC stay the sense lines
+* at the multiplexer, which the bench reads as the bit line.
+Xwxt  XT    XTW   0     wire_xt3
+Xwst  ST    STC   0     wire_st3
+Xwxc  XC    XCC   0     wire_xc3
+Xwsc  SC    SCC   0     wire_sc3
+
 * ----- Loop break ----------------------------------------------------------
 * The cascode gate is inside the clamp cell, so the probe sits in the wire
-* from the T clamp's cascode source to the multiplexer. The loop is single,
-* so its return ratio there equals the one at the gate (Tian's method).
-Vinj  XT    XCL   dc 0 ac 0
-Iinj  0     XT    dc 0 ac 0
+* from the T clamp's cascode source to the multiplexer, at the clamp. The
+* loop is single, so its return ratio there equals the one at the gate
+* (Tian's method).
+Vinj  XTW   XCL   dc 0 ac 0
+Iinj  0     XTW   dc 0 ac 0
 
 * ----- Clamps, bias and preamplifier ---------------------------------------
 Xbias VDD 0 VREF VBP VBN bias
-XclT  VDD 0 VREF VBP VBN XCL ST INT clamp
-XclC  VDD 0 VREF VBP VBN XC  SC INC clamp
+XclT  VDD 0 VREF VBP VBN XCL STC INT clamp
+XclC  VDD 0 VREF VBP VBN XCC SCC INC clamp
 Xpre  VDD 0 INT INC EQ_N OUTP OUTN preamp
 
 .control
-save v(VDD) v(VREF) v(XCL) v(XT) v(ST) v(SC) v(WL15) i(Vinj)
+save v(VDD) v(VREF) v(XCL) v(XTW) v(ST) v(SC) v(WL15) i(Vinj)
 save v(XclT.G) v(XclC.G) v(XclT.TAIL) v(XclC.TAIL) @n.xbias.xmn1.nsg13_lv_nmos[ids]
 
 * ----- Read state, operating point -----------------------------------------
@@ -109,7 +119,7 @@ foreach state read idle parked
   alter Iinj acmag=0
   ac dec 40 1e5 1e11
   set vplot = $curplot
-  let tv = -v(XCL)/v(XT)
+  let tv = -v(XCL)/v(XTW)
   alter Vinj acmag=0
   alter Iinj acmag=1
   ac dec 40 1e5 1e11

@@ -26,21 +26,21 @@ export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
 # Clock tree
-# Liberty's fanout limit of 8 holds on the clock tree too. The tree is built
-# on CLK alone, with no latency balancing: balancing put two delay buffers
-# before every ungated register to match the gate cells, and the outputs
-# then missed their half cycle at the slow corner. Each gate cell drives its
-# two or four registers directly. The tree gets no dummy load, which only
-# drew supply current.
+# Every register but the reset synchroniser is behind a kit gate cell, so
+# CLK has six loads. The tree is built on CLK alone with no latency
+# balancing, and post_cts.tcl then cuts it back to its root buffer, which
+# drives the six loads within Liberty's fanout limit of 8.
 export CTS_BUF_DISTANCE = 100
 export CTS_CLUSTER_SIZE = 8
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
                   -distance_between_buffers $(CTS_BUF_DISTANCE) -sink_clustering_size $(CTS_CLUSTER_SIZE) \
                   -clk_nets CLK -no_insertion_delay \
-                  -root_buf sg13g2_buf_8 -buf_list {sg13g2_buf_4 sg13g2_buf_8} -dont_use_dummy_load
+                  -root_buf sg13g2_buf_4 -buf_list {sg13g2_buf_4} -dont_use_dummy_load
+export POST_CTS_TCL = $(FLOW_DIR)/post_cts.tcl
 
 # Repair
-export HOLD_SLACK_MARGIN = 0.05
+export HOLD_SLACK_MARGIN  = 0.05
+export SETUP_SLACK_MARGIN = 0.05
 
 # The platform bars the kit's clock-gate cell, which gates the address and
 # select registers. The list is set here with override, since the platform

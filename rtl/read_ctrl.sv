@@ -24,16 +24,34 @@ module read_ctrl (
 
     logic       release_first, reset_n;
     logic [3:0] cycle;
-    logic       wlen_fall;
-    logic       address_clock, select_clock;
+    logic       count_clock, step_clock, address_clock, select_clock;
 
     assign READY = cycle == 0;
 
     wire start     = REQ && READY;
+    wire step      = start || cycle == 1 || cycle == 2;
     wire reconnect = cycle == RECONNECT;
 
-    // Reset synchroniser
-    always_ff @(posedge CLK or negedge RST_N) begin
+    // Every gate opens while reset is held. The counter's gate clocks the
+    // reset synchroniser through the release, and the others let a
+    // simulator with no edge on the reset net clock every register into
+    // its reset state.
+    wire held = !reset_n;
+
+    // Every register sits behind a kit clock-gate cell. The outputs that
+    // time the array and the channels (RA, WLEN, SAE, OLE, SEL) leave through
+    // one gate cell each and stay aligned, so RA never trails WLEN into the
+    // decoder, and CLK drives four gate cells alone.
+
+    // Cycle counter, clocked while a read or a reset sequence runs or a
+    // request waits
+    // A reset leaves the sequence where E2 leaves a read, with the word line
+    // falling and both pairs parked, so the selects return at its E8 and no
+    // request is taken before its E10, after power-up as well.
+    clock_gate count_gate (.CLK, .GATE(cycle != 0 || REQ || held), .GCLK(count_clock));
+
+    // Reset synchroniser, on the counter's clock
+    always_ff @(posedge count_clock or negedge RST_N) begin
         if (!RST_N) begin
             release_first <= 1'b0;
             reset_n       <= 1'b0;
@@ -43,24 +61,29 @@ module read_ctrl (
         end
     end
 
-    // Rising-edge sequence
-    // A reset leaves the sequence where E2 leaves a read, with the word line
-    // falling and both pairs parked, so the selects return at its E8 and no
-    // request is taken before its E10, after power-up as well.
-    always_ff @(posedge CLK or negedge reset_n) begin
-        if (!reset_n) begin
+    always_ff @(posedge count_clock or negedge reset_n) begin
+        if (!reset_n)
             cycle <= AFTER_E2;
+        else if (start)
+            cycle <= 4'd1;
+        else if (cycle != 0)
+            cycle <= (cycle == LAST) ? 4'd0 : cycle + 4'd1;
+    end
+
+    // Word line, sense and output latch, clocked at E0, E1 and E2
+    clock_gate step_gate (.CLK, .GATE(step || held), .GCLK(step_clock));
+
+    always_ff @(posedge step_clock or negedge reset_n) begin
+        if (!reset_n) begin
             WLEN  <= 1'b0;
             SAE   <= 1'b0;
             OLE   <= 1'b0;
             VALID <= 1'b0;
         end else begin
+            // E0
             if (start) begin
-                cycle <= 4'd1;
                 WLEN  <= 1'b1;
                 VALID <= 1'b0;
-            end else if (cycle != 0) begin
-                cycle <= (cycle == LAST) ? 4'd0 : cycle + 4'd1;
             end
 
             // E1
@@ -79,8 +102,17 @@ module read_ctrl (
         end
     end
 
+    // EQ, released at E0 falling and set again at E2 falling, from the
+    // falling edges of the same gated clock (E0, E1 and E2 falling)
+    always_ff @(negedge step_clock or negedge reset_n) begin
+        if (!reset_n)
+            EQ_N <= 1'b0;
+        else
+            EQ_N <= WLEN;
+    end
+
     // Row address, clocked at E0 only
-    clock_gate address_gate (.CLK, .GATE(start), .GCLK(address_clock));
+    clock_gate address_gate (.CLK, .GATE(start || held), .GCLK(address_clock));
 
     always_ff @(posedge address_clock or negedge reset_n) begin
         if (!reset_n)
@@ -92,7 +124,7 @@ module read_ctrl (
     // Selects, clocked at E0 and E8
     // E8: the word line falls slowly after E2, so the unselected pair goes
     // back to its clamps only once every cell is off.
-    clock_gate select_gate (.CLK, .GATE(start || reconnect), .GCLK(select_clock));
+    clock_gate select_gate (.CLK, .GATE(start || reconnect || held), .GCLK(select_clock));
 
     always_ff @(posedge select_clock or negedge reset_n) begin
         // Both selects low park every pair, and the multiplexer then joins
@@ -105,16 +137,5 @@ module read_ctrl (
             SEL1 <= !start || ADDR[0];
         end
     end
-
-    // EQ release at E0 falling. EQ_N is the AND of WLEN and its falling-edge
-    // copy, so it rises half a cycle after WLEN and falls with WLEN at E2.
-    always_ff @(negedge CLK or negedge reset_n) begin
-        if (!reset_n)
-            wlen_fall <= 1'b0;
-        else
-            wlen_fall <= WLEN;
-    end
-
-    assign EQ_N = WLEN && wlen_fall;
 
 endmodule

@@ -50,6 +50,7 @@ module read_tb;
     logic       sel1_expected  = 1'b1;
     logic       valid_expected = 1'b0;
     logic [3:0] word_expected  = '0;
+    logic       eq_expected    = 1'b0;
 
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
@@ -92,6 +93,14 @@ module read_tb;
         end
     end
 
+    // EQ_N takes WLEN at each falling edge
+    always @(negedge CLK or negedge RST_N) begin
+        if (!RST_N)
+            eq_expected = 1'b0;
+        else
+            eq_expected = busy && phase <= 1;
+    end
+
     // =======================================================================
     // Checks
     // =======================================================================
@@ -131,7 +140,7 @@ module read_tb;
     always @(CLK) begin
         #(SAMPLE_NS);
         check_bit("WLEN",  WLEN,  busy && phase <= 1);
-        check_bit("EQ_N",  EQ_N,  busy && (phase == 1 || (phase == 0 && !CLK)));
+        check_bit("EQ_N",  EQ_N,  eq_expected);
         check_bit("SAE",   SAE,   busy && phase == 1);
         check_bit("OLE",   OLE,   busy && phase == 1);
         check_bit("VALID", VALID, valid_expected);
