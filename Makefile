@@ -16,7 +16,7 @@ CONFIG  := signoff/lovtwin.toml
 XSCHEM_CELLS := row_decoder col_mux
 CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID READY
 
-.PHONY: all osdi netlists layout floorplan flow test logic read model signoff crossings mismatch noise clean
+.PHONY: all osdi netlists layout floorplan flow test logic read model signoff crossings mismatch noise supply clean
 
 all: osdi netlists spice/array.spice layout spice/wires.spice
 
@@ -133,6 +133,14 @@ mismatch: all
 	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) \
 	    --out $(BUILD)/mismatch/path > $(BUILD)/mismatch/path.log 2>&1 || status=1; \
 	tail -n 4 $(BUILD)/mismatch/offset.log $(BUILD)/mismatch/path.log; exit $$status
+
+# Outside CI: supply current at tt by part, the path bench with a supply
+# for each block and the channel on its schematic with its leaves extracted
+supply: all
+	$(PYTHON) scripts/supply_parts.py --out $(BUILD)/supply
+	status=0; signoff sim $(BUILD)/supply/supply.toml parts --corner tt --samples 0 -j 1 \
+	    --out $(BUILD)/supply/run > $(BUILD)/supply/parts.log 2>&1 || status=1; \
+	cat $(BUILD)/supply/parts.log; exit $$status
 
 # Outside CI: channel noise estimate at typical, from .noise
 noise: osdi netlists

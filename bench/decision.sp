@@ -3,6 +3,7 @@
 * decision.sp   sense latch decision time, both polarities
 * ---------------------------------------------------------------------------
 .include ../spice/sense_latch.spice
+.include ../spice/wires.spice
 
 * The preamplifier outputs sit 0.1 V to 0.15 V below VDD when SAE rises.
 * The control block runs both ends.
@@ -26,18 +27,19 @@ XRn     SRCN    INN     VSS     rppd w=0.5u l=19u
 XCp     INP     VSS     cparasitic c=10f
 XCn     INN     VSS     cparasitic c=10f
 
-* ----- SAE from a kit buffer -----------------------------------------------
+* ----- SAE from a kit buffer, through the macro's SAE wire -----------------
+* The latch under test sits at the far tap, channel 0's.
 Vclk    SAE_IN  0       PWL(0 0 1.95n 0 2.05n {vdd} 3.95n {vdd} 4.05n 0 5.95n 0 6.05n {vdd} 7.95n {vdd} 8.05n 0 9.95n 0 10.05n {vdd} 11.95n {vdd} 12.05n 0)
-Xsae    SAE     SAE_IN  VDD     VSS     sg13g2_buf_8
-XCsae   SAE     VSS     cparasitic c=20f
+Xsae    SAED    SAE_IN  VDD     VSS     sg13g2_buf_8
+Xwsae   SAED    SAE     SAE1    SAE2    SAE3    VSS     wire_sae
 
 * ----- latch under test ----------------------------------------------------
 Xdut    VDD     VSS     INP     INN     SAE     Q       QB      sense_latch
 
 * other three channels on SAE
-Xload1  VDD     VSS     VDD     VSS     SAE     Q1      QB1     sense_latch
-Xload2  VDD     VSS     VDD     VSS     SAE     Q2      QB2     sense_latch
-Xload3  VDD     VSS     VDD     VSS     SAE     Q3      QB3     sense_latch
+Xload1  VDD     VSS     VDD     VSS     SAE1    Q1      QB1     sense_latch
+Xload2  VDD     VSS     VDD     VSS     SAE2    Q2      QB2     sense_latch
+Xload3  VDD     VSS     VDD     VSS     SAE3    Q3      QB3     sense_latch
 
 * ----- output load: kit D latch and wire -----------------------------------
 XCq     Q       VSS     cparasitic c=5f

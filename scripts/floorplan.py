@@ -32,7 +32,9 @@ DECODER_NETLIST = "build/netlist/row_decoder.spice"
 CELL_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
 SELECT_CELLS = ["sg13g2_dlygate4sd1_1", "sg13g2_or2_1", "sg13g2_buf_4"]
-CHANNEL_DRIVER_CELLS = {"EQ_N": "sg13g2_buf_4", "SAE": "sg13g2_buf_8", "OLE": "sg13g2_buf_2"}
+CHANNEL_DRIVER_CELLS = {"EQ_N": ["sg13g2_buf_4"], "SAE": ["sg13g2_dlygate4sd2_1", "sg13g2_buf_8"],
+                        "OLE": ["sg13g2_dlygate4sd2_1", "sg13g2_buf_2"]}
+DRIVER_CELLS = [cell for line in CHANNEL_DRIVER_CELLS.values() for cell in line]
 
 # ----- Wire estimate -------------------------------------------------------
 
@@ -424,7 +426,7 @@ def channel_pins(pins):
 
 def plan(inputs, controller_die=CONTROLLER_DIE_UM):
     drawn, area, cells = inputs["drawn"], inputs["area"], inputs["cells"]
-    for name in SELECT_CELLS + list(CHANNEL_DRIVER_CELLS.values()):
+    for name in SELECT_CELLS + DRIVER_CELLS:
         if name not in cells:
             fail(f"the kit's cell library has no {name}")
     row_height = cells[SELECT_CELLS[0]][1]
@@ -454,7 +456,7 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
     select_height = 2 * row_height
     if select_height > mux_height:
         fail(f"select drivers ({select_height:.2f} um) are taller than the multiplexer row")
-    driver_width = sum(cells[name][0] for name in CHANNEL_DRIVER_CELLS.values())
+    driver_width = sum(cells[name][0] for name in DRIVER_CELLS)
     bias_side = math.sqrt(budget("bias"))
 
     blocks = {}
@@ -525,14 +527,15 @@ def plan(inputs, controller_die=CONTROLLER_DIE_UM):
     x = east - driver_width
     y = channel_top + (ROUTING_CHANNEL_UM - row_height) / 2
     drivers = add("channel drivers", x, y, driver_width, row_height, "budgeted",
-                  "kit cells " + ", ".join(CHANNEL_DRIVER_CELLS.values()) + " in one row")
+                  "kit cells " + ", ".join(DRIVER_CELLS) + " in one row")
     offset = 0.0
-    for name, cell in CHANNEL_DRIVER_CELLS.items():
-        middle = offset + cells[cell][0] / 2
+    for name, line in CHANNEL_DRIVER_CELLS.items():
+        width = sum(cells[cell][0] for cell in line)
+        middle = offset + width / 2
         drivers.pin(f"{name}_in", middle, row_height)
         drivers.pin(f"{name}_out", middle, row_height / 2)
         controller.pin(name, x + middle - controller.x, 0.0)
-        offset += cells[cell][0]
+        offset += width
 
     # Bias beside the channels, its lines onto the channels' own buses
     row_end = channel_x[3] + channel_width

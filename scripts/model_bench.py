@@ -127,9 +127,10 @@ def fit_decision(small_v, swing_v, small_rise_s, small_fall_s, large_rise_s, lar
 
 # ----- Decks -----------------------------------------------------------------
 def write_deck(name, folder, header, netlist, params=None):
-    """The deck with the corner's files, and .param lines that override its defaults."""
+    """The deck with the corner's files and the project's path, and .param lines that override its defaults."""
     text = (DECKS / f"{name}.sp").read_text()
     text = text.replace("$SIGNOFF_HEADER", f'"{header}"').replace("$SIGNOFF_NETLIST", f'"{netlist}"')
+    text = text.replace("$PROJECT", str(ROOT))
     if params:
         lines = "".join(f".param {key}={value:.9g}\n" for key, value in params.items())
         if "\n.control" not in text:

@@ -4,6 +4,7 @@
 * ---------------------------------------------------------------------------
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include "$PROJECT/spice/wires.spice"
 
 .option klu reltol=1e-3
 
@@ -35,22 +36,34 @@ Xba     addr    vddb    vddb    0       sg13g2_buf_1
 Xctrl   vdd 0 clk rst_n req addr addr addr addr addr ra0 ra1 ra2 ra3
 +       wlen sel0 sel1 eq_n sae ole valid ready read_ctrl
 
-* ----- control line drivers, as in the top level ---------------------------
-Xdsae   sae_d   sae     vdd     0       sg13g2_buf_8
-Xdole   ole_d   ole     vdd     0       sg13g2_buf_2
+* ----- control line drivers and wires, as in the top level -----------------
+Xwcsae  sae     sae_w   0       wire_ctrl_sae
+Xwcole  ole     ole_w   0       wire_ctrl_ole
+Xlsae   sae_l   sae_w   vdd     0       sg13g2_dlygate4sd2_1
+Xdsae   sae_d   sae_l   vdd     0       sg13g2_buf_8
+Xlole   ole_l   ole_w   vdd     0       sg13g2_dlygate4sd2_1
+Xdole   ole_d   ole_l   vdd     0       sg13g2_buf_2
+Xwsae   sae_d   sae0    sae1    sae2    sae3    0       wire_sae
+Xwole   ole_d   ole0    ole1    ole2    ole3    0       wire_ole
 
-* ----- loads: four latches on SAE, four D latches on OLE --------------------
-Xl0     vdd 0 vdd 0 sae_d q0 qb0 sense_latch
-Xl1     vdd 0 vdd 0 sae_d q1 qb1 sense_latch
-Xl2     vdd 0 vdd 0 sae_d q2 qb2 sense_latch
-Xl3     vdd 0 vdd 0 sae_d q3 qb3 sense_latch
-Xh0     qh0 q0 ole_d vdd 0 sg13g2_dlhq_1
-Xh1     qh1 q1 ole_d vdd 0 sg13g2_dlhq_1
-Xh2     qh2 q2 ole_d vdd 0 sg13g2_dlhq_1
-Xh3     qh3 q3 ole_d vdd 0 sg13g2_dlhq_1
+* ----- loads: a latch on each SAE tap, a D latch on each OLE tap -----------
+* Channel 0 sits at the far end of both lines, and its taps are timed.
+Xl0     vdd 0 vdd 0 sae0 q0 qb0 sense_latch
+Xl1     vdd 0 vdd 0 sae1 q1 qb1 sense_latch
+Xl2     vdd 0 vdd 0 sae2 q2 qb2 sense_latch
+Xl3     vdd 0 vdd 0 sae3 q3 qb3 sense_latch
+Xh0     qh0 q0 ole0 vdd 0 sg13g2_dlhq_1
+Xh1     qh1 q1 ole1 vdd 0 sg13g2_dlhq_1
+Xh2     qh2 q2 ole2 vdd 0 sg13g2_dlhq_1
+Xh3     qh3 q3 ole3 vdd 0 sg13g2_dlhq_1
 
 * ----- decoder and word lines ----------------------------------------------
-Xdec    vdd 0 ra0 ra1 ra2 ra3 wlen
+Xwra0   ra0     ra0_w   0       wire_ra0
+Xwra1   ra1     ra1_w   0       wire_ra1
+Xwra2   ra2     ra2_w   0       wire_ra2
+Xwra3   ra3     ra3_w   0       wire_ra3
+Xwwlen  wlen    wlen_w  0       wire_wlen
+Xdec    vdd 0 ra0_w ra1_w ra2_w ra3_w wlen_w
 +       wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 row_decoder
 Xw0     wl0  far0  0 wordline_load
 Xw1     wl1  far1  0 wordline_load
@@ -70,7 +83,7 @@ Xw14    wl14 far14 0 wordline_load
 Xw15    wl15 far15 0 wordline_load
 
 .control
-save v(vdd) v(clk) v(sae_d) v(ole_d) v(far15)
+save v(vdd) v(clk) v(sae0) v(ole0) v(far15)
 tran 20p 21.8n
 let half = v(vdd)[0] / 2
 let e0 = -1
@@ -81,8 +94,8 @@ let ole_at = -1
 meas tran e0 when v(clk)=$&half rise=10
 meas tran e1 when v(clk)=$&half rise=11
 meas tran wl_at when v(far15)=$&half rise=1
-meas tran sae_at when v(sae_d)=$&half rise=1
-meas tran ole_at when v(ole_d)=$&half rise=1
+meas tran sae_at when v(sae0)=$&half rise=1
+meas tran ole_at when v(ole0)=$&half rise=1
 let wordline_delay_s = wl_at - e0
 let sae_delay_s = sae_at - e1
 let ole_delay_s = ole_at - e1
