@@ -4,7 +4,7 @@
 * ramp ends, the least the datasheet allows, and REQ rises with it, so word 0
 * is read at the first edge that READY allows, with no priming read. The
 * clock starts 5 ns before the release, so the long settling runs with no
-* clock activity to simulate. The run ends 2 ns after that read's E8.
+* clock activity to simulate. The run ends once the word is sampled.
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
 
@@ -68,7 +68,7 @@ end
 * E0 is the edge after two through the reset synchroniser and seven from
 * the sequence's state after E2, 19 ns after the release; data is sampled
 * 10 ns after it
-tran 1n 1.137u 0 5n uic
+tran 1n 1.1295u 0 5n uic
 
 meas tran vsup find v(vdd) at=1.1u
 let vh = vsup / 2

@@ -29,11 +29,11 @@ Vdec vdec 0 {vdd}
 * at E0, WLEN falls 4 ns later. RA counts 0 to 15.
 * Every RA bit lags WLEN by the controller's clock-to-output spread, from
 * OpenSTA on the flow's routed controller at the slow corner, with the
-* flow's constraints and 5% derate: the latest RA bit (RA[0] rising) at
-* 0.858 ns against WLEN rising at 0.853 ns, both late. RA and WLEN leave
+* flow's constraints and 5% derate: the latest RA bit (RA[3] rising) at
+* 0.723 ns against WLEN rising at 0.720 ns, both late. RA and WLEN leave
 * their registers through one clock-gate cell each. The kit buffers add
 * their own load difference on top, 30 ps to 60 ps.
-.param ra_skew = 0.005n
+.param ra_skew = 0.003n
 Vra0 ra0_src 0 pulse(0 {vdd} {21n + ra_skew}  50p 50p 19.95n  40n)
 Vra1 ra1_src 0 pulse(0 {vdd} {41n + ra_skew}  50p 50p 39.95n  80n)
 Vra2 ra2_src 0 pulse(0 {vdd} {81n + ra_skew}  50p 50p 79.95n  160n)

@@ -5,13 +5,14 @@
 * Word 0 (row 0, even) is read from the first edge that READY allows after
 * power-up, RST_N falls 0.5 ns after its E1 and rises again 2 ns later. REQ stays
 * high with the address of word 31 (row 15, odd), so the next read starts at
-* the first edge that READY allows after the release. The run ends 2 ns
-* after that read's E8, once its unselected pair is back on its clamps.
+* the first edge that READY allows after the release. The run ends once
+* that read's data is sampled, 10 ns after its E0; the rest of a read is the
+* path bench's.
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
 
 .param far_word=10 background=5
-.option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu
+.option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu trtol=14
 
 * ----- Supplies and reference ----------------------------------------------
 Vdd   vdd    0 {vdd}
@@ -82,7 +83,7 @@ end
 let first = 20.5n
 let release = first + 4.5n
 let second = release + 19.5n
-let tstop = second + 18n
+let tstop = second + 10.5n
 tran 0.07n $&tstop
 
 meas tran vsup find v(vdd) at=1n

@@ -26,10 +26,9 @@ export CORE_ASPECT_RATIO = 1
 export PLACE_DENSITY     = 0.60
 
 # Clock tree
-# Every register but the reset synchroniser is behind a kit gate cell, so
-# CLK has six loads. The tree is built on CLK alone with no latency
-# balancing, and post_cts.tcl then cuts it back to its root buffer, which
-# drives the six loads within Liberty's fanout limit of 8.
+# Every register is behind one of four kit gate cells, so CLK has four
+# loads. The tree is built on CLK alone with no latency balancing, and
+# post_cts.tcl then takes it out, so the port drives the gate cells.
 export CTS_BUF_DISTANCE = 100
 export CTS_CLUSTER_SIZE = 8
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
