@@ -20,7 +20,7 @@ from pathlib import Path
 # Top-level instances by part; every X line with a VDD pin must match one
 TOP_PARTS = [
     ("controller", r"Xctrl$"),
-    ("drivers", r"X[osd](sel[01]|eq|sae|ole)$"),
+    ("drivers", r"X[osdl](sel[01]|eq|sae|ole)$"),
     ("bias", r"Xbias$"),
     ("decoder", r"Xdec$"),
     ("multiplexers", r"Xmux[0-3]$"),
@@ -107,16 +107,21 @@ def bench(path_deck, parts_file):
     text, count = re.subn(r"(?m)^(Xtop .*) lovtwin$", rf"\1 {nets} lovtwin_parts", text)
     if count != 1:
         raise PartsError("the path bench has no Xtop line ending in lovtwin")
-    sources = "\n".join(f"Vp_{part} vdd_{part} 0 {{vdd}}" for part in PARTS)
+    # the bench's clock driver on its own supply, since it charges the
+    # controller's clock input
+    text, count = re.subn(r"(?m)^(Xbclk\s+clk\s+clk_s\s+)vddb(\s)", r"\1vdd_clock\2", text)
+    if count != 1:
+        raise PartsError("the path bench has no clock driver Xbclk on vddb")
+    sources = "\n".join(f"Vp_{part} vdd_{part} 0 {{vdd}}" for part in PARTS + ["clock"])
     text = text.replace("\n.control\n", f"\n* One supply for each part\n{sources}\n\n.control\n", 1)
-    saves = " ".join(f"i(Vp_{part})" for part in PARTS)
+    saves = " ".join(f"i(Vp_{part})" for part in PARTS + ["clock"])
     text, count = re.subn(r"(?m)^(save .*i\(vdd\))$", rf"\1 {saves}", text)
     if count != 1:
         raise PartsError("the path bench saves no i(vdd)")
     measures = "".join(
         f"  meas tran part_avg avg i(Vp_{part}) from=$&idd_from to=$&idd_to\n"
         f"  let part_ua = -part_avg * 1e6\n"
-        f"  echo \"{part}_ua = $&part_ua\"\n" for part in PARTS)
+        f"  echo \"{part}_ua = $&part_ua\"\n" for part in PARTS + ["clock"])
     anchor = re.search(r"(?m)^  meas tran idd_avg avg i\(vdd\).*\n", text)
     if anchor is None:
         raise PartsError("the path bench has no idd_avg measure")

@@ -74,21 +74,25 @@ def test_part_without_instance_fails(tmp_path):
 # The bench copy: its include, its top instance and a measure for each part
 def test_bench_known_answer():
     deck = ("* path\n.include ../spice/lovtwin.spice\n"
+            "Xbclk clk   clk_s vddb 0 sg13g2_buf_4\n"
             "Xtop vdd 0 clk d0 valid ready lovtwin\n+ far_word={far_word}\n"
             ".control\nsave v(vdd) i(vdd)\n"
             "  meas tran idd_avg avg i(vdd) from=$&idd_from to=$&idd_to\n.endc\n")
     text = supply_parts.bench(deck, "parts.spice")
     assert ".include parts.spice" in text
     assert "vdd_outputs lovtwin_parts" in text
-    assert text.count("meas tran part_avg") == len(supply_parts.PARTS)
+    assert text.count("meas tran part_avg") == len(supply_parts.PARTS) + 1
     assert "Vp_controller vdd_controller 0 {vdd}" in text
+    assert "Xbclk clk   clk_s vdd_clock 0 sg13g2_buf_4" in text
 
 
 @pytest.mark.parametrize("broken", ["Xtop vdd 0 clk d0 valid ready lovtwin\n",
+                                    "Xbclk clk   clk_s vddb 0 sg13g2_buf_4\n",
                                     ".include ../spice/lovtwin.spice\n",
                                     "  meas tran idd_avg avg i(vdd) from=$&idd_from to=$&idd_to\n"])
 def test_bench_missing_piece_fails(broken):
     deck = ("* path\n.include ../spice/lovtwin.spice\n"
+            "Xbclk clk   clk_s vddb 0 sg13g2_buf_4\n"
             "Xtop vdd 0 clk d0 valid ready lovtwin\n"
             ".control\nsave v(vdd) i(vdd)\n"
             "  meas tran idd_avg avg i(vdd) from=$&idd_from to=$&idd_to\n.endc\n")
