@@ -54,10 +54,12 @@ $(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
 	test -s $@
 
 # Top-level wires from the macro floorplan, generated and committed
+# The controller's die comes from the flow's final DEF.
+FLOW_DEF := $(BUILD)/flow/results/$(PDK)/read_ctrl/base/6_final.def
 FLOORPLAN_INPUTS := scripts/floorplan.py scripts/gen_array.py \
     spice/clamp.spice spice/preamp.spice spice/sense_latch.spice spice/bias.spice \
     $(NETLIST)/col_mux.spice $(NETLIST)/row_decoder.spice \
-    $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/sense_channel.gds
+    $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/sense_channel.gds $(FLOW_DEF)
 
 spice/wires.spice: $(FLOORPLAN_INPUTS)
 	$(PYTHON) scripts/floorplan.py > $@.tmp || { rm -f $@.tmp; exit 1; }
@@ -74,6 +76,8 @@ CTRL_SOURCES := rtl/clock_gate.sv rtl/read_ctrl.sv
 FLOW_FINAL   := $(BUILD)/flow/results/$(PDK)/read_ctrl/base/6_final.v
 
 flow: $(FLOW_FINAL)
+
+$(FLOW_DEF): $(FLOW_FINAL)
 
 $(FLOW_FINAL): $(CTRL_SOURCES) flow/config.mk flow/post_cts.tcl flow/read_ctrl.sdc flow/run.sh flow/report.tcl scripts/flow_figures.py
 	flow/run.sh $(BUILD)/flow

@@ -19,9 +19,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # ----- Inputs --------------------------------------------------------------
 
-# Die of the controller from `flow/run.sh build/flow` on commit 06d5d09
-# (CORE_UTILIZATION 30, aspect ratio 1). Update it after each flow change.
-CONTROLLER_DIE_UM = (96.085, 96.085)
+# Controller die, from the flow's final DEF (CORE_UTILIZATION 30, aspect
+# ratio 1)
+CONTROLLER_DEF = "build/flow/results/ihp-sg13g2/read_ctrl/base/6_final.def"
 
 DRAWN_CELLS = ("clamp", "preamp", "sense_latch", "sense_channel")
 LEAF_NETLISTS = {"clamp": "spice/clamp.spice", "preamp": "spice/preamp.spice",
@@ -400,12 +400,28 @@ class Floorplan:
         return left, bottom, right, top
 
 
+def read_die(path):
+    """Width and height in um of the DIEAREA of a DEF file."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        fail(f"no controller DEF: {error}")
+    units = re.search(r"(?m)^UNITS\s+DISTANCE\s+MICRONS\s+(\d+)\s*;", text)
+    area = re.search(r"(?m)^DIEAREA\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s*;", text)
+    if not units or not area:
+        fail(f"{path} has no UNITS or DIEAREA line")
+    x0, y0, x1, y1 = (int(value) for value in area.groups())
+    scale = int(units[1])
+    return (x1 - x0) / scale, (y1 - y0) / scale
+
+
 def read_inputs(root=ROOT, layout_dir=None, pdk_root=None):
     root = Path(root)
     layout_dir = Path(layout_dir) if layout_dir else root / "build" / "layout"
     pdk_root = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk"))
     inputs = {"drawn": {}, "area": {}}
     inputs["cells"] = read_cell_sizes(pdk_root / CELL_LEF)
+    inputs["controller_die"] = read_die(root / CONTROLLER_DEF)
     for cell in DRAWN_CELLS:
         inputs["drawn"][cell] = read_gds(layout_dir / f"{cell}.gds")
     for cell, path in LEAF_NETLISTS.items():
@@ -424,13 +440,13 @@ def channel_pins(pins):
     return {name: pins[name] for name in needed}
 
 
-def plan(inputs, controller_die=CONTROLLER_DIE_UM):
+def plan(inputs):
     drawn, area, cells = inputs["drawn"], inputs["area"], inputs["cells"]
     for name in SELECT_CELLS + DRIVER_CELLS:
         if name not in cells:
             fail(f"the kit's cell library has no {name}")
     row_height = cells[SELECT_CELLS[0]][1]
-    controller_width, controller_height = controller_die
+    controller_width, controller_height = inputs["controller_die"]
     if controller_width <= 0 or controller_height <= 0:
         fail("controller die must be positive")
 

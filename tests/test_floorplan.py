@@ -224,3 +224,23 @@ def test_known_device_area(tmp_path):
     area = floorplan.device_area(path, "block", {})
     assert area.mos == pytest.approx(2.0 * (2 * 0.13 + 3 * 0.34))
     assert area.mim == [(pytest.approx(6.0), pytest.approx(6.0))]
+
+
+# Controller die from the flow's DEF: 99.88 um at 1000 units a micron
+def test_known_die(tmp_path):
+    path = tmp_path / "final.def"
+    path.write_text("VERSION 5.8 ;\nUNITS DISTANCE MICRONS 1000 ;\nDIEAREA ( 0 0 ) ( 99880 51200 ) ;\n")
+    assert floorplan.read_die(path) == (pytest.approx(99.88), pytest.approx(51.2))
+
+
+@pytest.mark.parametrize("text", ["UNITS DISTANCE MICRONS 1000 ;\n", "DIEAREA ( 0 0 ) ( 99880 99880 ) ;\n"])
+def test_die_without_units_or_area_fails(tmp_path, text):
+    path = tmp_path / "final.def"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        floorplan.read_die(path)
+
+
+def test_missing_die_fails(tmp_path):
+    with pytest.raises(ValueError, match="controller DEF"):
+        floorplan.read_die(tmp_path / "none.def")
