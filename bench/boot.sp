@@ -3,7 +3,7 @@
 * VDD and VREF ramp from zero in 0.1 us. RST_N is released 1 us after the
 * ramp ends, the least the datasheet allows, and REQ rises with it, so word 0
 * is read at the first edge that READY allows, with no priming read. The
-* clock starts 5 ns before the release, so the long settling runs with no
+* clock starts 1 ns before the release, so the long settling runs with no
 * clock activity to simulate. The run ends once the word is sampled.
 * ---------------------------------------------------------------------------
 .include ../spice/lovtwin.spice
@@ -30,7 +30,7 @@ Bref  vref_s 0 V = v(ramp) * vref
 Rref  vref_s vref 1k
 
 * Clock, reset, request and address through kit buffers
-Vclk  clk_s  0 pulse(0 {vdd} {release - 5n} 50p 50p 0.95n 2n)
+Vclk  clk_s  0 pulse(0 {vdd} {release - 1n} 50p 50p 0.95n 2n)
 Vrst  rst_s  0 pwl(0 0 {release} 0 {release + 50p} {vdd})
 Vreq  req_s  0 pwl(0 0 {release} 0 {release + 50p} {vdd})
 Xbclk clk   clk_s vddb 0 sg13g2_buf_4
@@ -67,13 +67,13 @@ end
 
 * E0 is the edge after two through the reset synchroniser and seven from
 * the sequence's state after E2, 19 ns after the release; data is sampled
-* 10 ns after it
-tran 1n 1.1295u 0 5n uic
+* 6 ns after it, 1.8 ns after the slowest access of the path bench
+tran 1n 1.1255u 0 5n uic
 
 meas tran vsup find v(vdd) at=1.1u
 let vh = vsup / 2
 let words_ok = 1
-meas tran vvalid find v(valid) at=1.129u
+meas tran vvalid find v(valid) at=1.125u
 if vvalid < vh
   let words_ok = 0
 end
@@ -81,7 +81,7 @@ let data = 5
 let bit = 0
 while bit < 4
   let expect = floor(data / 2^bit) - 2 * floor(data / 2^(bit + 1))
-  meas tran dbit find v(d{$&bit}) at=1.129u
+  meas tran dbit find v(d{$&bit}) at=1.125u
   let got = 0
   if dbit > vh
     let got = 1
