@@ -84,7 +84,7 @@ Xw15    wl15 far15 0 wordline_load
 
 .control
 save v(vdd) v(clk) v(sae0) v(ole0) v(far15)
-tran 20p 21.8n
+tran 20p 23n
 let half = v(vdd)[0] / 2
 let e0 = -1
 let e1 = -1

@@ -21,3 +21,15 @@ cycle. The flow then gave a setup slack of 0.018 ns at slow and a hold
 slack of 0.071 ns at fast, with no violation (`signoff sim
 signoff/lovtwin.toml flow`). RA now reaches its port about 0.2 ns after
 WLEN at slow, since its clock passes the gate cell.
+
+That fix left RA 0.2 ns behind WLEN, which made the decoder glitch (note
+"Old row's word line raised when RA trails WLEN"), and its tree of three
+sg13g2_buf_8 drew about 80 uA at tt. In the controller as it stands every
+register sits behind one of four gate cells, so RA, WLEN, SAE, OLE and the
+selects each leave through one gate cell and stay aligned, and CLK drives
+only the four gate cells. flow/post_cts.tcl removes the tree that the
+builder still inserts (a root and two leaves) and moves their loads onto
+CLK. The flow then gave a setup slack of 0.050 ns at slow and a hold slack
+of 0.082 ns at fast with no violation (`make flow`, flow/run.sh), and the
+controller drew 232 uA at tt in `make supply`, against 328 uA with the
+balanced tree of the first fix.

@@ -53,3 +53,34 @@ twice its budget. The run-cost figures of the whole run are in the README.
 
 On the faster machine of the .ci/run of commit 498381d a path run took
 3.93 minutes, and the whole run 77.0 CPU minutes.
+
+With the top-level wires and the controller as the flow builds it, a path
+run took 425 s at tt alone against 258 s for the reference deck of commit
+cc3b600 on the same machine (1.65 reference runs; one pattern of 212 s in
+the trial deck, two pairs of runs at a time otherwise). The attempts
+below are trials of one pattern at tt.
+
+8. The priming read replaced by the latch state, set through .ic on each
+   channel's SR latch with OLE held high through the operating point
+   only: 20 ns less a pattern, 220 s for the whole deck with the earlier
+   controller. The reset sequence of nine edges before the first request
+   took 18 ns of it back. Kept.
+9. The controller's clock tree taken out, every register behind one of
+   four gate cells: time points from 2,654 to 2,184 and iterations from
+   14,163 to 11,955 a pattern. Kept, for its timing and supply current as
+   well.
+10. trtol=14: iterations from 11,955 to 10,251, the access time 8 ps
+    earlier and the read voltage 0.3 mV higher. Kept. A maximum step of
+    100 ps or 140 ps on top of it raised the iterations to 10,492 and
+    12,505, reltol=2e-3 cut them by 6%, abstol=1e-8 and vntol=3e-4 by 1%,
+    the trapezoidal method by 7% with the access time 120 ps from a run at
+    reltol 2e-4 and 35 ps steps, where gear stays within 25 ps. None kept.
+    A pulse clock of 100 ps edges in place of the sine took 77% more
+    iterations.
+
+The controller alone, with the bench's clock and request buffers and the
+same tolerances, takes 9,925 iterations in 100 ns, as many as the whole
+path takes in a pattern. Its clock edges set the time points and the
+Newton work of the whole deck, and each iteration evaluates all 1,991 PSP
+devices, 906 of them in the controller. A pattern now takes about 150 s
+alone, so a path run is about 1.2 reference runs against the plan's 0.95.
