@@ -79,7 +79,7 @@ flow: $(FLOW_FINAL)
 
 $(FLOW_DEF): $(FLOW_FINAL)
 
-$(FLOW_FINAL): $(CTRL_SOURCES) flow/config.mk flow/post_cts.tcl flow/read_ctrl.sdc flow/run.sh flow/report.tcl scripts/flow_figures.py
+$(FLOW_FINAL): $(CTRL_SOURCES) flow/config.mk flow/io.tcl flow/post_cts.tcl flow/read_ctrl.sdc flow/run.sh flow/report.tcl scripts/flow_figures.py
 	flow/run.sh $(BUILD)/flow
 
 $(BUILD)/read_ctrl.json: $(FLOW_FINAL) scripts/final_netlist.tcl | $(BUILD)

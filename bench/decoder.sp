@@ -27,24 +27,28 @@ Vdec vdec 0 {vdd}
 
 * One read every 20 ns, as the controller makes them: RA and WLEN change
 * at E0, WLEN falls 4 ns later. RA counts 0 to 15.
-* Every RA bit lags WLEN by the controller's clock-to-output spread, from
-* OpenSTA on the flow's routed controller at the slow corner, with the
-* flow's constraints and 5% derate: the latest RA bit (RA[3] rising) at
-* 0.723 ns against WLEN rising at 0.720 ns, both late. RA and WLEN leave
-* their registers through one clock-gate cell each. The kit buffers add
-* their own load difference on top, 30 ps to 60 ps.
-.param ra_skew = 0.003n
-Vra0 ra0_src 0 pulse(0 {vdd} {21n + ra_skew}  50p 50p 19.95n  40n)
-Vra1 ra1_src 0 pulse(0 {vdd} {41n + ra_skew}  50p 50p 39.95n  80n)
-Vra2 ra2_src 0 pulse(0 {vdd} {81n + ra_skew}  50p 50p 79.95n  160n)
-Vra3 ra3_src 0 pulse(0 {vdd} {161n + ra_skew} 50p 50p 159.95n 320n)
+Vra0 ra0_src 0 pulse(0 {vdd} 21n  50p 50p 19.95n  40n)
+Vra1 ra1_src 0 pulse(0 {vdd} 41n  50p 50p 39.95n  80n)
+Vra2 ra2_src 0 pulse(0 {vdd} 81n  50p 50p 79.95n  160n)
+Vra3 ra3_src 0 pulse(0 {vdd} 161n 50p 50p 159.95n 320n)
 Vwlen wlen_src 0 pulse(0 {vdd} 1n 50p 50p 3.95n 20n)
 
 * Kit buffers stand in for the controller outputs
-Xbra0  ra0  ra0_src  vdd 0 sg13g2_buf_1
-Xbra1  ra1  ra1_src  vdd 0 sg13g2_buf_1
-Xbra2  ra2  ra2_src  vdd 0 sg13g2_buf_1
-Xbra3  ra3  ra3_src  vdd 0 sg13g2_buf_1
+* RA and WLEN leave the controller through one clock-gate cell each, and
+* OpenSTA on the routed controller with the flow's 5% derate puts the
+* latest RA bit (late) 61 ps after the earliest WLEN (early) at the slow
+* library corner and 30 ps after it at the fast one. Each RA bit passes one
+* kit buffer more than WLEN, whose delay follows the corner as that spread
+* does. With the buffers' load difference RA reaches the decoder 73 ps
+* (ff_hot) to 146 ps (ss_cold) after WLEN, printed as ra_lag_ns.
+Xbra0  ra0b ra0_src  vdd 0 sg13g2_buf_1
+Xbra1  ra1b ra1_src  vdd 0 sg13g2_buf_1
+Xbra2  ra2b ra2_src  vdd 0 sg13g2_buf_1
+Xbra3  ra3b ra3_src  vdd 0 sg13g2_buf_1
+Xsra0  ra0  ra0b     vdd 0 sg13g2_buf_1
+Xsra1  ra1  ra1b     vdd 0 sg13g2_buf_1
+Xsra2  ra2  ra2b     vdd 0 sg13g2_buf_1
+Xsra3  ra3  ra3b     vdd 0 sg13g2_buf_1
 Xbwlen wlen wlen_src vdd 0 sg13g2_buf_1
 
 * ----- Decoder and word lines ----------------------------------------------
@@ -122,6 +126,7 @@ let onehot_ok = 0
 let idle_ok = 0
 let unselected_peak_v = 0
 let idle_peak_v = 0
+let ra_lag = 0
 foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let start = 1n + 20n * $address
   let stop = start + 20n
@@ -132,6 +137,7 @@ foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let inputs = wlen_up
   if ra_edge > wlen_up & ra_edge < start + 2n
     let inputs = ra_edge
+    let ra_lag = ra_lag + (ra_edge - wlen_up - ra_lag) * (ra_edge - wlen_up gt ra_lag)
   end
   let rise = line_up - inputs
   meas tran down trig v(wlen) val=$&vhalf td=$&start fall=1 targ v(far{$address}) val=$&vh10 td=$&start fall=1
@@ -166,7 +172,8 @@ end
 
 let wl_ns = rise_worst * 1e9
 let wl_fall_ns = fall_worst * 1e9
-print onehot_ok idle_ok wl_ns wl_fall_ns decoder_ua unselected_peak_v idle_peak_v
+let ra_lag_ns = ra_lag * 1e9
+print onehot_ok idle_ok wl_ns wl_fall_ns decoder_ua unselected_peak_v idle_peak_v ra_lag_ns
 
 * Run time, for the run-cost table
 rusage all

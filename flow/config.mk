@@ -20,6 +20,8 @@ export FAST_LIB_FILES = $(KIT_LIB)/sg13g2_stdcell_fast_1p32V_m40C.lib
 export TYP_LIB_FILES  = $(KIT_LIB)/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # Floorplan and placement
+# Pins on the edges that the macro floorplan gives (scripts/floorplan.py)
+export IO_CONSTRAINTS = $(FLOW_DIR)/io.tcl
 # The stock grid needs a core over 54 um wide for its TopMetal1 straps
 export CORE_UTILIZATION  = 30
 export CORE_ASPECT_RATIO = 1
