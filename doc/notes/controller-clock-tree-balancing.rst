@@ -29,7 +29,8 @@ register sits behind one of four gate cells, so RA, WLEN, SAE, OLE and the
 selects each leave through one gate cell and stay aligned, and CLK drives
 only the four gate cells. flow/post_cts.tcl removes the tree that the
 builder still inserts (a root and two leaves) and moves their loads onto
-CLK. The flow then gave a setup slack of 0.050 ns at slow and a hold slack
-of 0.082 ns at fast with no violation (`make flow`, flow/run.sh), and the
+CLK. With the pins on the edges of the floorplan the flow then gave a setup
+slack of 0.076 ns at slow and a hold slack of 0.081 ns at fast with no
+violation (`make flow`, flow/run.sh), and the
 controller drew 232 uA at tt in `make supply`, against 328 uA with the
 balanced tree of the first fix.

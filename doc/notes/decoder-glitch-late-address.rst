@@ -18,6 +18,10 @@ Two inverters more on the enable path removed the glitch, but pushed
 wordline_delay to 0.647 ns at ss_cold against 0.6 ns, and a wider row gate
 gave 0.651 ns. The fix is in the controller: WLEN, SAE, OLE and VALID are
 registered behind their own gate cell, as RA and the selects are, so all of
-them leave through one gate cell. RA then trails WLEN by at most 3 ps at the
-slow corner, and the decoder bench, with that spread, gave every row and
-step at tt, ss_cold and ff_hot, with unselected peaks under 11 mV.
+them leave through one gate cell. At the slow library corner the latest RA
+bit then reaches its port 34 ps before WLEN with both paths late, and 61 ps
+after it with WLEN's path early, the worst of the 5% derate (30 ps at the
+fast corner). The decoder bench now passes each RA bit through one kit
+buffer more than WLEN, which with the buffers' loads puts RA 73 ps to
+146 ps behind WLEN at the decoder. It gave every row and step at tt,
+ss_cold and ff_hot, with unselected peaks of 8 mV, 8 mV and 27 mV.
