@@ -10,9 +10,11 @@
 .include ../spice/lovtwin.spice
 
 .param far_word=15 background=0
-.option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu
-* Truncation error allowed twice the default, 13% fewer Newton iterations
-* at tt; the access time moved by 8 ps and the read voltage by 0.3 mV.
+.option reltol=2e-3 vntol=1e-4 abstol=1e-9 klu
+* Newton tolerance and truncation error looser than the defaults cut the
+* iterations by a fifth at tt, and the figures stay within 15 ps and 0.3 mV
+* of a run at reltol=2e-4 with 35 ps steps (note "Path bench too slow for
+* the run-cost budget").
 .option trtol=14
 
 * Supplies, macro apart from the bench's own gates
@@ -24,12 +26,13 @@ Rref  vref_s vref 1k
 * Clock, reset, request and address through kit buffers. The clock is a
 * sine that the buffer squares up, which spares the solver four breakpoints
 * a cycle. Its rising edges fall 0.5 ns after each even nanosecond. Reset is
-* held through the operating point, and REQ stays high, so the first read
-* starts at the first edge that READY allows and the next ones follow at 50 MHz.
+* held through the operating point and released before the first edge, and
+* REQ stays high, so the first read starts at the first edge that READY
+* allows and the next ones follow at 50 MHz.
 * E0 of the first read, 0.5 ns before its edge, as the control block repeats
-.param first=20n
+.param first=18n
 Vclk  clk_s  0 sin({vdd/2} {vdd/2} 500meg 0 0 -90)
-Vrst  rst_s  0 pwl(0 0 1n 0 1.05n {vdd})
+Vrst  rst_s  0 pwl(0 0 0.01n 0 0.06n {vdd})
 Vreq  req_s  0 pwl(0 0 1.5n 0 1.55n {vdd})
 Va0   a0_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd} {first+50n} {vdd} {first+50.05n} 0)
 Va1   a1_s   0 pwl(0 {vdd} {first+10n} {vdd} {first+10.05n} 0 {first+30n} 0 {first+30.05n} {vdd})
@@ -99,7 +102,7 @@ let vcell_high = 0
 let vpeak = 0
 let idd_worst = 0
 let run = 0
-let first = 20n
+let first = 18n
 let tstop = first + 81n
 
 while run < 2

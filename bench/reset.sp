@@ -21,14 +21,15 @@ Vref  vref_s 0 {vref}
 Rref  vref_s vref 1k
 
 * ----- Clock, reset, request and address -----------------------------------
-* Rising clock edges 0.5 ns after each even nanosecond, as in the path bench,
-* and RST_N moves 0.5 ns after an edge, inside the controller's input timing.
+* Rising clock edges 0.5 ns after each even nanosecond, as in the path bench.
+* Power-on reset is released before the first edge, and the reset during
+* the read moves 0.5 ns after an edge, inside the controller's input timing.
 * first is E0 of the first read, as the control block repeats.
-.param first=20.5n
+.param first=18.5n
 .param reset_at={first + 2.5n}
 .param release={reset_at + 2n}
 Vclk  clk_s  0 sin({vdd/2} {vdd/2} 500meg 0 0 -90)
-Vrst  rst_s  0 pwl(0 0 1n 0 1.05n {vdd} {reset_at} {vdd} {reset_at + 50p} 0
+Vrst  rst_s  0 pwl(0 0 0.01n 0 0.06n {vdd} {reset_at} {vdd} {reset_at + 50p} 0
 +                 {release} 0 {release + 50p} {vdd})
 Vreq  req_s  0 pwl(0 0 1.5n 0 1.55n {vdd})
 Vadr  adr_s  0 pwl(0 0 {first + 1n} 0 {first + 1.05n} {vdd})
@@ -80,7 +81,7 @@ end
 
 * E0 of the second read: two edges through the reset synchroniser, then
 * seven from the sequence's state after E2 to its E10
-let first = 20.5n
+let first = 18.5n
 let release = first + 4.5n
 let second = release + 19.5n
 let tstop = second + 10.5n

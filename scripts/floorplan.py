@@ -31,7 +31,7 @@ MUX_NETLIST = "build/netlist/col_mux.spice"
 DECODER_NETLIST = "build/netlist/row_decoder.spice"
 CELL_LEF = "ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_stdcell.lef"
 
-SELECT_CELLS = ["sg13g2_dlygate4sd1_1", "sg13g2_or2_1", "sg13g2_buf_4"]
+SELECT_CELLS = ["sg13g2_dlygate4sd3_1", "sg13g2_or2_1", "sg13g2_buf_4"]
 CHANNEL_DRIVER_CELLS = {"EQ_N": ["sg13g2_buf_4"], "SAE": ["sg13g2_dlygate4sd2_1", "sg13g2_buf_8"],
                         "OLE": ["sg13g2_dlygate4sd2_1", "sg13g2_buf_2"]}
 DRIVER_CELLS = [cell for line in CHANNEL_DRIVER_CELLS.values() for cell in line]

@@ -30,9 +30,11 @@ Xwire_ctrl_ole  OLE  ole_w  VSS wire_ctrl_ole
 * Control line drivers, each line runs past four channels
 * A select line falls only after a delay cell, so the unselected pair leaves
 * its clamp once the word line is up and never floats across the edge. It
-* rises at once.
-Xssel0 sel0_l sel0_w VDD VSS sg13g2_dlygate4sd1_1
-Xssel1 sel1_l sel1_w VDD VSS sg13g2_dlygate4sd1_1
+* rises at once. The sd1 cell let the pair reach VSS while the word line
+* still rose, and a high-resistance cell of it saw 0.247 V in the first
+* read after power-up at fs_cold.
+Xssel0 sel0_l sel0_w VDD VSS sg13g2_dlygate4sd3_1
+Xssel1 sel1_l sel1_w VDD VSS sg13g2_dlygate4sd3_1
 Xosel0 sel0_o sel0_w sel0_l VDD VSS sg13g2_or2_1
 Xosel1 sel1_o sel1_w sel1_l VDD VSS sg13g2_or2_1
 Xdsel0 sel0_d sel0_o VDD VSS sg13g2_buf_4
