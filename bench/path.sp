@@ -10,11 +10,11 @@
 .include ../spice/lovtwin.spice
 
 .param far_word=15 background=0
-.option reltol=2e-3 vntol=1e-4 abstol=1e-9 klu
-* Newton tolerance and truncation error looser than the defaults cut the
-* iterations by a fifth at tt, and the figures stay within 15 ps and 0.3 mV
-* of a run at reltol=2e-4 with 35 ps steps (note "Path bench too slow for
-* the run-cost budget").
+.option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu
+* Truncation error allowed twice the default, and Newton tolerances on
+* nodes and branches looser than the defaults. reltol=2e-3 saved a fifth
+* of the iterations at tt but aborted the run at ff_hot with too small a
+* time step (note "Path bench too slow for the run-cost budget", item 11).
 .option trtol=14
 
 * Supplies, macro apart from the bench's own gates

@@ -77,6 +77,15 @@ below are trials of one pattern at tt.
     reltol 2e-4 and 35 ps steps, where gear stays within 25 ps. None kept.
     A pulse clock of 100 ps edges in place of the sine took 77% more
     iterations.
+11. reltol=2e-3 on the final deck, with reset released before the first
+    edge: a fifth fewer iterations at tt, and the figures within 15 ps and
+    0.3 mV of a run at reltol 2e-4 with 35 ps steps. Kept in commit
+    c9faffc, but the whole `.ci/run` of commit e008745 lost the path run
+    at ff_hot to it: ngspice stopped at 41.2 ns with too small a time
+    step at node vref, and four rows had no value at that corner. The
+    same deck at reltol=1e-3, and at reltol=2e-3 with trtol=7, read all
+    eight words at ff_hot (4.5 minutes each). reltol=1e-3 is back, the
+    setting that every corner had passed in CI before.
 
 The controller alone, with the bench's clock and request buffers and the
 same tolerances, takes 9,925 iterations in 100 ns, as many as the whole
