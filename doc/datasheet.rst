@@ -107,7 +107,7 @@ at E10. A request made while READY is low is refused, not held.
     REQ    _/~~~\_____________________________________________/~~
     WLEN   _/~~~~~~~~~~~~~~~\________________________________
     WL     __/~~~~~~~~~~~~~~~~\___ (falls in 4 to 8 ns) _______
-    EQ_N   _____/~~~~~~~~~~~\____________________________________
+    EQ_N   _____/~~~~~~~~~~~~~~~\________________________________
     SAE    _________/~~~~~~~\____________________________________
     OLE    _________/~~~~~~~\____________________________________
     DOUT   =========X=== new word, held ========================
@@ -121,10 +121,11 @@ The edges are given below against E0.
 Time              Event
 ================= ==============================================================
 E0 (0 ns)         RA and WLEN set, VALID and READY cleared, the unselected select falls
-about 0.5 ns      word line up, the unselected pair held at VSS
+after E0          word line up within 0.6 ns of WLEN, the unselected pair held at VSS
 E0 falling (1 ns) EQ released, the preamplifier outputs diverge
-E1 (2 ns)         SAE and OLE raised, DOUT follows the latch
+E1 (2 ns)         SAE and OLE raised through a delay cell, DOUT follows the latch
 E2 (4 ns)         SAE, OLE and WLEN lowered, VALID raised, DOUT held
+E2 falling (5 ns) EQ set again
 E8 (16 ns)        both pairs back on their clamps
 E9 (18 ns)        READY raised
 E10 (20 ns)       next request sampled
@@ -154,23 +155,24 @@ block decks on the extracted channel.
 =============================================== ========= ========= ========= ======= =============
 Parameter                                       Min       Typ       Max       Unit    Netlist, run
 =============================================== ========= ========= ========= ======= =============
-Access time, CLK at E0 to DOUT                  2.636     2.923     3.534     ns      extr., A
-Access time, CLK at E0 to DOUT                  2.573     2.836     3.419     ns      sch., B
-Read voltage across the low cell at SAE         0.155     0.172     0.182     V       extr., A
-Peak voltage across any cell of a read row      0.204     0.208     0.212     V       extr., A
-Supply current, 50 MHz continuous reads         --        717       --        uA      extr., A
-Latch decision time, 5 mV input                 0.230     0.414     0.839     ns      extr., A
-Input-referred offset, 3 sigma about the mean   -3.44     --        3.09      uA      extr., A (40 samples)
+Access time, CLK at E0 to DOUT                  2.869     3.280     4.101     ns      extr., A
+Access time, CLK at E0 to DOUT                  2.824     3.202     3.967     ns      sch., B
+Read voltage across the low cell at SAE         0.155     0.172     0.184     V       extr., A
+Peak voltage across any cell of a read row      0.207     0.211     0.215     V       extr., A
+Supply current on VDD, 50 MHz continuous reads  561       766       1087      uA      extr., A
+Current into CLK's input, 500 MHz               --        28        --        uA      sch., F
+Latch decision time, 5 mV input                 0.233     0.425     0.854     ns      extr., A
+Input-referred offset, 3 sigma about the mean   -3.77     --        3.45      uA      extr., A (40 samples)
 Input-referred offset, 3 sigma about the mean   -3.59     --        3.29      uA      extr., C (200 samples)
-Clamp loop phase margin, either cell state      62.5      66.8      87.7      deg     extr., A
+Clamp loop phase margin, any state              58.2      61.9      84.7      deg     extr., A
 Bias settling after a 0.1 us supply ramp        0.17      0.26      0.36      us      sch., A
-RA or WLEN to the far word line at 90%          0.257     0.348     0.542     ns      sch., A
+RA or WLEN to the far word line at 90%          0.254     0.347     0.542     ns      sch., A
 Channel transresistance at the latch input      --        137       --        kOhm    sch., D
 Input-referred current noise at 1 MHz           --        9.8       --        pA/rtHz sch., D
 Input-referred current noise at 100 MHz         --        6.0       --        pA/rtHz sch., D
 Input-referred current noise, total             --        76        --        nA rms  sch., D
-Access time, model                              2.668     2.941     3.522     ns      model, A
-Worst read margin over cells, data and drift    11.33     12.54     13.07     uA      model, A
+Access time, model                              --        3.251     --        ns      model, A
+Worst read margin over cells, data and drift    11.81     12.80     13.25     uA      model, A
 =============================================== ========= ========= ========= ======= =============
 
 Typical is the worst figure at tt. The decision time, the phase margin
@@ -257,16 +259,21 @@ The runs that made these figures are listed below.
 ===  ===========================================================================
 Run  Command and state
 ===  ===========================================================================
-A    `.ci/run` of commit 498381d on a clean clone with an empty HOME:
+A    `.ci/run` of commit aac0ba1 on a clean clone with an empty HOME:
      `signoff run signoff/lovtwin.toml` and `signoff/sense_channel.toml`,
-     SIGNOFF PASS on both, five corners, 10 path and 40 offset samples
-B    `signoff sim signoff/lovtwin.toml path --schematic`, five corners,
-     same path bench as run A
+     SIGNOFF PASS on both, five corners, 10 path and 40 offset samples,
+     the top-level wires and the controller as the flow builds it in
+B    `signoff sim signoff/lovtwin.toml path --schematic --samples 0`,
+     five corners, on commit aac0ba1, same path bench as run A
 C    `make mismatch`, seed 7, 200 offset and 30 path samples at tt, with the
-     benches of commit 7af7f9f (offset by seven bisection steps over 16 uA)
-D    `make noise`, bench/noise.sp at tt, .noise around the read state
+     benches of commit 7af7f9f (offset by seven bisection steps over 16 uA),
+     before the top-level wires and the hardened controller
+D    `make noise`, bench/noise.sp at tt, .noise around the read state, from
+     a run on an earlier commit
 E    `signoff sim signoff/lovtwin.toml model --corner tt` of the model with
      its drift printout, for the drift curve
+F    `make supply` on commit aac0ba1: the path bench at tt with a supply
+     for each part, the bench's clock buffer on its own
 ===  ===========================================================================
 
 The corners plot uses runs A and B, the offset histogram run C, and the

@@ -211,3 +211,127 @@ extracted sense channel where a bench holds it.
        layout.
      - Every bench ran on the extracted cells at every corner in the whole
        .ci/run. Run in the .ci/run of commit 7af7f9f: no run voided.
+   * - R21
+     - The top level joined the blocks with bare nets, while the outer
+       channels' X and S wires run about 100 um and SAE, EQ_N and OLE
+       cross all four channels.
+     - high
+     - A floorplan of the macro (scripts/floorplan.py) and a pi-ladder wire
+       from it on every net between blocks (spice/wires.spice); the loop
+       bench carries the farthest channel's X and S wires and the
+       decision bench the macro's SAE wire.
+     - read_voltage, clamp_phase_margin and access_time with the wires in.
+       Run in the .ci/run of commit aac0ba1: read voltage 0.155 V at
+       ss_cold, phase margin 58.2 deg at ff_hot, access 4.10 ns at
+       ss_cold. read_voltage_mismatch is not built yet (signoff/pending).
+   * - R22
+     - The path simulated a Yosys map of the controller that the flow
+       never builds.
+     - medium
+     - The controller netlist of the path, boot, reset and model benches
+       is the flow's final netlist, converted with fillers and decaps left
+       out; `make all` runs the flow once. The Yosys map is gone.
+     - access_time, access_stretch and model_access_error_pct on it. Run
+       in the .ci/run of commit aac0ba1: access 3.280 ns at tt,
+       over the 3 ns stretch goal (printed as missed), model error
+       0.89%.
+   * - R23
+     - A reset during a read returned the selects across a falling word
+       line, an asynchronous release could leave registers on different
+       edges, and a request during a read was dropped with no sign.
+     - medium
+     - Reset into the state after E2 with the selects returned at its E8,
+       release through a two-flop synchroniser, requests refused while the
+       READY output is low; the datasheet states it.
+     - Controller bench: a request during a read, a reset during a read
+       and a request at the first edge after release, each checked
+       against a reference of the sequence (logic_bench, 0 failures), and
+       the reset bench (R33). Run in the .ci/run of commit aac0ba1.
+   * - R24
+     - The loop bench printed no margin for a state without a unity
+       crossing, the decision bench preset neither edge, the decoder
+       checked one instant of each step, and the start-up row was shown
+       to fail only with a start-up stuck on.
+     - medium
+     - Every failing branch of the loop bench prints pm_deg = 0; the
+       decision bench presets both edges at both ends of the precharged
+       common mode; the decoder bench takes the peak of every unselected
+       word line over each window with RA one kit buffer behind WLEN and
+       the idle peak over all the time WLEN is low; a second start-up
+       fault, bias_startup_disabled, with the start-up device held off.
+     - Each row at every corner, and the new fault. Run in the .ci/run of
+       commit aac0ba1: bias_startup_disabled caught (no settling in 5 of 10 runs: tt on the 0.1 us ramp, ss_cold and fs_cold on both). The
+       core starts alone at the hot corners, which note "Bias core starts
+       without its start-up device when hot" records.
+   * - R25
+     - Pending rows that were not true, and missed budgets not listed.
+     - medium
+     - extracted_rppd_body deleted; read_voltage_margin, clamp_offset_budget
+       and the supply row corrected; every missed budget listed.
+     - signoff/pending, read against the .ci/run of commit aac0ba1,
+       whose figures it quotes.
+   * - R31
+     - Ten more path runs and the hardened path would take the whole
+       .ci/run near 300 CPU minutes.
+     - high
+     - The run cost is counted in reference path runs; the path deck sets
+       the latch state in place of a priming read, the controller's clock
+       tree is taken out, and truncation error is allowed twice the
+       default. The channel-level read deck is not built yet.
+     - The README's run-cost table, from the .ci/run of commit
+       aac0ba1: 27.5 to 30.8 reference path runs against 23, a path run
+       1.10 reference runs against 0.95 (signoff/pending,
+       path_run_budget and ci_run_budget).
+   * - R32
+     - Hardening the controller and a reset synchroniser could take the
+       supply current at tt past 800 uA.
+     - medium
+     - Requests refused on READY from the existing counter, the selects'
+       return from the same counter, every register behind one of four
+       kit gate cells, the clock tree taken out.
+     - supply_current at tt with the hardened controller: 765.8 uA in
+       the .ci/run of commit aac0ba1, against 765 uA planned
+       (signoff/pending, supply_budget). The tt mismatch samples of `make
+       mismatch` were not run on this design.
+   * - R33
+     - A reset at E1 of a read followed by a request at the first edge
+       after release reconnects a pair across a falling word line.
+     - high
+     - Reset drops WLEN, SAE and OLE at once and enters the state after
+       E2, so the selects return at its E8 and the request is taken at its
+       E10.
+     - reset_read and reset_peak_voltage on bench/reset.sp at ff_hot and
+       ss_cold. Run in the .ci/run of commit aac0ba1: second word
+       correct, peak cell voltage 0.216 at ff_hot and 0.208 at ss_cold V.
+   * - R37
+     - With both selects low during a reset every clamp loop opens, and at
+       E8 the overdriven cascodes lift the lines to about 0.7 V.
+     - high
+     - Park gates in the column multiplexer join each clamp's S to its X
+       while both selects are low; the drawn clamp is unchanged.
+     - The parked state in the loop bench's phase margin, the reset bench
+       and the boot bench's peak cell voltage over its whole run. Run in
+       the .ci/run of commit aac0ba1: boot peak 0.210 V at
+       ff_hot, phase margin 58.2 deg at its worst state.
+   * - R39
+     - The hardened controller moves the charge of its clock input,
+       about 23 uA, from the bench's buffer onto VDD.
+     - medium
+     - The supply by part counts the controller with its clock input, from
+       the hardened path, before the read margin is designed.
+     - `make supply` at tt on commit aac0ba1, in the README's supply
+       table: 763.0 uA on VDD by part and 28.0 uA into the controller's
+       clock input, 791 uA in all against the plan's 765 uA
+       (signoff/pending, supply_budget).
+   * - R41
+     - The run-cost count divided by its own path runs, so no saving in
+       the path showed, and missed its own total.
+     - medium
+     - The count is in reference path runs: the path deck of commit
+       cc3b600 at tt timed on the same machine (scripts/run_cost.py
+       --reference), with faults at their benches' own rates.
+     - The README's run-cost table from the .ci/run of commit
+       aac0ba1, with the reference run named.
+
+Findings R20, R26 to R30, R34 to R36, R38 and R40 have no bench, row or
+run in the project yet.

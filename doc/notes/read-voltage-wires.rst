@@ -19,3 +19,8 @@ sg13g2_dlygate4sd3_1 0.1573 V at ss_cold. The sd2 cell is kept. It costs
 0.25 ns of access time at ss_cold and 0.1 ns at tt. A clamp with a larger
 tail or bleed would recover the same, at a supply current the 800 uA row
 does not leave.
+
+With the select delay cell lengthened as well (note "Unselected pair
+taken to VSS while the word line rises"), the whole `.ci/run` of commit
+aac0ba1 gave 0.1552 V at ss_cold on the extracted channel, 5 mV over the
+floor, and an access time of 4.10 ns at ss_cold and 3.28 ns at tt.

@@ -15,18 +15,27 @@ column and both lines of a pair share the same wire drop. A read returns a
 ## 1 Block diagram
 
 ```
- CLK REQ ADDR[4:0]        VREF
-      |                    |
- +----v-----+  RA[3:0] +---v---------------------------------------------+
- | read_ctrl|--WLEN--->| row_decoder --WL[15:0]--> array 16 x 16 (1T1R)  |
- |  (logic) |--SEL0/1->| select delay -> col_mux x4: force, sense and    |
- |          |          |   hold gates of each bit line                   |
- |          |--EQ_N, SAE, OLE--> sense_channel x4 (drawn):              |
- +----------+          |   clamp T, clamp C -> preamp -> sense_latch     |
-                       |   -> D latch -> DOUT[c]                         |
-                       | bias (constant gm, start-up) -> every clamp     |
-                       +-------------------------------------------------+
+ CLK RST_N REQ ADDR[4:0]             VREF
+      |                                |
+ +----v-----+  RA[3:0], WLEN   +-------v-----------------------------------+
+ | read_ctrl|---------------->| row_decoder --WL[15:0]--> array 16 x 16    |
+ | (flow    |  SEL0, SEL1     |                           (1T1R)          |
+ |  netlist)|---------------->| select delay -> col_mux x4: force, sense, |
+ |          |                 |   hold and park gates of each bit line    |
+ |          |  EQ_N, SAE, OLE |                                           |
+ |          |---------------->| drivers (SAE, OLE through a delay cell)   |
+ |          |                 |   -> sense_channel x4 (drawn):            |
+ +--+----+--+                 |   clamp T, clamp C -> preamp -> latch     |
+    |    |                    |   -> D latch -> DOUT[c]                   |
+  VALID READY                 | bias (constant gm, start-up) -> clamps    |
+                              +-------------------------------------------+
 ```
+
+The controller is the netlist that the OpenROAD flow routes: `make all`
+runs the flow once and converts its final netlist to kit transistors, with
+its clock gates, port buffers and resized cells, and without its fillers
+and decaps. Every wire between blocks is a pi ladder estimated from the
+floorplan of section 6.
 
 ## 2 Ports
 
@@ -55,73 +64,88 @@ The edges of a read are given below against the sampling edge E0.
 
 | Time              | Event                                                              |
 |-------------------|--------------------------------------------------------------------|
-| E0 rising         | RA and WLEN set, READY lowered, the unselected pair's select line falls |
-| about 0.5 ns      | word line up; the delayed select opens the unselected pair and holds it at VSS |
-| E0 falling (1 ns) | EQ released                                                       |
-| E1 (2 ns)         | SAE and OLE raised, DOUT follows the latch                         |
+| E0 rising         | RA and WLEN set, VALID and READY lowered, the unselected pair's select falls |
+| after E0          | word line up, within 0.6 ns of WLEN; the select, through its delay cell, opens the unselected pair and holds it at VSS |
+| E0 falling (1 ns) | EQ released                                                        |
+| E1 (2 ns)         | SAE and OLE raised, through a kit delay cell in their drivers; DOUT follows the latch |
 | E2 (4 ns)         | OLE, SAE and WLEN lowered, VALID raised; the word line falls in 4 to 8 ns |
-| E8 (16 ns)        | both pairs back on their clamps, every bit line at VREF           |
-| E9 (18 ns)        | READY raised                                                       |
+| E2 falling (5 ns) | EQ set again                                                       |
+| E8 (16 ns)        | both pairs back on their clamps, every bit line at VREF            |
+| E9 (18 ns)        | READY raised, just after the edge                                  |
 | E10 (20 ns)       | next request sampled                                               |
 
 The word line falls slowly and the unselected pair never floats across a
 word-line edge, so no cell of a read row sees more than 0.25 V in either
-polarity. The note "Read disturb at the word-line edges" in doc/notes gives
-the cause and the fix.
+polarity. The notes "Read disturb at the word-line edges" and "Unselected
+pair taken to VSS while the word line rises" in doc/notes give the causes
+and the fixes.
 
 A request is taken only at a rising edge that sees READY high. A request
-made while READY is low is refused, not held, so the host must repeat it.
-A reset lowers WLEN, SAE, OLE, VALID and READY at once and drives both
-selects low, which parks every pair while the multiplexer joins each
-clamp's sense line to its force line. RST_N is released through two
-flip-flops on CLK, and the sequence then runs on from its state after E2,
-as after a read. The selects return at its E8, and the first request is
-taken at its E10, the tenth rising edge after RST_N rises. This holds after
-power-up as well.
+made while READY is low is refused, not held, so the host must repeat it
+once READY is high. READY and the select return are decoded from the
+read's cycle counter. Each group of registers (counter, word line and
+sense, row address, selects) sits behind one of the kit's clock-gate cells
+(sg13g2_lgcp_1), which opens only on the edges where the group changes, so
+between reads CLK toggles four gate cells and nothing else.
+
+A reset lowers WLEN, SAE, OLE, VALID and READY at once, sets EQ and
+drives both selects low, which parks every pair while the multiplexer
+joins each clamp's sense line to its force line, so no clamp loop opens.
+Every output is known from the moment RST_N falls. RST_N is released
+through two flip-flops on CLK, and the sequence then runs on from its
+state after E2, as after a read, with the word line falling. The selects
+return at its E8, and the first request is taken at its E10, the tenth
+rising edge after RST_N rises. This holds after power-up as well.
 
 ## 4 Results
 
-The figures below come from two runs of the path bench at the five
-sign-off corners. The schematic column is `signoff sim
-signoff/lovtwin.toml path --schematic` with every block on its SPICE or
-xschem netlist. The extracted column is the whole `.ci/run` of commit
-7af7f9f on a clean clone with an empty HOME, in which `signoff run
-signoff/lovtwin.toml` simulated the sense channel extracted flat from its
-layout and every undrawn block on its schematic. For a configuration of
-kind models the sign-off table labels every figure "on the schematic", and
-the run's notes list the cells that it did not extract, none of which is
-drawn. The read voltage is the lower of the two cells read at SAE rising,
-the peak cell voltage the largest across any cell of the rows read during
-the whole run, and the supply current is specified at typical only.
+The figures below come from the whole `.ci/run` of commit aac0ba1 on a
+clean clone with an empty HOME, which ended SIGNOFF PASS on both
+configurations. In it `signoff run signoff/lovtwin.toml` simulated the
+sense channel extracted flat from its layout, the controller as the
+flow's final netlist on kit transistors, every wire of section 6 and every
+other block on its schematic. For a configuration of kind models the
+sign-off table labels every figure "on the schematic", and the run's notes
+list the cells that it did not extract, none of which is drawn. The
+schematic column is `signoff sim signoff/lovtwin.toml path --schematic`
+on the same commit, with the channel on its SPICE netlist as well. The
+read voltage is the lower of the two cells read at SAE rising, the peak
+cell voltage the largest across any cell of the rows read during the
+whole run, and the supply current is specified at typical only.
 
 | Corner | Access (ns) sch. | extr. | Read voltage, least (V) sch. | extr. | Peak cell voltage (V) sch. | extr. | Supply (uA) sch. | extr. |
 |---|---|---|---|---|---|---|---|---|
-| tt | 2.836 | 2.923 | 0.1763 | 0.1722 | 0.2093 | 0.2077 | 706.3 | 717.4 |
-| ss_cold | 3.419 | 3.534 | 0.1611 | 0.1553 | 0.2064 | 0.2042 | - | - |
-| ff_hot | 2.573 | 2.636 | 0.1823 | 0.1812 | 0.2143 | 0.2116 | - | - |
-| sf_hot | 3.048 | 3.168 | 0.1649 | 0.1598 | 0.2074 | 0.2053 | - | - |
-| fs_cold | 3.115 | 3.237 | 0.1696 | 0.1644 | 0.2072 | 0.2058 | - | - |
+| tt | 3.202 | 3.280 | 0.1765 | 0.1718 | 0.2128 | 0.2107 | 755.0 | 765.8 |
+| ss_cold | 3.967 | 4.101 | 0.1610 | 0.1552 | 0.2087 | 0.2069 | - | - |
+| ff_hot | 2.824 | 2.869 | 0.1831 | 0.1811 | 0.2165 | 0.2153 | - | - |
+| sf_hot | 3.510 | 3.623 | 0.1653 | 0.1605 | 0.2118 | 0.2101 | - | - |
+| fs_cold | 3.571 | 3.667 | 0.1700 | 0.1645 | 0.2101 | 0.2087 | - | - |
 
-The final `.ci/run`, of commit 498381d on a clean clone with an empty HOME,
-gave the same path figures to the last digit printed, SIGNOFF PASS on both
-configurations, and the rows below on the extracted channel, each at its
-worst corner.
+The rows are given below, each at its worst corner.
 
 | Row                 | Limit            | Worst        | Where                      |
 |---------------------|------------------|--------------|----------------------------|
-| read_all, read_mismatch | 8 words      | 8            | every corner, 10 samples   |
-| access_time         | at most 6 ns     | 3.53 ns      | ss_cold                    |
-| access_stretch      | at most 3 ns     | 2.92 ns      | tt                         |
-| decision_time       | at most 1.5 ns   | 0.84 ns      | ss_cold (latch extracted)  |
-| offset              | 3 sigma at most 4 uA | -3.44 uA | tt, 40 samples             |
+| read_all, read_mismatch | 8 words      | 8            | every corner, 10 samples at tt |
+| access_time         | at most 6 ns     | 4.10 ns      | ss_cold                    |
+| access_stretch      | at most 3 ns     | 3.28 ns, missed (stretch) | tt            |
+| decision_time       | at most 1.5 ns   | 0.85 ns      | ss_cold, latch extracted, macro's SAE wire |
+| offset              | 3 sigma at most 4 uA | -3.77 uA | tt, 40 samples             |
 | read_voltage        | 0.15 V to 0.25 V | 0.155 V      | ss_cold                    |
-| clamp_phase_margin  | at least 55 deg  | 62.5 deg     | ff_hot, low-resistance cell (clamp extracted) |
-| supply_current      | at most 800 uA   | 717 uA       | tt                         |
+| clamp_phase_margin  | at least 55 deg  | 58.2 deg     | ff_hot, low-resistance cell, read state (clamp extracted, farthest channel's wires) |
+| supply_current      | at most 800 uA   | 765.8 uA     | tt                         |
 | bias_startup        | at most 1 us     | 0.36 us      | ss_cold, 0.1 us ramp       |
 | boot_read           | 1 word           | 1            | every corner               |
-| decoder rows        | 16               | 16           | every corner               |
+| boot_peak_voltage   | at most 0.25 V   | 0.210 V      | ff_hot                     |
+| reset_read          | 1 word           | 1            | ff_hot and ss_cold         |
+| reset_peak_voltage  | at most 0.25 V   | 0.216 V      | ff_hot                     |
+| decoder_select, decoder_idle | 16      | 16           | every corner               |
 | wordline_delay      | at most 0.6 ns   | 0.54 ns      | ss_cold                    |
-| cell_peak_voltage   | at most 0.25 V   | 0.212 V      | ff_hot                     |
+| cell_peak_voltage   | at most 0.25 V   | 0.215 V      | ff_hot                     |
+
+The ten path samples at tt read all eight words, with an access time of
+3.268 ns to 3.285 ns, a read voltage of 0.156 V to 0.170 V (least of the
+two cells), a peak cell voltage of 0.212 V to 0.226 V and a supply current
+of 734.5 uA to 785.7 uA.
 
 The same run gave the rows below for the model, the controller benches
 and the flow.
@@ -130,49 +154,90 @@ and the flow.
 |----------------------|-------------------|-------------------------------|--------------------------------|
 | model_reads          | 64 words          | 64 at every corner            | model, parameters from the extracted channel |
 | model_reads_typical  | 64 words          | 64 at tt                      | model, the project's row for the model's circuit fault |
-| model_access (stretch) | none            | 2.941 ns at tt                | model                          |
-| model_access_error_pct | at most 10%     | 0.6% (2.941 ns against 2.923 ns) | model and extracted path    |
-| model_margin (stretch) | none            | 11.33 uA at ss_cold, worst    | model sweep, word 30 bit 0 read as 0 at 1 s |
-| logic_bench          | 0 failures        | 0                             | Verilator and Icarus           |
-| flow_setup_slack     | at least 0 ns     | 0.034 ns (slow corner)        | OpenROAD flow, 5% derate       |
-| flow_hold_slack      | at least 0 ns     | 0.137 ns (fast corner)        | OpenROAD flow, 5% derate       |
+| model_access (stretch) | none            | 3.251 ns at tt                | model                          |
+| model_access_error_pct | at most 10%     | 0.89% (3.251 ns against 3.280 ns) | model and extracted path   |
+| model_margin (stretch) | none            | 11.81 uA at ss_cold, worst    | model sweep, word 30 bit 0 read as 0 at 1 s |
+| logic_bench          | 0 failures        | 0                             | Verilator and Icarus: sequence, refused requests, reset during a read, request at the first edge after release |
+| flow_setup_slack     | at least 0 ns     | 0.076 ns (slow corner)        | OpenROAD flow, 5% derate       |
+| flow_hold_slack      | at least 0 ns     | 0.081 ns (fast corner)        | OpenROAD flow, 5% derate       |
 | flow_violations      | 0                 | 0                             | routing DRC, antenna, slew, capacitance, fanout |
 
-Five planted faults are caught in that run, each a patch under
-tests/faults applied to a copy:
+Six planted faults are caught in that run, each a patch under tests/faults
+applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
-| clamp_comp_on_source | clamp compensation capacitor on the cascode source in place of its gate, schematic and layout | clamp_phase_margin, -12.0 deg at ff_hot |
-| bias_startup_size_swap | start-up detector PMOS with width and length exchanged | bias_startup, no settling at any run |
-| latch_logic_pmos_long | latch logic PMOS drawn at l = 1.3 um in place of 0.13 um, layout and schematic | decision_time, 2.33 ns at ss_cold |
+| clamp_comp_on_source | clamp compensation capacitor on the cascode source in place of its gate, schematic and layout | clamp_phase_margin, -17.3 deg at ss_cold |
+| bias_startup_size_swap | start-up detector PMOS with width and length exchanged | bias_startup, no settling in any of 10 runs |
+| bias_startup_disabled | start-up device held off, its gate on VSS | bias_startup, no settling in 5 of 10 runs (tt on the 0.1 us ramp, ss_cold and fs_cold on both) |
+| latch_logic_pmos_long | latch logic PMOS drawn at l = 1.3 um in place of 0.13 um, layout and schematic | decision_time, 2.34 ns at ss_cold |
 | latch_logic_pmos_long_model | the same patch | model_reads_typical, 1 word of 64 at tt |
-| ctrl_reconnect_at_e2 | controller reconnects the unselected pair at E2 | logic_bench, 14456 failures |
+| ctrl_reconnect_at_e2 | controller reconnects the unselected pair at E2 | logic_bench, 14908 failures |
 
 with preamp_outn_via2_missing (LVS of the preamplifier) in
-signoff/sense_channel.toml. The latch fault is the circuit fault that moves
-the model: in the fault's own model run at tt, on the patched copy in the
-same sign-off run, the model reads 1 word of 64 and its access time goes
-from 2.941 ns to 4.242 ns, since the model takes its latch delays from the
-same drawn latch and loses each decision still pending when SAE falls. Its
-margin moves only from 12.54 uA to 12.60 uA, since the latch lies outside
-the current margin. The slips tried before it are in the design review's
-row R9.
+signoff/sense_channel.toml. With the start-up device held off the bias
+core still starts at ff_hot and sf_hot, and at tt on the slow ramp,
+through the leakage of its wide NMOS; note "Bias core starts without its
+start-up device when hot" gives the runs. The latch fault is the circuit
+fault that moves the model: the model takes its latch delays from the
+same drawn latch and loses each decision still pending when SAE falls.
 
-The read voltage at ss_cold and the access time at typical lose 6 mV and
-87 ps to extraction, mostly through the capacitance that the drawn clamp
-adds at its cascode gate. Both still hold, with 5 mV and 77 ps to spare.
+### Supply current by part
 
+`make supply` on commit aac0ba1 ran the path bench at tt with a supply for
+each part: the top-level blocks apart, and the sense channel split into
+its clamps, preamplifier, latch and output stage, on its schematic with
+its leaves extracted. The bench's clock buffer, on a supply of its own,
+charges the controller's CLK input, which the flow's port buffer drives
+on a die; it is counted with the controller. Each figure is the average
+over the same 60 ns as idd_ua, the two patterns within the range shown.
+
+| Part | Current at tt (uA) |
+|---|---|
+| Controller, on VDD | 233.1 to 233.2 |
+| Controller's clock input, from the bench's buffer | 28.0 |
+| Clamps, eight (OTA and cascode) | 85.7 |
+| Preamplifiers, four, with the eight 12 uA bleeds | 355.8 to 356.1 |
+| Control-line and select drivers, with the wires they charge | 33.6 |
+| Decoder | 20.0 to 20.1 |
+| Bias | 6.1 |
+| Latches, four | 17.2 to 17.5 |
+| Output stages, four | 8.8 to 9.6 |
+| Multiplexers, four | 2.0 |
+| All on VDD | 763.0 |
+| All with the clock input | 791.0 |
+
+Against the plan's section 5 the controller with its clock takes 261 uA
+of its 270 uA, the clamps and preamplifiers 442 uA of 425 uA, the bias,
+decoder, multiplexers, latches and output stages 55 uA of 40 uA, and the
+drivers with the wires 34 uA of 30 uA: 791 uA against 765 uA.
+
+The same deck with one supply gave 765.8 uA in section 4, on the channel
+extracted whole. The wires draw no supply of their own: their charge is
+in the parts that drive them. From the wire table of section 6, EQ_N, SAE
+and OLE (65 fF to 68 fF each) take about 4 uA each at one read every
+20 ns, the selects under 1 uA each and the X and S wires of the parked
+pairs about 2 uA in all, about 15 uA, within the drivers' and clamps'
+shares. The supply row holds the current on VDD only; with the clock
+input the macro draws about 791 uA, so the highest of the ten samples at
+tt (785.7 uA on VDD) would be near 814 uA (signoff/pending,
+supply_budget).
+
+The wires, the hardened controller and the delay cells that recovered the
+read voltage moved the read voltage at ss_cold and the access time at tt
+as section 6 gives step by step: the read voltage ends 0.8 mV over where
+it stood without them, 5 mV over its floor, and the access time at tt
+0.36 ns later, past its stretch goal.
 
 ## 5 Layout
 
 The sense channel is drawn in Magic Tcl (layout/) with the kit's own device
 generators, as three leaves and the channel that places them. `make layout`
 writes the GDS into build/layout. The channel is extracted flat into the
-path, offset and boot benches, and each leaf into the benches that hold it
+path, offset, boot and reset benches, and each leaf into the benches that hold it
 alone (decision, loop, startup). The drawn cells are given below, with the
-figures of `signoff run signoff/sense_channel.toml` (the `.ci/run` of commit 7af7f9f, SIGNOFF PASS;
-the `.ci/run` of commit 498381d gave the same). The latch script sets the
+figures of `signoff run signoff/sense_channel.toml` in the `.ci/run` of
+commit aac0ba1, SIGNOFF PASS. The latch script sets the
 lengths of its logic column's NMOS and PMOS apart (l_logic_n, l_logic_p)
 and draws each row at its own finger pitch; at the lengths of the
 schematic it draws the same cell as before, and the latch fault of section
@@ -196,21 +261,22 @@ The macro floorplan places the array with the row decoder on its left
 edge, the four column multiplexers under the array at its column pitch,
 and the four drawn sense channels in a row below them. The bias stands at
 the east end of the channel row and the controller beside the decoder.
-scripts/floorplan.py builds it from the drawn cells' GDS and the netlists
-of the undrawn blocks, and writes the top-level wires into
-spice/wires.spice, which `make` regenerates and spice/lovtwin.spice
-instantiates on every net between blocks. `make floorplan` draws the
-picture below and prints both tables.
+scripts/floorplan.py builds it from the drawn cells' GDS, the die of the
+controller's flow run (read from its DEF) and the netlists of the undrawn
+blocks, and writes the top-level wires into spice/wires.spice, which
+`make` regenerates and spice/lovtwin.spice instantiates on every net
+between blocks. `make floorplan` draws the picture below and prints both
+tables.
 
 ![Macro floorplan](doc/plots/floorplan.png)
 
 The blocks are given below. A drawn size comes from the cell's GDS, or
-for the controller from the die of `flow/run.sh build/flow` on commit
-06d5d09. A budgeted size is the device area of the block's netlist times
-3.26, the ratio of the three drawn leaves' area to their own device area.
-Each MOS finger counts with 0.34 um of diffusion on either side, each MIM
-plate with a 1 um margin outside the factor, and kit cells at their
-library size.
+for the controller from the die of the flow run that `make all` makes. A
+budgeted size is the device area of the block's netlist times 3.26, the
+ratio of the three drawn leaves' area to their own device area. Each MOS
+finger counts with 0.34 um of diffusion on either side, each MIM plate
+with a 1 um margin outside the factor, and kit cells, the delay cells of
+the select and channel drivers among them, at their library size.
 
 | Block | Size (um) | Area (um2) | Source | Basis |
 |---|---|---|---|---|
@@ -218,21 +284,21 @@ library size.
 | col_mux (x4) | 8.0 x 8.7 | 70 | budgeted | devices x 3.26 |
 | array | 32.0 x 24.0 | 768 | budgeted | 16 x 2 um columns, 16 x 1.5 um rows |
 | row_decoder | 40.2 x 24.0 | 964 | budgeted | devices x 3.26, at the row pitch |
-| select drivers | 10.1 x 7.6 | 76 | budgeted | kit cells sg13g2_dlygate4sd1_1, sg13g2_or2_1, sg13g2_buf_4, one row for each select |
-| read_ctrl | 96.1 x 96.1 | 9232 | drawn | die of the flow run, CORE_UTILIZATION 30 |
-| channel drivers | 12.5 x 3.8 | 47 | budgeted | kit cells sg13g2_buf_4, sg13g2_buf_8, sg13g2_buf_2 in one row |
+| select drivers | 10.6 x 7.6 | 80 | budgeted | kit cells sg13g2_dlygate4sd3_1, sg13g2_or2_1, sg13g2_buf_4, one row for each select |
+| read_ctrl | 99.9 x 99.9 | 9976 | drawn | die of the flow run, CORE_UTILIZATION 30 |
+| channel drivers | 20.2 x 3.8 | 76 | budgeted | kit cells sg13g2_buf_4, sg13g2_dlygate4sd2_1, sg13g2_buf_8, sg13g2_dlygate4sd2_1, sg13g2_buf_2 in one row |
 | bias | 43.8 x 43.8 | 1918 | budgeted | devices x 3.26, MIM plates with 1 um margins |
-| macro outline | 351.0 x 127.9 | 44892 | | bounding box of the blocks |
+| macro outline | 354.8 x 131.7 | 46724 | | bounding box of the blocks |
 
 The channels abut in pairs, with a lane of 2 um between channels 1 and 2
 where the control lines drop to a strip under the row, since the
 channel's EQ_N, SAE and OLE pins lie on its south edge. The bias lines
 enter the channels' own Metal4 buses at channel 3 and run through all
-four channels on them. The controller's pins are placed on its east edge
-(RA, WLEN, SEL0, SEL1) and its south edge (EQ_N, SAE, OLE), against the
-drivers. The flow's own pin placer does not follow that yet, and in the
-run above it put SAE and OLE on the north edge, so the flow needs pin
-constraints before these lengths hold for the hardened controller.
+four channels on them. The flow places the controller's pins by
+flow/io.tcl on the edges that the floorplan assumes: RA, WLEN, SEL0 and
+SEL1 on its east edge against the decoder and the select drivers, EQ_N,
+SAE and OLE on its south edge against the channel drivers, and the
+macro's own pins on its west edge.
 
 The wires are given below, with R to the farthest load. Each length is
 Manhattan between the pins, along a trunk with a stub to each load where
@@ -263,11 +329,11 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 | ST3 | wire_st3 | mux3 | channel3 | 98.2 | Metal3 | 43.2 | 19.6 |
 | XC3 | wire_xc3 | mux3 | channel3 | 113.5 | Metal3 | 50.0 | 22.7 |
 | SC3 | wire_sc3 | mux3 | channel3 | 115.0 | Metal3 | 50.6 | 23.0 |
-| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 61.6 | Metal3 | 25.9 | 12.3 |
-| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 59.3 | Metal3 | 25.7 | 11.9 |
-| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 329.9 | Metal5 | 94.0 | 66.0 |
-| SAE | wire_sae | channel drivers | channel0 to channel3 | 325.4 | Metal4 | 92.7 | 65.1 |
-| OLE | wire_ole | channel drivers | channel0 to channel3 | 321.5 | Metal3 | 96.2 | 64.3 |
+| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 61.2 | Metal3 | 25.7 | 12.2 |
+| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 58.8 | Metal3 | 25.5 | 11.8 |
+| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 337.6 | Metal5 | 97.4 | 67.5 |
+| SAE | wire_sae | channel drivers | channel0 to channel3 | 331.1 | Metal4 | 95.2 | 66.2 |
+| OLE | wire_ole | channel drivers | channel0 to channel3 | 323.5 | Metal3 | 97.1 | 64.7 |
 | VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
 | VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
 | VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
@@ -294,36 +360,46 @@ pair reached through a lane between the upper pair, leaves it at about
 100 um, so folding is the arrangement that shortens them. Neither is
 drawn.
 
-The path bench was run with the wires in, on the extracted channel, at
-ss_cold and tt (`signoff sim signoff/lovtwin.toml path --corner CORNER
---samples 0`) on commit d326fd4, and at both corners on commit 06d5d09
-without them. The figures are given below. The columns
-without wires differ from section 4 by the multiplexer's park gates,
-which that commit added.
+The read voltage at ss_cold and the access time at tt, which hold the
+least margin, moved as below as the wires and the hardened controller
+came in. Each step is a path run on the extracted channel (`signoff sim
+signoff/lovtwin.toml path --corner CORNER --samples 0`) on the commit
+named, one corner at a time, except the two whole `.ci/run`s on a
+clean clone; the last line is the final `.ci/run` of section 4.
 
-| Figure                   | ss_cold, no wires | ss_cold, wires | tt, no wires | tt, wires |
-|--------------------------|-------------------|----------------|--------------|-----------|
-| words read of eight      | 8                 | 8              | 8            | 8         |
-| access time (ns)         | 3.535             | 3.594          | 2.923        | 2.971     |
-| read voltage, least (V)  | 0.1544            | 0.1494         | 0.1711       | 0.1668    |
-| supply current (uA)      | 522.6             | 535.0          | 717.5        | 731.0     |
-| peak cell voltage (V)    | 0.2041            | 0.2036         | 0.2068       | 0.2062    |
+| Step | Commit | Read voltage at ss_cold, least (V) | Access time at tt (ns) |
+|---|---|---|---|
+| Multiplexer's park gates, no wires, Yosys map of the controller | 06d5d09 | 0.1544 | 2.923 |
+| Wires of the floorplan | d326fd4 | 0.1494 | 2.971 |
+| Controller from the flow's final netlist, a gate cell on every register | 1e692f9 | 0.1475 | not run |
+| SAE and OLE through a kit delay cell (sg13g2_dlygate4sd2_1) | 8f23d31 | 0.1533 | not run |
+| Whole `.ci/run`, pins placed by flow/io.tcl | 31f97dc | 0.1530 | 3.276 |
+| Select delay cell sg13g2_dlygate4sd3_1, path bench at reltol 2e-3 | c9faffc | 0.1552 | not run |
+| Whole `.ci/run` (section 4) | aac0ba1 | 0.1552 | 3.280 |
 
-With the wires in, the read voltage at ss_cold falls under its floor of
-0.15 V. The lowest reads are on channels 0 and 3, whose X and S wires are
-the longest (0.1494 V and 0.1499 V, against 0.153 V to 0.157 V on
-channels 1 and 2). A run with only the X wires (the S wires set to
-nothing in a copy) read 0.1524 V, so the X wires take about 2 mV and the
-S wires about 3 mV at ss_cold. The S wire lies in the clamp's feedback
-path behind the sense gate, and the X wire loads the bit line that the
-clamp must recover before SAE. The access time holds its stretch goal at
-tt by 29 ps.
+The wires took 5 mV of read voltage at ss_cold. The lowest reads are on
+channels 0 and 3, whose X and S wires are the longest (0.1494 V and
+0.1499 V, against 0.153 V to 0.157 V on channels 1 and 2). A run with only
+the X wires (the S wires set to nothing in a copy) read 0.1524 V, so the X
+wires take about 2 mV and the S wires about 3 mV. The S wire lies in the
+clamp's feedback path behind the sense gate, and the X wire loads the bit
+line that the clamp must recover before SAE. The hardened controller took
+2 mV more, since its gate cells and port buffers bring the word line up
+later against SAE. The delay cell on SAE gave back 6 mV, at 0.25 ns of
+access time at ss_cold and 0.1 ns at tt, and the longer select delay 2 mV
+(notes "Read voltage under its floor with the top-level wires" and
+"Unselected pair taken to VSS while the word line rises"). The access
+time at tt went from 2.923 ns to 3.280 ns, past the stretch goal of
+3 ns: the wires take 0.05 ns, the SAE delay cell 0.1 ns, and the hardened
+controller's gate cells and port buffers, in front of WLEN and SAE alike,
+the rest. The specification's access row, 6 ns at every corner, holds.
 
 ## 7 Crossings
 
 `make crossings` ran the shortest bench of each block once at eight
 corners that cross the specification's ranges, with the drawn cells
-extracted. doc/crossings.rst holds every figure, with the sign-off
+extracted, on the benches of commit 7af7f9f, before the top-level wires
+and the hardened controller; it has not been run again on this design. doc/crossings.rst holds every figure, with the sign-off
 command's verdict on each row. Every binding row was met at every crossing.
 The thinnest figures are given below.
 
@@ -344,7 +420,9 @@ only, so the report prints them as missed there without any row failing.
 
 `make mismatch` ran a longer fixed-seed mismatch run under seed 7 at tt,
 outside CI, with the benches of commit 7af7f9f and the sense channel
-extracted. Its offset part ran as the target wrote it (`-j 4`). Its path
+extracted, before the top-level wires and the hardened controller; it has
+not been run again on this design. The ten path samples at tt of section
+4 are the mismatch figures of the present design. Its offset part ran as the target wrote it (`-j 4`). Its path
 part was stopped at its start and run again by hand with the same command
 and `-j 6`, to share the machine with the CI run of section 9. Every run of
 both parts gave figures, and no sample failed.
@@ -366,53 +444,60 @@ histogram is in the datasheet.
 
 ## 9 Run cost
 
-The whole `.ci/run` of commit 498381d, on a clean clone with an empty HOME
-on a machine of 8 cores with no other simulation running, took 77.0 CPU minutes
-(76.4 user and 0.6 system, from the shell's own `times`) and 11.2 minutes
-wall, and ended SIGNOFF PASS on both configurations, within the budget of
-180 CPU minutes.
+The whole `.ci/run` of commit aac0ba1, on a clean clone with an empty HOME
+on a machine of 8 cores with no other simulation running, took 132.6 CPU
+minutes (131.4 user and 1.2 system, from the shell's `time`) and 20.2
+minutes wall, and ended SIGNOFF PASS on both configurations.
+
+The plan's section 6 counts the run cost in reference path runs: the
+path deck of commit cc3b600 at tt, timed on the same machine. That deck,
+run alone through `signoff sim` in a checkout of cc3b600, took 258 s
+before this run and 289 s just after the first whole `.ci/run` of the
+hardened path. The whole run is therefore 27.5 to 30.8 reference path
+runs against the budget of 23, and it stays listed as missed in
+signoff/pending (ci_run_budget).
 
 The table below gives each bench's runs with the elapsed minutes that each
 ngspice run printed in its own log (`rusage all`), summed by
-scripts/run_cost.py. Those are wall minutes of each run, so they include
-any wait for a shared core. The model and flow benches count their own CPU
-time (the `CPU seconds` and `flow_cpu_min` lines of their logs). The logic
-bench takes about half a minute and prints no time.
+`scripts/run_cost.py build/signoff/lovtwin build/signoff/sense_channel
+--reference LOG` against the 289 s reference. Those are wall minutes of
+each run, so they include any wait for a shared core. The model and flow
+benches count their own CPU time (the `CPU seconds` and `flow_cpu_min`
+lines of their logs); the logic benches print no time and take about half
+a minute each.
 
-| Configuration | Part | Bench | Runs | Minutes | Per run |
-|---|---|---|---|---|---|
-| lovtwin | fault bias_startup_size_swap | startup | 10 | 0.5 | 0.05 |
-| lovtwin | fault clamp_comp_on_source | loop | 10 | 1.4 | 0.14 |
-| lovtwin | fault latch_logic_pmos_long | decision | 5 | 0.3 | 0.05 |
-| lovtwin | fault latch_logic_pmos_long_model | model (own CPU count) | 1 | 0.4 | 0.41 |
-| lovtwin | spec | boot | 5 | 3.3 | 0.67 |
-| lovtwin | spec | decision | 5 | 0.2 | 0.05 |
-| lovtwin | spec | decoder | 5 | 0.6 | 0.12 |
-| lovtwin | spec | loop | 10 | 1.5 | 0.15 |
-| lovtwin | spec | offset | 40 | 5.0 | 0.12 |
-| lovtwin | spec | path | 15 | 59.0 | 3.93 |
-| lovtwin | spec | startup | 10 | 0.5 | 0.05 |
-| sense_channel | spec | decision | 5 | 0.3 | 0.05 |
-| lovtwin | spec | model (own CPU count) | 5 | 1.8 | 0.37 |
-| lovtwin | spec | flow (own CPU count) | 1 | 1.1 | 1.09 |
+| Configuration | Part | Bench | Runs | Minutes | Per run | Reference runs |
+|---|---|---|---|---|---|---|
+| lovtwin | fault bias_startup_disabled | startup | 10 | 0.7 | 0.07 | 0.14 |
+| lovtwin | fault bias_startup_size_swap | startup | 10 | 0.7 | 0.07 | 0.15 |
+| lovtwin | fault clamp_comp_on_source | loop | 10 | 2.5 | 0.25 | 0.52 |
+| lovtwin | fault latch_logic_pmos_long | decision | 5 | 0.7 | 0.14 | 0.15 |
+| lovtwin | fault latch_logic_pmos_long_model | model (own CPU count) | 1 | 1.2 | 1.21 | 0.25 |
+| lovtwin | fault ctrl_reconnect_at_e2 | logic | 1 | about 0.5 | | about 0.1 |
+| lovtwin | spec | boot | 5 | 8.7 | 1.73 | 1.80 |
+| lovtwin | spec | decision | 5 | 0.7 | 0.14 | 0.15 |
+| lovtwin | spec | decoder | 5 | 1.3 | 0.25 | 0.26 |
+| lovtwin | spec | loop | 10 | 2.2 | 0.22 | 0.45 |
+| lovtwin | spec | offset | 40 | 7.1 | 0.18 | 1.47 |
+| lovtwin | spec | path | 15 | 91.7 | 6.11 | 19.03 |
+| lovtwin | spec | reset | 2 | 3.1 | 1.57 | 0.65 |
+| lovtwin | spec | startup | 10 | 0.7 | 0.07 | 0.14 |
+| lovtwin | spec | model (own CPU count) | 5 | 5.5 | 1.11 | 1.15 |
+| lovtwin | spec | flow (own CPU count) | 1 | 1.5 | 1.48 | 0.31 |
+| lovtwin | spec | logic | 1 | about 0.5 | | about 0.1 |
+| sense_channel | spec | decision | 5 | 0.8 | 0.15 | 0.16 |
+| all | | | | about 130 | | about 27 |
 
-The same benches cost far more on the machine of the earlier runs. There
-the `.ci/run` of commit 872c4ec took 180.3 CPU minutes and 26.0 minutes
-wall (179.3 user and 1.0 system, with one sample of the long mismatch run
-of section 8 still running during its first minutes), with a path run at
-9.13 minutes against 3.93 here for the same deck, boot at 1.54 against
-0.67 and offset at 0.44 against 0.12 with seven bisection steps. The
-`.ci/run` of commit 7af7f9f took 167.2 CPU minutes there. Between 872c4ec
-and 498381d the offset bench went from seven bisection steps over 16 uA to
-six over 12 uA, and the loop and decoder benches to reltol=5e-4; the new
-latch fault adds six runs. On the earlier machine those changes would
-leave the run about 4 CPU minutes lighter. That figure is an estimate
-from the per-run costs of the two runs; this commit was not run there.
-
-The path bench takes about three quarters of the run. On the earlier
-machine a path run took about 9 minutes against 4.5 in the plan's budget,
-which was set against a first circuit whose path run took about 11 minutes
-there (signoff/pending, path_run_budget).
+The path takes about 70% of the run. A path run took 6.1 minutes in the
+run, with the path's fifteen runs sharing the 8 cores with each other.
+Timed as a pair on an otherwise idle machine after the run, with the same
+ngspice and .spiceinit, the path deck of this commit at tt took 229 s
+against 207 s for the reference deck, 1.10 reference runs against the
+plan's 0.95 (signoff/pending, path_run_budget). The attempts to lighten
+it, and the one taken back, are in note "Path bench too slow for the
+run-cost budget". The controller's clock edges set the time points and
+Newton iterations of the whole deck, and every iteration evaluates all of
+its 1,991 PSP devices, 906 of them in the hardened controller.
 
 ## 10 Use
 
@@ -442,6 +527,7 @@ the same script.
 | `make model`    | model bench at typical: block decks, parameters, model reads and sweep  |
 | `make flow`     | controller through the stock OpenROAD flow at 500 MHz, into build/flow   |
 | `make floorplan`| floorplan picture and its block and wire tables (section 6)              |
+| `make supply`   | path bench at tt with a supply for each part (section 4)                 |
 | `make noise`    | channel noise estimate at typical from .noise (doc/datasheet.rst)        |
 | `make crossings`| block benches at eight crossing corners, into doc/crossings.rst          |
 | `make mismatch` | 200 offset and 30 path samples under seed 7 (section 8)                  |
