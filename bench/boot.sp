@@ -67,13 +67,13 @@ end
 
 * E0 is the edge after two through the reset synchroniser and seven from
 * the sequence's state after E2, 19 ns after the release; data is sampled
-* 6 ns after it, 1.8 ns after the slowest access of the path bench
-tran 1n 1.1255u 0 5n uic
+* 8 ns after it, once VALID has risen at E2 falling at every corner
+tran 1n 1.1275u 0 5n uic
 
 meas tran vsup find v(vdd) at=1.1u
 let vh = vsup / 2
 let words_ok = 1
-meas tran vvalid find v(valid) at=1.125u
+meas tran vvalid find v(valid) at=1.127u
 if vvalid < vh
   let words_ok = 0
 end
@@ -81,7 +81,7 @@ let data = 5
 let bit = 0
 while bit < 4
   let expect = floor(data / 2^bit) - 2 * floor(data / 2^(bit + 1))
-  meas tran dbit find v(d{$&bit}) at=1.125u
+  meas tran dbit find v(d{$&bit}) at=1.127u
   let got = 0
   if dbit > vh
     let got = 1

@@ -47,8 +47,9 @@
 // 4-bit value) and under drift of every high-resistance cell, R(t) = R0
 // (t / 1 s)^0.1, from 1 s to ten years. A pair keeps its own two
 // resistances, and the data decides which of its cells holds the lower one.
-// The time from the word line to SAE is one clock period plus t_sae less
-// t_wl, with the period taken from CLK.
+// The time from the word line to SAE is one and a half clock periods plus
+// t_sae less t_wl, with the period taken from CLK, since SAE launches on
+// the falling edge after E1.
 //
 // ----- Parameters ----------------------------------------------------------
 // The +params file holds one name and value a line, in SI units, with '#'
@@ -69,8 +70,8 @@
 //   latch_fall_s         t_q         Q falling at V_swing, SAE to Q          latch.sp
 //   latch_tau_s          tau         regeneration, from 5 mV and V_swing     latch.sp
 //   wordline_delay_s     t_wl        CLK to the far word line, word 31       control.sp
-//   sae_delay_s          t_sae       CLK to the buffered SAE                 control.sp
-//   ole_delay_s          t_ole       CLK to the buffered OLE                 control.sp
+//   sae_delay_s          t_sae       CLK falling to the buffered SAE         control.sp
+//   ole_delay_s          t_ole       CLK falling to the buffered OLE         control.sp
 //   dout_rise_s          t_dout      channel Q to DOUT rising, path load     channel.sp
 //   dout_fall_s          t_dout      channel Q to DOUT falling, path load    channel.sp
 //   offset_allowance_a   I_allow     3-sigma offset limit                    limits file
@@ -368,7 +369,7 @@ module lovtwin_model (
     endfunction
 
     // ----- Clock period ------------------------------------------------------
-    // The sweep needs the time from the word line to SAE, one period later
+    // The sweep needs the time from the word line to SAE, at E1 falling
     int  clock_edges;
     real clock_edge, clock_period;
 
@@ -469,7 +470,7 @@ module lovtwin_model (
         check_cells();
         if (clock_edges < 2)
             $fatal(1, "lovtwin_model: sweep_margin needs two CLK edges first, for the time to SAE");
-        share = settled_share((clock_period + sae_delay - wordline_delay) * 1.0e-9);
+        share = settled_share((1.5 * clock_period + sae_delay - wordline_delay) * 1.0e-9);
 
         worst_ua         = 1.0e30;
         worst_word       = -1;

@@ -29,7 +29,7 @@ module read_ctrl (
     assign READY = cycle == 0;
 
     wire start     = REQ && READY;
-    wire step      = start || cycle == 1 || cycle == 2;
+    wire step      = start || (cycle >= 1 && cycle <= 3);
     wire reconnect = cycle == RECONNECT;
 
     // Every gate opens while reset is held. The counter's gate clocks the
@@ -41,7 +41,9 @@ module read_ctrl (
     // Every register sits behind a kit clock-gate cell. The outputs that
     // time the array and the channels (RA, WLEN, SAE, OLE, SEL) leave through
     // one gate cell each and stay aligned, so RA never trails WLEN into the
-    // decoder, and CLK drives four gate cells alone.
+    // decoder, and CLK drives four gate cells alone. An idle group is clocked
+    // only for a request, so REQ, which arrives late in the cycle, reaches the
+    // gate cells and no register's data.
 
     // Cycle counter, clocked while a read or a reset sequence runs or a
     // request waits
@@ -64,51 +66,52 @@ module read_ctrl (
     always_ff @(posedge count_clock or negedge reset_n) begin
         if (!reset_n)
             cycle <= AFTER_E2;
-        else if (start)
+        else if (cycle == 0)
             cycle <= 4'd1;
-        else if (cycle != 0)
+        else
             cycle <= (cycle == LAST) ? 4'd0 : cycle + 4'd1;
     end
 
-    // Word line, sense and output latch, clocked at E0, E1 and E2
+    // Word line and EQ at E0 to E3, sense and output latch on the falling
+    // edges of the same gated clock
     clock_gate step_gate (.CLK, .GATE(step || held), .GCLK(step_clock));
 
     always_ff @(posedge step_clock or negedge reset_n) begin
         if (!reset_n) begin
-            WLEN  <= 1'b0;
+            WLEN <= 1'b0;
+            EQ_N <= 1'b0;
+        end else begin
+            // E0 up, E2 down
+            if (cycle == 0)
+                WLEN <= 1'b1;
+            else if (cycle == 2)
+                WLEN <= 1'b0;
+
+            // released at E1, set at E3
+            EQ_N <= cycle == 1 || cycle == 2;
+        end
+    end
+
+    // SAE and OLE rise at E1 falling, half a cycle later than an edge
+    // would give, because the clamps are still recovering from the
+    // word-line step at the slow corners. VALID rises with the output
+    // latch's close, at E2 falling, and falls at E0 falling. These half-cycle
+    // paths start from WLEN and EQ_N alone, since a decode of the counter
+    // behind its gate cell misses the falling edge at the slow corner.
+    always_ff @(negedge step_clock or negedge reset_n) begin
+        if (!reset_n) begin
             SAE   <= 1'b0;
             OLE   <= 1'b0;
             VALID <= 1'b0;
         end else begin
-            // E0
-            if (start) begin
-                WLEN  <= 1'b1;
+            SAE <= WLEN && EQ_N;
+            OLE <= WLEN && EQ_N;
+
+            if (WLEN && !EQ_N)
                 VALID <= 1'b0;
-            end
-
-            // E1
-            if (cycle == 1) begin
-                SAE <= 1'b1;
-                OLE <= 1'b1;
-            end
-
-            // E2
-            if (cycle == 2) begin
-                WLEN  <= 1'b0;
-                SAE   <= 1'b0;
-                OLE   <= 1'b0;
+            else if (SAE && !WLEN)
                 VALID <= 1'b1;
-            end
         end
-    end
-
-    // EQ, released at E0 falling and set again at E2 falling, from the
-    // falling edges of the same gated clock (E0, E1 and E2 falling)
-    always_ff @(negedge step_clock or negedge reset_n) begin
-        if (!reset_n)
-            EQ_N <= 1'b0;
-        else
-            EQ_N <= WLEN;
     end
 
     // Row address, clocked at E0 only
@@ -133,8 +136,8 @@ module read_ctrl (
             SEL0 <= 1'b0;
             SEL1 <= 1'b0;
         end else begin
-            SEL0 <= !start || !ADDR[0];
-            SEL1 <= !start || ADDR[0];
+            SEL0 <= reconnect || !ADDR[0];
+            SEL1 <= reconnect || ADDR[0];
         end
     end
 

@@ -84,21 +84,24 @@ Xw15    wl15 far15 0 wordline_load
 
 .control
 save v(vdd) v(clk) v(sae0) v(ole0) v(far15)
-tran 20p 23n
+tran 20p 25n
 let half = v(vdd)[0] / 2
 let e0 = -1
 let e1 = -1
+let e1f = -1
 let wl_at = -1
 let sae_at = -1
 let ole_at = -1
 meas tran e0 when v(clk)=$&half rise=10
 meas tran e1 when v(clk)=$&half rise=11
+meas tran e1f when v(clk)=$&half fall=11
 meas tran wl_at when v(far15)=$&half rise=1
 meas tran sae_at when v(sae0)=$&half rise=1
 meas tran ole_at when v(ole0)=$&half rise=1
 let wordline_delay_s = wl_at - e0
-let sae_delay_s = sae_at - e1
-let ole_delay_s = ole_at - e1
+* SAE and OLE launch on E1 falling
+let sae_delay_s = sae_at - e1f
+let ole_delay_s = ole_at - e1f
 let clock_period_s = e1 - e0
 echo "wordline_delay_s = $&wordline_delay_s"
 echo "sae_delay_s = $&sae_delay_s"

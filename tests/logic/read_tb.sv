@@ -50,13 +50,16 @@ module read_tb;
     logic       sel1_expected  = 1'b1;
     logic       valid_expected = 1'b0;
     logic [3:0] word_expected  = '0;
+    logic [3:0] word_read      = '0;
     logic       eq_expected    = 1'b0;
+    logic       reading        = 1'b0;
 
     always @(posedge CLK or negedge RST_N) begin
         if (!RST_N) begin
             // after E2, both pairs parked
             busy           = 1'b1;
             phase          = 2;
+            reading        = 1'b0;
             released_edges = 0;
             ra_expected    = '0;
             sel0_expected  = 1'b0;
@@ -77,13 +80,9 @@ module read_tb;
                 ra_expected    = ADDR[4:1];
                 sel0_expected  = !ADDR[0];
                 sel1_expected  = ADDR[0];
-                valid_expected = 1'b0;
-                word_expected  = memory[ADDR];
+                reading        = 1'b1;
+                word_read      = memory[ADDR];
             end
-
-            // E2
-            if (busy && phase == 2)
-                valid_expected = 1'b1;
 
             // E8
             if (busy && phase == 8) begin
@@ -91,15 +90,29 @@ module read_tb;
                 sel1_expected = 1'b1;
             end
         end
+
+        // EQ released at E1 and set at E3
+        eq_expected = busy && reading && (phase == 1 || phase == 2);
     end
 
-    // EQ_N takes WLEN at each falling edge
+    // VALID falls at E0 falling and rises at E2 falling, after a read's SAE
     always @(negedge CLK or negedge RST_N) begin
-        if (!RST_N)
-            eq_expected = 1'b0;
-        else
-            eq_expected = busy && phase <= 1;
+        if (!RST_N) begin
+            valid_expected = 1'b0;
+        end else begin
+            if (busy && phase == 0)
+                valid_expected = 1'b0;
+            if (busy && phase == 2 && reading) begin
+                valid_expected = 1'b1;
+                word_expected  = word_read;
+            end
+        end
     end
+
+    // SAE and OLE high from E1 falling to E2 falling
+    function automatic logic sense_expected();
+        return busy && reading && ((phase == 1 && !CLK) || (phase == 2 && CLK));
+    endfunction
 
     // =======================================================================
     // Checks
@@ -141,8 +154,8 @@ module read_tb;
         #(SAMPLE_NS);
         check_bit("WLEN",  WLEN,  busy && phase <= 1);
         check_bit("EQ_N",  EQ_N,  eq_expected);
-        check_bit("SAE",   SAE,   busy && phase == 1);
-        check_bit("OLE",   OLE,   busy && phase == 1);
+        check_bit("SAE",   SAE,   sense_expected());
+        check_bit("OLE",   OLE,   sense_expected());
         check_bit("VALID", VALID, valid_expected);
         check_bit("SEL0",  SEL0,  sel0_expected);
         check_bit("SEL1",  SEL1,  sel1_expected);
@@ -150,7 +163,7 @@ module read_tb;
         check_bit("READY", ready, ready_expected());
         if (valid_expected) begin
             check_word("DOUT", DOUT, word_expected);
-            if (busy && phase == 2 && CLK)
+            if (busy && phase == 2 && !CLK)
                 reads++;
         end
     end
@@ -336,9 +349,9 @@ module read_tb;
         ADDR = 5'd10;
         step();
         REQ = 1'b0;
-        @(posedge CLK);
+        @(negedge CLK);
         #(HALF_NS / 4);
-        check_bit("SAE at E1", SAE, 1'b1);
+        check_bit("SAE at E1 falling", SAE, 1'b1);
         RST_N = 1'b0;
         #(HALF_NS / 4);
         check_bit("WLEN at the reset", WLEN, 1'b0);
