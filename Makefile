@@ -48,7 +48,7 @@ layout: $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds) $(BUILD)/layout/sense_channel.g
 
 $(BUILD)/layout/sense_channel.gds: $(LAYOUT_LEAVES:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl | $(BUILD)/layout
+$(BUILD)/layout/%.gds: layout/%.tcl layout/common.tcl | $(BUILD)/layout
 	rm -f $(BUILD)/layout/$*.mag $@
 	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/$*.tcl </dev/null
 	test -s $@

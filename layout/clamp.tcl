@@ -6,7 +6,7 @@
 set tail_w      1.0  ;# XMt, five fingers, and XMk, one finger
 set tail_l      1.0
 set tail_nf     5
-set pair_w      2.0  ;# XM1 and XM2, per finger
+set pair_w      2.0  ;# XM1 and XM2, per finger, and the two dummies
 set pair_l      0.35
 set pair_nf     4
 set mirror_w    0.6  ;# XM3 to XM6
@@ -43,13 +43,10 @@ set rz_ends     0.4
 set rz_finger   [expr {round(($rz_l - ($rz_fingers - 1) * $rz_bend - $rz_ends) / $rz_fingers * 100) / 100.0}]
 
 # ----- Helpers -------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
+
 proc on_grid {value} {
     return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
-    paint $layer
 }
 
 proc wire {layer x1 y1 x2 y2 {width 0.2}} {
@@ -85,23 +82,11 @@ proc via {x y bottom top {dir vert}} {
     }
 }
 
-proc device {name type cx cy args} {
-    box values 0 0 0 0
-    magic::gencell sg13g2::$type $name {*}$args
-    select cell $name
-    cellname rename [instance list celldef] clamp_$name
-    set bounds [box values]
-    set dx [on_grid [expr {$cx - ([lindex $bounds 0] + [lindex $bounds 2]) / 2.0}]]
-    set dy [on_grid [expr {$cy - ([lindex $bounds 1] + [lindex $bounds 3]) / 2.0}]]
-    if {$dx != 0} {move [expr {$dx > 0 ? "e" : "w"}] [expr {abs($dx)}]um}
-    if {$dy != 0} {move [expr {$dy > 0 ? "n" : "s"}] [expr {abs($dy)}]um}
-    select cell $name
-    return [box values]
-}
-
+# Generated once, under a name of the clamp's own, and centred at cx cy
 proc mos {name type cx cy w l nf args} {
-    device $name $type $cx $cy w $w l $l nf $nf \
-        viasrc 0 viadrn 0 viagate 0 doports 0 {*}$args
+    set cell [device $type $w $l $nf both {*}$args]
+    cellname rename $cell clamp_$name
+    place clamp_$name $cx $cy
 }
 
 proc strip {cx nf l j} {
@@ -147,11 +132,6 @@ proc gate_bar {cx cy nf w l first last side} {
     return $y
 }
 
-proc port_label {name layer x y} {
-    centre_box $x $y 0.1
-    label $name c $layer
-}
-
 # ----- Cell ----------------------------------------------------------------
 drc off
 cellname rename (UNNAMED) clamp
@@ -161,7 +141,7 @@ load clamp
 # The west edge holds XCc over XRz, the east edge (the channel's centre
 # line) holds XMc over XMb, and the OTA sits between them, PMOS above NMOS.
 set tail_fingers [expr {$tail_nf + 1}]
-set pair_fingers [expr {2 * $pair_nf}]
+set pair_fingers [expr {2 * $pair_nf + 2}]   ;# a dummy at each end
 set rz_x        0.3
 set rz_y        0.95
 set y_vss       0.5
@@ -235,7 +215,8 @@ for {set x 1.0} {$x < $x_east} {set x [expr {$x + 1.0}]} {
     via $x $y_vss 1 2 horz
 }
 
-rect nwell $x_ota_west [expr {$y_p2 - [mos_height $pair_w] / 2.0 + 0.02}] $x_ota_east [expr {$y_vdd + 0.55}]
+# The well reaches 1 um below the pair's diffusion, clear of its edge
+rect nwell $x_ota_west [expr {$y_p2 - $pair_w / 2.0 - 1.0}] $x_ota_east [expr {$y_vdd + 0.55}]
 rect m1 $x_ota_west [expr {$y_vdd - 0.3}] $x_ota_east [expr {$y_vdd + 0.3}]
 rect m2 $x_ota_west [expr {$y_vdd - 0.3}] $x_ota_east [expr {$y_vdd + 0.3}]
 rect nsd [expr {$x_ota_west + 0.25}] [expr {$y_vdd - 0.15}] [expr {$x_ota_east - 0.3}] [expr {$y_vdd + 0.15}]
@@ -262,61 +243,66 @@ wire m2 [strip $xm $tail_fingers $tail_l 2] $y_tail_bus [strip $xm $tail_fingers
 set y_vbp [gate_bar $xm $y_p1 $tail_fingers $tail_w $tail_l 0 [expr {$tail_fingers - 1}] 1]
 rect m1 [expr {$x_ota_west + 0.3}] [expr {$y_vbp - 0.08}] [gate $xm $tail_fingers $tail_l 0] [expr {$y_vbp + 0.08}]
 
-# ----- Input pair, ABBA ABBA -----------------------------------------------
-# Strips run D1 TAIL D2 TAIL D1 ..., so XM1 (A) takes fingers 0 and 3 of
-# every four and XM2 (B) fingers 1 and 2.
+# ----- Input pair, AABBBBAA -----------------------------------------------
+# Strips run DUMMY TAIL D1 TAIL D2 TAIL D2 TAIL D1 TAIL DUMMY, so every drain
+# strip lies between two fingers of its own device and both drains have the
+# same junction. XM1 (A) takes fingers 1, 2, 7 and 8, XM2 (B) fingers 3 to
+# 6, and fingers 0 and 9 are dummies with gate and both strips on TAIL.
+set last [expr {$pair_fingers - 1}]
 set y_d1 [expr {$y_p2 + 0.55}]
 set y_d2 [expr {$y_p2 - 0.55}]
 for {set j 0} {$j <= $pair_fingers} {incr j} {
     set x [strip $xm $pair_fingers $pair_l $j]
-    switch [expr {$j % 4}] {
-        0       {via $x $y_d1 1 2}
-        2       {via $x $y_d2 1 2}
-        default {via $x $y_p2 1 2}
-    }
-}
-wire m2 [strip $xm $pair_fingers $pair_l 0] $y_d1 [strip $xm $pair_fingers $pair_l $pair_fingers] $y_d1
-wire m2 [strip $xm $pair_fingers $pair_l 2] $y_d2 [strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 2}]] $y_d2
-wire m2 [strip $xm $pair_fingers $pair_l 1] $y_p2 [strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 1}]] $y_p2
-
-set y_s [expr {[pad_y $y_p2 $pair_w -1] - 0.55}]
-set vref_vias {}
-set s_vias {}
-for {set i 0} {$i < $pair_fingers} {incr i 4} {
-    set y_gates [gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l [expr {$i + 1}] [expr {$i + 2}] -1]
-    lappend s_vias [strip $xm $pair_fingers $pair_l [expr {$i + 2}]]
-    if {$i == 0} {
-        gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l 0 0 -1
-        lappend vref_vias [gate $xm $pair_fingers $pair_l 0]
-    }
-    if {$i + 4 < $pair_fingers} {
-        gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l [expr {$i + 3}] [expr {$i + 4}] -1
-        lappend vref_vias [strip $xm $pair_fingers $pair_l [expr {$i + 4}]]
+    if {$j % 2 || $j == 0 || $j == $pair_fingers} {
+        via $x $y_p2 1 2
+    } elseif {$j == 2 || $j == $pair_fingers - 2} {
+        via $x $y_d1 1 2
     } else {
-        gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l [expr {$i + 3}] [expr {$i + 3}] -1
-        lappend vref_vias [gate $xm $pair_fingers $pair_l [expr {$i + 3}]]
+        via $x $y_d2 1 2
     }
 }
+
+# Both drain tracks span the same strips, so D1 and D2 carry alike
+set x_track_west [strip $xm $pair_fingers $pair_l 2]
+set x_track_east [strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 2}]]
+wire m2 $x_track_west $y_d1 $x_track_east $y_d1
+wire m2 $x_track_west $y_d2 $x_track_east $y_d2
+wire m2 [strip $xm $pair_fingers $pair_l 0] $y_p2 [strip $xm $pair_fingers $pair_l $pair_fingers] $y_p2
+
+set y_gates [gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l 1 2 -1]
+gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l 3 [expr {$last - 3}] -1
+gate_bar $xm $y_p2 $pair_fingers $pair_w $pair_l [expr {$last - 2}] [expr {$last - 1}] -1
+set vref_vias [list [strip $xm $pair_fingers $pair_l 2] [strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 2}]]]
+set s_vias [list [strip $xm $pair_fingers $pair_l 4] [strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 4}]]]
 foreach x $vref_vias {
     via $x $y_gates 1 2 horz
-}
-foreach i [list 0 [expr {$pair_fingers - 1}]] {
-    pad_fill [gate $xm $pair_fingers $pair_l $i] $y_gates $pair_l -1
 }
 for {set i 0} {$i < $pair_fingers} {incr i} {
     pad_fill [gate $xm $pair_fingers $pair_l $i] [pad_y $y_p2 $pair_w 1] $pair_l 1
 }
 wire m2 [expr {$x_ota_west - 0.3}] $y_gates [lindex $vref_vias end] $y_gates
+set y_s [expr {$y_gates - 0.55}]
 foreach x $s_vias {
     wire m1 $x $y_gates $x $y_s
     via $x $y_s 1 2
 }
+
+# Each dummy's gate pad joins its outer strip in Metal1
+set half_pad [expr {($pair_l - 0.04) / 2.0}]
+set y_strip_low [expr {$y_p2 - $pair_w / 2.0 + 0.2}]
+foreach {i j side} [list 0 0 1 $last $pair_fingers -1] {
+    set x_gate  [gate $xm $pair_fingers $pair_l $i]
+    set x_strip [strip $xm $pair_fingers $pair_l $j]
+    rect m1 [expr {$x_strip - $side * 0.13}] [expr {$y_gates - 0.08}] [expr {$x_gate + $side * $half_pad}] [expr {$y_gates + 0.08}]
+    rect m1 [expr {$x_strip - 0.13}] [expr {$y_gates - 0.08}] [expr {$x_strip + 0.13}] $y_strip_low
+}
+
 set x_s_riser [expr {$x_ota_east + 0.15}]
 wire m2 [lindex $s_vias 0] $y_s $x_s_riser $y_s
 via $x_s_riser $y_s 2 3
 wire m3 $x_s_riser $y_s $x_east $y_s
 
-set x_tail [expr {[strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 3}]] + 0.27}]
+set x_tail [expr {[strip $xm $pair_fingers $pair_l [expr {$pair_fingers / 2 + 1}]] + 0.27}]
 via $x_tail $y_p2 2 3
 via $x_tail $y_tail_bus 2 3
 wire m3 $x_tail $y_p2 $x_tail $y_tail_bus
@@ -469,18 +455,20 @@ units microns
 via $x_g_cap $y_g 4 5
 
 # ----- Ports ---------------------------------------------------------------
-port_label VDD  m1 $xm $y_vdd
-port_label VSS  m1 $xm $y_vss
-port_label VREF m2 [expr {$x_ota_west - 0.25}] $y_gates
-port_label VBP  m1 [expr {$x_ota_west + 0.4}] $y_vbp
-port_label VBN  m1 $x_vbn $y_bleed
-port_label X    m2 [expr {$x_east - 0.1}] $y_x_bus
-port_label S    m3 [expr {$x_east - 0.1}] $y_s
-port_label OUT  m2 [expr {$x_east - 0.1}] $y_out_bus
+# VDD labels the whole rail, which the channel reads for its via stacks
+box values [um $x_ota_west] [um [expr {$y_vdd - 0.05}]] [um $x_ota_east] [um [expr {$y_vdd + 0.05}]]
+label VDD c m1
+net_label VSS  m1 $xm $y_vss
+net_label VREF m2 [expr {$x_ota_west - 0.25}] $y_gates
+net_label VBP  m1 [expr {$x_ota_west + 0.4}] $y_vbp
+net_label VBN  m1 $x_vbn $y_bleed
+net_label X    m2 [expr {$x_east - 0.1}] $y_x_bus
+net_label S    m3 [expr {$x_east - 0.1}] $y_s
+net_label OUT  m2 [expr {$x_east - 0.1}] $y_out_bus
 
 # Inner nets that the loop bench reads
-port_label G    m4 $xm $y_g
-port_label TAIL m2 [strip $xm $tail_fingers $tail_l 2] $y_tail_bus
+net_label G    m4 $xm $y_g
+net_label TAIL m2 [strip $xm $tail_fingers $tail_l 2] $y_tail_bus
 
 # ----- Output --------------------------------------------------------------
 select top cell

@@ -1,31 +1,9 @@
 # ---------------------------------------------------------------------------
 # sense_channel.tcl   sense channel from its drawn leaves and kit cells
 # ---------------------------------------------------------------------------
+source [file join [file dirname [info script]] common.tcl]
 
-# ----- Leaf geometry (um, each leaf's own frame) ---------------------------
-# Clamp, as drawn for the T side
-set clamp_w      27.2
-set clamp_top    13.98
-set clamp_vss    0.5    ;# rail centre, Metal1 and Metal2
-set clamp_vdd    12.9   ;# rail centre, x 9.5 to 20.75
-set clamp_vdd_x  {10.0 15.0 20.2}
-set clamp_x      11.6   ;# Metal2 at the east edge
-set clamp_s      6.83   ;# Metal3 at the east edge
-set clamp_out    12.7   ;# Metal2 at the east edge
-set clamp_vref   {9.1 7.38}   ;# west end of the Metal2 bar
-set clamp_vbp    {9.8 11.97}  ;# west end of the Metal1 gate bar
-set clamp_vbn    26.7   ;# Metal1 comb, free between fingers at y 3.5
-
-# Sense latch, centred on x = 0
-set latch_w      11.5
-set latch_vdd    11.04
-set latch_inp    {-0.3 3.39}  ;# both input columns span y 3.035 to 3.745
-set latch_inn    {0.3 3.39}
-set latch_sae    {-2.05 5.47}
-set latch_q      {-2.55 7.34}
-set latch_qb     {2.55 7.34}
-
-# Kit cells, pins on Metal1
+# ----- Kit cells, pins on Metal1 -------------------------------------------
 set kit_h        3.78
 set dlhq_w       8.16
 set dlhq_d       {0.55 1.735}
@@ -35,70 +13,27 @@ set buf_w        2.4
 set buf_a        {1.9475 1.68}
 set buf_x        {1.105 1.0}
 
-# Preamplifier, centred on x = 0
-set preamp_w     18.6
-set preamp_vdd   9.69   ;# Metal1 rail, free of Metal2 and Metal3 above
-set preamp_vdd_x {-4.5 0.0 4.5}
-set preamp_int   {-7.01 8.705}  ;# top of the Metal3 column
-set preamp_inc   {7.01 8.705}
-set preamp_outp  {-0.55 0.0}    ;# Metal3 columns from the south edge
-set preamp_outn  {0.55 0.0}
-set preamp_eq    {0.0 0.0}
+# ----- Routing choices -----------------------------------------------------
+# Bias buses across the clamps, in the clamp's frame. VREF and VBP drop to
+# them west of the OTA, 2.05 um from their pins, clear of the cascode gate
+# riser.
+set bus_vref     2.2
+set bus_vbn      3.5
+set bus_vbp      4.8
+set drop_offset  2.05
 
-# ----- Floorplan -----------------------------------------------------------
 # The clamp's X and S turn north in the lane between its east edge and the
 # preamplifier, X at the inner column and S at the outer one. The S column
 # may pass over the preamplifier's rails, which are Metal1.
 set lane         1.0
-set x_xcol       [expr {$clamp_w + 0.35}]
-set x_scol       [expr {$clamp_w + 0.95}]
-set width        [expr {2 * ($clamp_w + $lane) + $preamp_w}]
-set x_mid        [expr {$width / 2.0}]
+set xcol_offset  0.35
+set scol_offset  0.95
 
 set y_digital    0.22   ;# VSS rail of the latch and kit cells
-set y_analog     [expr {$y_digital + 12.6}]   ;# clamp origin
-set y_preamp     [expr {$y_analog + $clamp_vss}]
-set y_tap        [expr {$y_analog - 0.35}]
-set height       [expr {$y_analog + $clamp_top}]
-
-set x_dlhq       [expr {$x_mid - $latch_w / 2.0 - 1.0}]   ;# east edge, mirrored
-set x_buf        [expr {$x_dlhq - $dlhq_w - $buf_w}]
-
-# Bias buses across the clamps and their drops west of the OTA, clamp frame
-set bus_vref     2.2
-set bus_vbn      3.5
-set bus_vbp      4.8
-set x_vref_drop  7.2
-set x_vbp_via    9.6
-set x_vbp_drop   7.85
-
-set x_vdd_strap  15.0
-set x_vss_strap  17.0
+set analog_gap   1.56   ;# latch VDD rail to the clamp origin
 set y_sae_bar    0.5
 
 # ----- Helpers -------------------------------------------------------------
-proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-proc pad {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
-
 # Via stack from metal bottom to metal top. End levels get a pad of 0.29
 # (Metal1 0.29 by 0.21), levels passed through 0.39 square for the minimum
 # area; sizes gives other pads as level {w h}.
@@ -120,20 +55,6 @@ proc via {x y bottom top {sizes {}}} {
     }
 }
 
-proc place {cell orient x y} {
-    box values 0 0 0 0
-    if {$orient eq ""} {
-        getcell $cell child 0 0 parent [um $x] [um $y]
-    } else {
-        getcell $cell $orient child 0 0 parent [um $x] [um $y]
-    }
-}
-
-proc port_label {name layer x y} {
-    pad $layer $x $y 0.1 0.1
-    label $name c $layer
-}
-
 # Clamp frame to channel, side 1 for T and -1 for C (mirrored)
 proc cx {side x} {
     global width
@@ -145,6 +66,34 @@ proc cy {y} {
     return [expr {$y_analog + $y}]
 }
 
+# ----- Leaf pins -----------------------------------------------------------
+proc leaf_box {cell} {
+    load $cell
+    select top cell
+    return [box values]
+}
+
+# The box of a leaf's label in the leaf's own frame, a point label as a box
+# of no size. A missing label stops the script.
+proc leaf_label {cell name} {
+    load $cell
+    select top cell
+    box values -1000 -1000 -1000 -1000
+    findlabel $name
+    select area label
+    foreach text [setlabel text] rect [setlabel box] {
+        if {$text eq $name} {
+            return $rect
+        }
+    }
+    error "$cell has no label $name"
+}
+
+proc leaf_pin {cell name} {
+    lassign [leaf_label $cell $name] x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+}
+
 # ----- Leaves --------------------------------------------------------------
 # Read as GDS and kept as read, so the channel carries the clamp's EXTBlock
 # and the kit cells exactly as the kit drew them.
@@ -154,17 +103,87 @@ foreach leaf {clamp preamp sense_latch} {
     gds read $leaf.gds
 }
 gds read $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds
-
 cellname rename (UNNAMED) sense_channel
-load sense_channel
 units microns
 
-place clamp         ""  0          $y_analog
-place clamp         h   $width     $y_analog
-place preamp        ""  $x_mid     $y_preamp
-place sense_latch   ""  $x_mid     $y_digital
-place sg13g2_dlhq_1 h   $x_dlhq    $y_digital
-place sg13g2_buf_2  ""  $x_buf     $y_digital
+lassign [leaf_box clamp] clamp_x1 clamp_y1 clamp_w clamp_top
+lassign [leaf_label clamp VDD] clamp_vdd_west rail_y1 clamp_vdd_east rail_y2
+set clamp_vdd    [lindex [leaf_pin clamp VDD] 1]
+set clamp_vss    [lindex [leaf_pin clamp VSS] 1]
+set clamp_vref   [leaf_pin clamp VREF]
+set clamp_vbp    [leaf_pin clamp VBP]
+set clamp_vbn    [lindex [leaf_pin clamp VBN] 0]
+set clamp_x      [leaf_pin clamp X]
+set clamp_s      [leaf_pin clamp S]
+set clamp_out    [leaf_pin clamp OUT]
+
+lassign [leaf_box preamp] preamp_x1 preamp_y1 preamp_x2 preamp_y2
+set preamp_mid   [expr {($preamp_x1 + $preamp_x2) / 2.0}]
+set preamp_vss   [lindex [leaf_pin preamp VSS] 1]
+set preamp_vdd   [lindex [leaf_pin preamp VDD] 1]
+foreach name {INT INC OUTP OUTN EQ_N} {
+    lassign [leaf_pin preamp $name] x y
+    set preamp_pin($name) [list [expr {$x - $preamp_mid}] [expr {$y - $preamp_vss}]]
+}
+
+lassign [leaf_box sense_latch] latch_x1 latch_y1 latch_x2 latch_y2
+set latch_w      [expr {$latch_x2 - $latch_x1}]
+set latch_mid    [expr {($latch_x1 + $latch_x2) / 2.0}]
+set latch_vss    [lindex [leaf_pin sense_latch VSS] 1]
+set latch_vdd    [expr {[lindex [leaf_pin sense_latch VDD] 1] - $latch_vss}]
+foreach name {INP INN SAE Q QB} {
+    lassign [leaf_pin sense_latch $name] x y
+    set latch_pin($name) [list [expr {$x - $latch_mid}] [expr {$y - $latch_vss}]]
+}
+
+# ----- Floorplan -----------------------------------------------------------
+set preamp_w     [expr {$preamp_x2 - $preamp_x1}]
+set x_xcol       [expr {$clamp_w + $xcol_offset}]
+set x_scol       [expr {$clamp_w + $scol_offset}]
+set width        [expr {2 * ($clamp_w + $lane) + $preamp_w}]
+set x_mid        [expr {$width / 2.0}]
+
+set y_analog     [expr {$y_digital + $latch_vdd + $analog_gap}]   ;# clamp origin
+set y_preamp     [expr {$y_analog + $clamp_vss}]   ;# preamplifier VSS rail
+set y_tap        [expr {$y_analog - 0.35}]
+set height       [expr {$y_analog + $clamp_top}]
+
+set x_dlhq       [expr {$x_mid - $latch_w / 2.0 - 1.0}]   ;# east edge, mirrored
+set x_buf        [expr {$x_dlhq - $dlhq_w - $buf_w}]
+
+# Channel pins of the centred leaves
+proc preamp_at {name} {
+    global preamp_pin x_mid y_preamp
+    lassign $preamp_pin($name) x y
+    return [list [expr {$x_mid + $x}] [expr {$y_preamp + $y}]]
+}
+
+proc latch_at {name} {
+    global latch_pin x_mid y_digital
+    lassign $latch_pin($name) x y
+    return [list [expr {$x_mid + $x}] [expr {$y_digital + $y}]]
+}
+
+# Supply straps at the middle of the clamp's VDD rail, VSS 2 um east of it
+set x_vdd_strap  [expr {($clamp_vdd_west + $clamp_vdd_east) / 2.0}]
+set x_vss_strap  [expr {$x_vdd_strap + 2.0}]
+set clamp_vdd_x  [list [expr {$clamp_vdd_west + 0.5}] $x_vdd_strap [expr {$clamp_vdd_east - 0.55}]]
+
+# Preamplifier rail risers at its centre and midway to each input column
+set preamp_vdd_x [list 0.0]
+foreach name {INT INC} {
+    lappend preamp_vdd_x [expr {[lindex $preamp_pin($name) 0] / 2.0}]
+}
+
+# ----- Placement -----------------------------------------------------------
+load sense_channel
+
+place clamp         0          $y_analog
+place clamp         $width     $y_analog h
+place preamp        [expr {$x_mid - $preamp_mid}] [expr {$y_preamp - $preamp_vss}]
+place sense_latch   [expr {$x_mid - $latch_mid}]  [expr {$y_digital - $latch_vss}]
+place sg13g2_dlhq_1 $x_dlhq    $y_digital h
+place sg13g2_buf_2  $x_buf     $y_digital
 
 # ----- Rails and tap row ---------------------------------------------------
 hwire m1 0 $width $y_digital 0.44
@@ -177,7 +196,7 @@ box values [um 0.3] [um [expr {$y_tap - 0.08}]] [um [expr {$width - 0.3}]] [um [
 sg13g2::subconn_draw
 
 set y_vdd_bus [cy $clamp_vdd]
-hwire m4 9.5 [expr {$width - 9.5}] $y_vdd_bus 0.6
+hwire m4 $clamp_vdd_west [expr {$width - $clamp_vdd_west}] $y_vdd_bus 0.6
 
 foreach side {1 -1} {
     foreach x $clamp_vdd_x {
@@ -204,8 +223,9 @@ foreach side {1 -1} {
 # The preamplifier's rail rises to the bus between the INT and INC columns
 foreach x $preamp_vdd_x {
     set x [expr {$x_mid + $x}]
-    via $x [expr {$y_preamp + $preamp_vdd}] 1 4 {4 {0.6 0.6}}
-    vwire m4 $x [expr {$y_preamp + $preamp_vdd}] $y_vdd_bus 0.6
+    set y [expr {$y_preamp + $preamp_vdd - $preamp_vss}]
+    via $x $y 1 4 {4 {0.6 0.6}}
+    vwire m4 $x $y $y_vdd_bus 0.6
 }
 
 # ----- Bias buses ----------------------------------------------------------
@@ -214,22 +234,22 @@ foreach y [list $bus_vref $bus_vbn $bus_vbp] {
 }
 
 foreach side {1 -1} {
-    # VREF leaves its bar westward, clear of the cascode gate riser
     lassign $clamp_vref x y
-    set x_drop [cx $side $x_vref_drop]
-    hwire m2 [cx $side [expr {$x_vref_drop - 0.145}]] [cx $side $x] [cy $y]
-    via $x_drop [cy $y] 2 3
-    vwire m3 $x_drop [cy $bus_vref] [cy $y]
-    via $x_drop [cy $bus_vref] 3 4
+    set x_drop [expr {$x - $drop_offset}]
+    hwire m2 [cx $side [expr {$x_drop - 0.145}]] [cx $side $x] [cy $y]
+    via [cx $side $x_drop] [cy $y] 2 3
+    vwire m3 [cx $side $x_drop] [cy $bus_vref] [cy $y] 0.2
+    via [cx $side $x_drop] [cy $bus_vref] 3 4
 
     lassign $clamp_vbp x y
-    set x_drop [cx $side $x_vbp_drop]
-    rect m1 [cx $side [expr {$x_vbp_via - 0.145}]] [cy [expr {$y - 0.105}]] [cx $side $x] [cy [expr {$y + 0.105}]]
-    via [cx $side $x_vbp_via] [cy $y] 1 2
-    hwire m2 [cx $side [expr {$x_vbp_drop - 0.145}]] [cx $side $x_vbp_via] [cy $y]
-    via $x_drop [cy $y] 2 3
-    vwire m3 $x_drop [cy $bus_vbp] [cy $y]
-    via $x_drop [cy $bus_vbp] 3 4
+    set x_via  [expr {$x - 0.3}]
+    set x_drop [expr {$x - $drop_offset}]
+    rect m1 [cx $side [expr {$x_via - 0.145}]] [cy [expr {$y - 0.105}]] [cx $side $x] [cy [expr {$y + 0.105}]]
+    via [cx $side $x_via] [cy $y] 1 2
+    hwire m2 [cx $side [expr {$x_drop - 0.145}]] [cx $side $x_via] [cy $y]
+    via [cx $side $x_drop] [cy $y] 2 3
+    vwire m3 [cx $side $x_drop] [cy $bus_vbp] [cy $y] 0.2
+    via [cx $side $x_drop] [cy $bus_vbp] 3 4
 
     # VBN is met between two bleed fingers, its Metal2 kept narrow beside
     # the bleed's VSS strap
@@ -239,32 +259,32 @@ foreach side {1 -1} {
 # ----- Kelvin lines and clamp outputs --------------------------------------
 foreach side {1 -1} {
     set x [cx $side $x_xcol]
-    hwire m2 [cx $side $clamp_w] [cx $side [expr {$x_xcol + 0.145}]] [cy $clamp_x]
-    via $x [cy $clamp_x] 2 3
-    vwire m3 $x [cy $clamp_x] $height
+    lassign $clamp_x x_pin y
+    hwire m2 [cx $side $x_pin] [cx $side [expr {$x_xcol + 0.145}]] [cy $y]
+    via $x [cy $y] 2 3
+    vwire m3 $x [cy $y] $height 0.2
 
     set x [cx $side $x_scol]
-    hwire m3 [cx $side $clamp_w] [cx $side [expr {$x_scol + 0.1}]] [cy $clamp_s]
-    vwire m3 $x [cy $clamp_s] $height
+    lassign $clamp_s x_pin y
+    hwire m3 [cx $side $x_pin] [cx $side [expr {$x_scol + 0.1}]] [cy $y]
+    vwire m3 $x [cy $y] $height 0.2
 
-    # OUT meets the top of the preamplifier's input column
-    set x [expr {$x_mid + $side * [lindex $preamp_int 0]}]
-    set y [expr {$y_preamp + [lindex $preamp_int 1]}]
-    hwire m2 [cx $side $clamp_w] [expr {$x + $side * 0.145}] [cy $clamp_out]
-    via $x [cy $clamp_out] 2 3
-    vwire m3 $x $y [cy $clamp_out]
+    # OUT meets the preamplifier's input column at its label
+    lassign [preamp_at [expr {$side > 0 ? "INT" : "INC"}]] x y
+    lassign $clamp_out x_pin y_out
+    hwire m2 [cx $side $x_pin] [expr {$x + $side * 0.145}] [cy $y_out]
+    via $x [cy $y_out] 2 3
+    vwire m3 $x $y [cy $y_out] 0.2
 }
 
 # ----- Sense latch, D latch and buffer -------------------------------------
-lassign $latch_q x y
-set x_q [expr {$x_mid + $x}]
-set y_q [expr {$y_digital + $y}]
+lassign [latch_at Q] x_q y_q
 set x_d [expr {$x_dlhq - [lindex $dlhq_d 0]}]
 set y_d [expr {$y_digital + [lindex $dlhq_d 1]}]
 via $x_q $y_q 3 4 {3 {0.2 0.29}}
 hwire m4 [expr {$x_d - 0.145}] [expr {$x_q + 0.145}] $y_q
 via $x_d $y_q 3 4
-vwire m3 $x_d $y_d $y_q
+vwire m3 $x_d $y_d $y_q 0.2
 via $x_d $y_d 1 3
 
 set x_qh_a [expr {$x_buf + [lindex $buf_a 0]}]
@@ -274,75 +294,74 @@ set y_qh_q [expr {$y_digital + [lindex $dlhq_q 1]}]
 via $x_qh_a $y_qh_a 1 2
 via $x_qh_q $y_qh_q 1 2 {1 {0.21 0.29}}
 hwire m2 [expr {$x_qh_a - 0.145}] [expr {$x_qh_q + 0.1}] $y_qh_a
-vwire m2 $x_qh_q $y_qh_a $y_qh_q
+vwire m2 $x_qh_q $y_qh_a $y_qh_q 0.2
 
 # ----- Pins on the south edge ----------------------------------------------
-# SAE is taken from both of the latch's SAE columns, so that its edge
-# couples alike into OUTP and OUTN.
-lassign $latch_sae x y
-foreach side {1 -1} {
-    via [expr {$x_mid + $side * $x}] [expr {$y_digital + $y}] 3 4 {3 {0.2 0.29}}
-    vwire m4 [expr {$x_mid + $side * $x}] $y_sae_bar [expr {$y_digital + $y}]
+# SAE is taken from both of the latch's SAE columns, which mirror each
+# other, so that its edge couples alike into OUTP and OUTN.
+lassign [latch_at SAE] x_sae y_sae
+set x_sae_mirror [expr {2 * $x_mid - $x_sae}]
+foreach x [list $x_sae $x_sae_mirror] {
+    via $x $y_sae 3 4 {3 {0.2 0.29}}
+    vwire m4 $x $y_sae_bar $y_sae 0.2
 }
-hwire m4 [expr {$x_mid + $x - 0.1}] [expr {$x_mid - $x + 0.1}] $y_sae_bar
-set x_sae [expr {$x_mid + $x}]
-vwire m4 $x_sae 0 $y_sae_bar
+hwire m4 [expr {$x_sae - 0.1}] [expr {$x_sae_mirror + 0.1}] $y_sae_bar
+vwire m4 $x_sae 0 $y_sae_bar 0.2
 
 set x_ole [expr {$x_dlhq - [lindex $dlhq_gate 0]}]
 set y_ole [expr {$y_digital + [lindex $dlhq_gate 1]}]
 via $x_ole $y_ole 1 3
-vwire m3 $x_ole 0 $y_ole
+vwire m3 $x_ole 0 $y_ole 0.2
 
 set x_dout [expr {$x_buf + [lindex $buf_x 0]}]
 set y_dout [expr {$y_digital + [lindex $buf_x 1]}]
 via $x_dout $y_dout 1 2 {1 {0.21 0.29}}
-vwire m2 $x_dout 0 $y_dout
+vwire m2 $x_dout 0 $y_dout 0.2
 
 # ----- Preamplifier to latch -----------------------------------------------
-# OUTP and OUTN drop on Metal4, each with a foot towards its input column,
-# and EQ_N runs between them on Metal5 to the south edge.
-foreach from [list $preamp_outp $preamp_outn] to [list $latch_inp $latch_inn] {
-    set x [expr {$x_mid + [lindex $from 0]}]
-    set y [expr {$y_preamp + [lindex $from 1]}]
+# OUTP and OUTN drop on Metal4, each with a foot towards its input column.
+# Both feet sit at the mean height of the two input labels, so that the two
+# wires are drawn alike. EQ_N runs between them on Metal5 to the south edge.
+set y_in [expr {([lindex [latch_at INP] 1] + [lindex [latch_at INN] 1]) / 2.0}]
+foreach from {OUTP OUTN} to {INP INN} {
+    lassign [preamp_at $from] x y
+    set x_in [lindex [latch_at $to] 0]
     via $x $y 3 4 {3 {0.2 0.29} 4 {0.2 0.29}}
-    set x_in [expr {$x_mid + [lindex $to 0]}]
-    set y_in [expr {$y_digital + [lindex $to 1]}]
     via $x_in $y_in 3 4 {3 {0.2 0.29}}
-    vwire m4 $x [expr {$y_in - 0.145}] $y
+    vwire m4 $x [expr {$y_in - 0.145}] $y 0.2
     hwire m4 [expr {$x - 0.1}] $x_in $y_in 0.29
 }
 
-lassign $preamp_eq x y
-set x_eq [expr {$x_mid + $x}]
-via $x_eq [expr {$y_preamp + $y}] 3 5 {3 {0.2 0.29} 5 {0.2 0.29}}
-vwire m5 $x_eq 0 [expr {$y_preamp + $y}]
+lassign [preamp_at EQ_N] x_eq y_eq
+via $x_eq $y_eq 3 5 {3 {0.2 0.29} 5 {0.2 0.29}}
+vwire m5 $x_eq 0 $y_eq 0.2
 
 # QB has no wire of its own, so a piece of Metal3 carries its label
-lassign $latch_qb x y
-pad m3 [expr {$x_mid + $x}] [expr {$y_digital + $y}] 0.2 0.4
+lassign [latch_at QB] x_qb y_qb
+pad m3 $x_qb $y_qb 0.2 0.4
 
 # ----- Ports and probed nets -----------------------------------------------
-port_label VSS   m1 0.2 $y_tap
-port_label VDD   m4 [expr {9.5 + 0.2}] $y_vdd_bus
-port_label VREF  m4 0.2 [cy $bus_vref]
-port_label VBP   m4 0.2 [cy $bus_vbp]
-port_label VBN   m4 0.2 [cy $bus_vbn]
-port_label XT    m3 [cx 1 $x_xcol] [expr {$height - 0.1}]
-port_label ST    m3 [cx 1 $x_scol] [expr {$height - 0.1}]
-port_label XC    m3 [cx -1 $x_xcol] [expr {$height - 0.1}]
-port_label SC    m3 [cx -1 $x_scol] [expr {$height - 0.1}]
-port_label EQ_N  m5 $x_eq 0.1
-port_label SAE   m4 $x_sae 0.1
-port_label OLE   m3 $x_ole 0.1
-port_label DOUT  m2 $x_dout 0.1
+net_label VSS   m1 0.2 $y_tap
+net_label VDD   m4 [expr {$clamp_vdd_west + 0.2}] $y_vdd_bus
+net_label VREF  m4 0.2 [cy $bus_vref]
+net_label VBP   m4 0.2 [cy $bus_vbp]
+net_label VBN   m4 0.2 [cy $bus_vbn]
+net_label XT    m3 [cx 1 $x_xcol] [expr {$height - 0.1}]
+net_label ST    m3 [cx 1 $x_scol] [expr {$height - 0.1}]
+net_label XC    m3 [cx -1 $x_xcol] [expr {$height - 0.1}]
+net_label SC    m3 [cx -1 $x_scol] [expr {$height - 0.1}]
+net_label EQ_N  m5 $x_eq 0.1
+net_label SAE   m4 $x_sae 0.1
+net_label OLE   m3 $x_ole 0.1
+net_label DOUT  m2 $x_dout 0.1
 
-port_label INT   m2 [cx 1 [expr {$clamp_w + $lane}]] [cy $clamp_out]
-port_label INC   m2 [cx -1 [expr {$clamp_w + $lane}]] [cy $clamp_out]
-port_label OUTP  m4 [expr {$x_mid + [lindex $preamp_outp 0]}] [expr {$y_analog - 1.0}]
-port_label OUTN  m4 [expr {$x_mid + [lindex $preamp_outn 0]}] [expr {$y_analog - 1.0}]
-port_label Q     m4 [expr {$x_q - 1.0}] $y_q
-port_label QB    m3 [expr {$x_mid + [lindex $latch_qb 0]}] [expr {$y_digital + [lindex $latch_qb 1]}]
-port_label QH    m2 [expr {$x_qh_a + 0.4}] $y_qh_a
+net_label INT   m2 [cx 1 [expr {$clamp_w + $lane}]] [cy [lindex $clamp_out 1]]
+net_label INC   m2 [cx -1 [expr {$clamp_w + $lane}]] [cy [lindex $clamp_out 1]]
+net_label OUTP  m4 [lindex [preamp_at OUTP] 0] [expr {$y_analog - 1.0}]
+net_label OUTN  m4 [lindex [preamp_at OUTN] 0] [expr {$y_analog - 1.0}]
+net_label Q     m4 [expr {$x_q - 1.0}] $y_q
+net_label QB    m3 $x_qb $y_qb
+net_label QH    m2 [expr {$x_qh_a + 0.4}] $y_qh_a
 
 # ----- Output --------------------------------------------------------------
 # The kit cells get .mag files beside the channel's, so that it loads

@@ -10,8 +10,12 @@ XMt   TAIL  VBP   VDD   VDD  sg13_lv_pmos w=5u l=1u ng=5 ad=1.1p as=1.1p pd=8.2u
 * W/L 23 for weak inversion, 2.8 um2 for offset. The wells go to VDD so that
 * body effect lifts the tail, because with the bulk on the tail a slow NMOS
 * and fast PMOS at 105 C left the pair under 0.1 V of drain headroom.
-XM1   D1    VREF  TAIL  VDD  sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
-XM2   D2    S     TAIL  VDD  sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=2.12p pd=9.52u ps=14.12u
+* Drawn AABBBBAA with tail strips at both ends, so each drain is two inner
+* strips. The end dummies hold gate and both strips on TAIL and stay off.
+XM1   D1    VREF  TAIL  VDD  sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=1.52p pd=9.52u ps=9.52u
+XM2   D2    S     TAIL  VDD  sg13_lv_pmos w=8u l=0.35u ng=4 ad=1.52p as=1.52p pd=9.52u ps=9.52u
+XMd1  TAIL  TAIL  TAIL  VDD  sg13_lv_pmos w=2u l=0.35u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
+XMd2  TAIL  TAIL  TAIL  VDD  sg13_lv_pmos w=2u l=0.35u ng=1 ad=0.68p as=0.38p pd=4.68u ps=2.38u
 
 * ----- NMOS mirrors --------------------------------------------------------
 * 0.48 um2, small on purpose as their poles set the loop speed
