@@ -214,8 +214,8 @@ The drawn and hardened areas are given below.
 ============================================ ============= ========== =================
 Block                                        Size (um)     Area (um2) Source
 ============================================ ============= ========== =================
-Sense channel (two clamps, preamp, latch)    75.0 x 26.8   2010       Magic layout
-Clamp                                        27.2 x 13.8   374.8      Magic layout
+Sense channel (two clamps, preamp, latch)    76.5 x 26.8   2049       Magic layout
+Clamp                                        27.9 x 13.8   384.9      Magic layout
 Preamplifier                                 18.6 x 10.3   192.3      Magic layout
 Sense latch                                  11.5 x 11.7   134.4      Magic layout
 Controller, standard cells                   --            1324.5     OpenROAD flow, A

@@ -262,7 +262,7 @@ for {set j 0} {$j <= $pair_fingers} {incr j} {
     }
 }
 
-# Both drain tracks span the same strips, so D1 and D2 carry alike
+# Both drain tracks span the same strips, so D1 and D2 see the same wire
 set x_track_west [strip $xm $pair_fingers $pair_l 2]
 set x_track_east [strip $xm $pair_fingers $pair_l [expr {$pair_fingers - 2}]]
 wire m2 $x_track_west $y_d1 $x_track_east $y_d1

@@ -16,7 +16,7 @@ strips on TAIL, so it stays off. The well reaches 1 um below the row. The
 schematic lists both dummies, and LVS matches. The clamp is 0.73 um wider
 (27.9 um).
 
-The loop bench on the extracted clamp, with the floorplan wires of before,
-gave 57.9 deg of phase margin at ff_hot against 58.2 deg with the old
-clamp. The larger drain track of XM2, drawn as long as that of XM1, and the
+The loop bench on the extracted clamp at ff_hot gave 57.9 deg of phase
+margin on commit 3cba163 with the floorplan wires of commit 7d57aec,
+against 58.2 deg on commit 7d57aec. The larger drain track of XM2, drawn as long as that of XM1, and the
 dummies' junctions on TAIL take the difference.

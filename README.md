@@ -232,23 +232,53 @@ it stood without them, 5 mV over its floor, and the access time at tt
 ## 5 Layout
 
 The sense channel is drawn in Magic Tcl (layout/) with the kit's own device
-generators, as three leaves and the channel that places them. `make layout`
-writes the GDS into build/layout. The channel is extracted flat into the
-path, offset, boot and reset benches, and each leaf into the benches that hold it
-alone (decision, loop, startup). The drawn cells are given below, with the
-figures of `signoff run signoff/sense_channel.toml` in the `.ci/run` of
-commit aac0ba1, SIGNOFF PASS. The latch script sets the
-lengths of its logic column's NMOS and PMOS apart (l_logic_n, l_logic_p)
-and draws each row at its own finger pitch; at the lengths of the
-schematic it draws the same cell as before, and the latch fault of section
-4 draws the PMOS row ten times longer, clean in DRC and LVS.
+generators, as three leaves and the channel that places them. The scripts
+source their common drawing procedures (shapes, vias, generated devices
+and labels) from layout/common.tcl. The channel reads each leaf's bounding
+box and pin labels from the leaf's GDS and places the leaves and its wires
+from them, so a redrawn leaf takes its connections along, and a leaf that
+lacks a label stops the script. `make layout` writes the GDS into
+build/layout. The channel is extracted flat into the path, offset, boot
+and reset benches, and each leaf into the benches that hold it alone
+(decision, loop, startup). The drawn cells are given below, with the
+figures of `signoff run signoff/sense_channel.toml` on commit 3cba163,
+SIGNOFF PASS, whose decision time is 0.85 ns at ss_cold. The latch script
+sets the lengths of its logic column's NMOS and PMOS apart (l_logic_n,
+l_logic_p) and draws each row at its own finger pitch; at the lengths of
+the schematic it draws the same cell as before, and the latch fault of
+section 4 draws the PMOS row ten times longer, clean in DRC and LVS.
 
 | Cell          | Size (um)     | Area (um2) | Matching                                                    | DRC | LVS   |
 |---------------|---------------|------------|-------------------------------------------------------------|-----|-------|
-| clamp         | 27.2 x 13.8   | 374.8      | OTA pair ABBAABBA, mirrors paired, cascode and bleed at the centre edge | 0 | match |
+| clamp         | 27.9 x 13.8   | 384.9      | OTA pair AABBBBAA between end dummies, mirrors paired, cascode and bleed at the centre edge | 0 | match |
 | preamp        | 18.6 x 10.3   | 192.3      | T and C interdigitated about one centroid, end dummies       | 0   | match |
 | sense_latch   | 11.5 x 11.7   | 134.4      | input quad ABBA over BAAB, a dummy at each row end           | 0   | match |
-| sense_channel | 75.0 x 26.8   | 2010       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
+| sense_channel | 76.5 x 26.8   | 2049       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
+
+The clamp's input pair has a tail strip at each end of its row and a dummy
+beyond each, so each drain is two inner strips of 1.52 um2 and no input
+device holds the row ends alone. The dummies have gate and both strips on
+TAIL, and the schematic lists them. The well reaches 1 um below the row.
+The dummies widen the clamp by 0.73 um and the channel by 1.5 um, which
+lengthens the outer channels' X and S wires by about 2 um (section 6).
+
+The figures of section 4 come from the clamp and the wires of before, and
+the path has not been run on the redrawn clamp. The loop bench on
+the extracted clamp (`signoff sim signoff/lovtwin.toml loop --corner CORNER
+--samples 0`), with the farthest channel's wires, gave the figures below
+on commit 7d57aec and on commit 3cba163, the worst of both cell states
+each.
+
+| Figure                  | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
+|-------------------------|-----------------|----------------|----------------|---------------|
+| pm_deg (deg)            | 64.86           | 64.57          | 58.19          | 57.77         |
+| vbl_sae_mv (mV)         | 42.80           | 42.60          | 24.67          | 24.63         |
+| ota_headroom_v (V)      | 0.2901          | 0.2901         | 0.7429         | 0.7429        |
+| tail_vds_v (V)          | 0.3705          | 0.3705         | 0.7053         | 0.7053        |
+
+The least margin, at ff_hot in the idle state, fell by 0.42 deg. The
+redrawn clamp alone takes 0.34 deg of it (57.85 deg with the wires of
+before), and the longer wires the rest.
 
 ![Sense channel layout](doc/sense_channel_layout.png)
 
@@ -272,7 +302,7 @@ tables.
 
 The blocks are given below. A drawn size comes from the cell's GDS, or
 for the controller from the die of the flow run that `make all` makes. A
-budgeted size is the device area of the block's netlist times 3.26, the
+budgeted size is the device area of the block's netlist times 3.25, the
 ratio of the three drawn leaves' area to their own device area. Each MOS
 finger counts with 0.34 um of diffusion on either side, each MIM plate
 with a 1 um margin outside the factor, and kit cells, the delay cells of
@@ -280,15 +310,15 @@ the select and channel drivers among them, at their library size.
 
 | Block | Size (um) | Area (um2) | Source | Basis |
 |---|---|---|---|---|
-| sense_channel (x4) | 75.0 x 26.8 | 2010 | drawn | sense_channel layout |
-| col_mux (x4) | 8.0 x 8.7 | 70 | budgeted | devices x 3.26 |
+| sense_channel (x4) | 76.5 x 26.8 | 2049 | drawn | sense_channel layout |
+| col_mux (x4) | 8.0 x 8.7 | 70 | budgeted | devices x 3.25 |
 | array | 32.0 x 24.0 | 768 | budgeted | 16 x 2 um columns, 16 x 1.5 um rows |
-| row_decoder | 40.2 x 24.0 | 964 | budgeted | devices x 3.26, at the row pitch |
+| row_decoder | 40.0 x 24.0 | 959 | budgeted | devices x 3.25, at the row pitch |
 | select drivers | 10.6 x 7.6 | 80 | budgeted | kit cells sg13g2_dlygate4sd3_1, sg13g2_or2_1, sg13g2_buf_4, one row for each select |
 | read_ctrl | 99.9 x 99.9 | 9976 | drawn | die of the flow run, CORE_UTILIZATION 30 |
 | channel drivers | 20.2 x 3.8 | 76 | budgeted | kit cells sg13g2_buf_4, sg13g2_dlygate4sd2_1, sg13g2_buf_8, sg13g2_dlygate4sd2_1, sg13g2_buf_2 in one row |
-| bias | 43.8 x 43.8 | 1918 | budgeted | devices x 3.26, MIM plates with 1 um margins |
-| macro outline | 354.8 x 131.7 | 46724 | | bounding box of the blocks |
+| bias | 43.8 x 43.8 | 1915 | budgeted | devices x 3.25, MIM plates with 1 um margins |
+| macro outline | 357.5 x 131.7 | 47079 | | bounding box of the blocks |
 
 The channels abut in pairs, with a lane of 2 um between channels 1 and 2
 where the control lines drop to a strip under the row, since the
@@ -313,30 +343,30 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 
 | Net | Subcircuit | From | To | Length (um) | Layer | R (Ohm) | C (fF) |
 |---|---|---|---|---|---|---|---|
-| XT0 | wire_xt0 | mux0 | channel0 | 113.6 | Metal3 | 50.0 | 22.7 |
-| ST0 | wire_st0 | mux0 | channel0 | 114.9 | Metal3 | 50.6 | 23.0 |
-| XC0 | wire_xc0 | mux0 | channel0 | 99.7 | Metal3 | 43.8 | 19.9 |
-| SC0 | wire_sc0 | mux0 | channel0 | 98.2 | Metal3 | 43.2 | 19.6 |
-| XT1 | wire_xt1 | mux1 | channel1 | 46.6 | Metal3 | 20.5 | 9.3 |
-| ST1 | wire_st1 | mux1 | channel1 | 47.9 | Metal3 | 21.1 | 9.6 |
-| XC1 | wire_xc1 | mux1 | channel1 | 32.6 | Metal3 | 14.4 | 6.5 |
-| SC1 | wire_sc1 | mux1 | channel1 | 31.3 | Metal3 | 13.8 | 6.2 |
-| XT2 | wire_xt2 | mux2 | channel2 | 32.7 | Metal3 | 14.4 | 6.5 |
-| ST2 | wire_st2 | mux2 | channel2 | 31.3 | Metal3 | 13.8 | 6.2 |
-| XC2 | wire_xc2 | mux2 | channel2 | 46.5 | Metal3 | 20.5 | 9.3 |
-| SC2 | wire_sc2 | mux2 | channel2 | 47.9 | Metal3 | 21.1 | 9.6 |
-| XT3 | wire_xt3 | mux3 | channel3 | 99.7 | Metal3 | 43.8 | 19.9 |
-| ST3 | wire_st3 | mux3 | channel3 | 98.2 | Metal3 | 43.2 | 19.6 |
-| XC3 | wire_xc3 | mux3 | channel3 | 113.5 | Metal3 | 50.0 | 22.7 |
-| SC3 | wire_sc3 | mux3 | channel3 | 115.0 | Metal3 | 50.6 | 23.0 |
-| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 61.2 | Metal3 | 25.7 | 12.2 |
-| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 58.8 | Metal3 | 25.5 | 11.8 |
-| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 337.6 | Metal5 | 97.4 | 67.5 |
-| SAE | wire_sae | channel drivers | channel0 to channel3 | 331.1 | Metal4 | 95.2 | 66.2 |
-| OLE | wire_ole | channel drivers | channel0 to channel3 | 323.5 | Metal3 | 97.1 | 64.7 |
-| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
-| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
-| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
+| XT0 | wire_xt0 | mux0 | channel0 | 115.7 | Metal3 | 50.9 | 23.1 |
+| ST0 | wire_st0 | mux0 | channel0 | 117.1 | Metal3 | 51.5 | 23.4 |
+| XC0 | wire_xc0 | mux0 | channel0 | 101.8 | Metal3 | 44.8 | 20.4 |
+| SC0 | wire_sc0 | mux0 | channel0 | 100.4 | Metal3 | 44.2 | 20.1 |
+| XT1 | wire_xt1 | mux1 | channel1 | 47.3 | Metal3 | 20.8 | 9.5 |
+| ST1 | wire_st1 | mux1 | channel1 | 48.7 | Metal3 | 21.4 | 9.7 |
+| XC1 | wire_xc1 | mux1 | channel1 | 33.4 | Metal3 | 14.7 | 6.7 |
+| SC1 | wire_sc1 | mux1 | channel1 | 32.0 | Metal3 | 14.1 | 6.4 |
+| XT2 | wire_xt2 | mux2 | channel2 | 33.4 | Metal3 | 14.7 | 6.7 |
+| ST2 | wire_st2 | mux2 | channel2 | 32.0 | Metal3 | 14.1 | 6.4 |
+| XC2 | wire_xc2 | mux2 | channel2 | 47.3 | Metal3 | 20.8 | 9.5 |
+| SC2 | wire_sc2 | mux2 | channel2 | 48.7 | Metal3 | 21.4 | 9.7 |
+| XT3 | wire_xt3 | mux3 | channel3 | 101.8 | Metal3 | 44.8 | 20.4 |
+| ST3 | wire_st3 | mux3 | channel3 | 100.4 | Metal3 | 44.2 | 20.1 |
+| XC3 | wire_xc3 | mux3 | channel3 | 115.7 | Metal3 | 50.9 | 23.1 |
+| SC3 | wire_sc3 | mux3 | channel3 | 117.1 | Metal3 | 51.5 | 23.4 |
+| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 60.8 | Metal3 | 25.6 | 12.2 |
+| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 58.6 | Metal3 | 25.4 | 11.7 |
+| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 341.8 | Metal5 | 98.3 | 68.4 |
+| SAE | wire_sae | channel drivers | channel0 to channel3 | 335.3 | Metal4 | 96.1 | 67.1 |
+| OLE | wire_ole | channel drivers | channel0 to channel3 | 327.6 | Metal3 | 98.0 | 65.5 |
+| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 305.4 bus | Metal4 | 91.4 | 0.8 |
+| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 305.4 bus | Metal4 | 91.4 | 0.8 |
+| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 305.4 bus | Metal4 | 91.4 | 0.8 |
 | RA0 | wire_ra0 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
 | RA1 | wire_ra1 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
 | RA2 | wire_ra2 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
@@ -352,12 +382,12 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 | DOUT2 | wire_dout2 | channel2 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
 | DOUT3 | wire_dout3 | channel3 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
 
-The X and S wires of the outer channels run 98 um to 115 um, because each
-channel is 75 um wide while its multiplexer spans 8 um of array. Folding
+The X and S wires of the outer channels run 100 um to 117 um, because each
+channel is 76.5 um wide while its multiplexer spans 8 um of array. Folding
 each channel to half its width, in the same row, would bring the longest
-to about 53 um. Stacking the channels in two rows of two, with the lower
+to about 54 um. Stacking the channels in two rows of two, with the lower
 pair reached through a lane between the upper pair, leaves it at about
-100 um, so folding is the arrangement that shortens them. Neither is
+101 um, so folding is the arrangement that shortens them. Neither is
 drawn.
 
 The read voltage at ss_cold and the access time at tt, which hold the
