@@ -262,9 +262,9 @@ TAIL, and the schematic lists them. The well reaches 1 um below the row.
 The dummies widen the clamp by 0.73 um and the channel by 1.5 um, which
 lengthens the outer channels' X and S wires by about 2 um (section 6).
 
-The figures of section 4 come from the clamp and the wires of before, and
-the path has not been run on the redrawn clamp. The loop bench on
-the extracted clamp (`signoff sim signoff/lovtwin.toml loop --corner CORNER
+The figures of section 4 come from commit aac0ba1, before the clamp was
+redrawn, and the path has not been run since. The loop bench on the
+extracted clamp (`signoff sim signoff/lovtwin.toml loop --corner CORNER
 --samples 0`), with the farthest channel's wires, gave the figures below
 on commit 7d57aec and on commit 3cba163, the worst of both cell states
 each.
@@ -277,8 +277,16 @@ each.
 | tail_vds_v (V)          | 0.3705          | 0.3705         | 0.7053         | 0.7053        |
 
 The least margin, at ff_hot in the idle state, fell by 0.42 deg. The
-redrawn clamp alone takes 0.34 deg of it (57.85 deg with the wires of
-before), and the longer wires the rest.
+redrawn clamp alone takes 0.34 deg of it (57.85 deg on commit 3cba163
+with spice/wires.spice of commit 7d57aec), and the longer wires the rest.
+
+The offset row on commit efb4b14 (`signoff sim signoff/lovtwin.toml offset
+--corner tt --samples 40`, the sign-off seed, channel extracted) gave
+-3.48 uA to 3.00 uA at 3 sigma about a mean of -0.24 uA, with a sigma of
+1.08 uA and single samples from -2.91 uA to 2.34 uA, against -3.77 uA in
+section 4. The two dummies change the extracted clamp's device list, so
+the draws differ from those of section 4 and the runs are not a paired
+comparison.
 
 ![Sense channel layout](doc/sense_channel_layout.png)
 
