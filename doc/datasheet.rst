@@ -102,30 +102,33 @@ at E10. A request made while READY is low is refused, not held.
 
 ::
 
-    CLK    _/~\_/~\_/~\_/~\_/~\_/~\_ ... _/~\_/~\_/~\_ ... _/~\_
-             E0      E1      E2              E8            E10
-    REQ    _/~~~\_____________________________________________/~~
-    WLEN   _/~~~~~~~~~~~~~~~\________________________________
-    WL     __/~~~~~~~~~~~~~~~~\___ (falls in 4 to 8 ns) _______
-    EQ_N   _____/~~~~~~~~~~~~~~~\________________________________
-    SAE    _________/~~~~~~~\____________________________________
-    OLE    _________/~~~~~~~\____________________________________
-    DOUT   =========X=== new word, held ========================
-    VALID  ~\_______________/~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-    READY  ~~\_________________________________________/~~~~~~~~
-    SELx   ~~\_(unselected pair)_____________________/~~~~~~~~~~~
+    CLK    /~~~\___/~~~\___/~~~\___/~~~\___ ... /~~~\___/~~~\___/~~~\___
+           E0      E1      E2      E3           E8      E9      E10
+    REQ    /~~~~~~~\_______________________ ... ________________________
+    WLEN   /~~~~~~~~~~~~~~~\_______________ ... ________________________
+    WL     _/~~~~~~~~~~~~~~~\. falls in 4 to 8 ns, down by E8 _________
+    EQ_N   ________/~~~~~~~~~~~~~~~\_______ ... ________________________
+    SAE    ____________/~~~~~~~\___________ ... ________________________
+    OLE    ____________/~~~~~~~\___________ ... ________________________
+    VALID  ~~~~\_______________/~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~~~~~
+    DOUT   ==============X=== new word, held ===========================
+    READY  \_______________________________ ... _________/~~~~~~~~~~~~~~
+    SELx   \_______________________________ ... /~~~~~~~~~~~~~~~~~~~~~~~
 
-The edges are given below against E0.
+Each labelled edge is one clock period, and SELx is the select of the pair
+that is not read. The edges are given below against E0.
 
 ================= ==============================================================
 Time              Event
 ================= ==============================================================
-E0 (0 ns)         RA and WLEN set, VALID and READY cleared, the unselected select falls
+E0 (0 ns)         RA and WLEN set, READY cleared, the unselected select falls
 after E0          word line up within 0.6 ns of WLEN, the unselected pair held at VSS
-E0 falling (1 ns) EQ released, the preamplifier outputs diverge
-E1 (2 ns)         SAE and OLE raised through a delay cell, DOUT follows the latch
-E2 (4 ns)         SAE, OLE and WLEN lowered, VALID raised, DOUT held
-E2 falling (5 ns) EQ set again
+E0 falling (1 ns) VALID cleared
+E1 (2 ns)         EQ released, the preamplifier outputs diverge
+E1 falling (3 ns) SAE and OLE raised through a delay cell, DOUT follows the latch
+E2 (4 ns)         WLEN lowered, the word line falls in 4 to 8 ns
+E2 falling (5 ns) SAE and OLE lowered, VALID raised, DOUT held
+E3 (6 ns)         EQ set again
 E8 (16 ns)        both pairs back on their clamps
 E9 (18 ns)        READY raised
 E10 (20 ns)       next request sampled

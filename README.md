@@ -64,12 +64,14 @@ The edges of a read are given below against the sampling edge E0.
 
 | Time              | Event                                                              |
 |-------------------|--------------------------------------------------------------------|
-| E0 rising         | RA and WLEN set, VALID and READY lowered, the unselected pair's select falls |
+| E0 rising         | RA and WLEN set, READY lowered, the unselected pair's select falls |
 | after E0          | word line up, within 0.6 ns of WLEN; the select, through its delay cell, opens the unselected pair and holds it at VSS |
-| E0 falling (1 ns) | EQ released                                                        |
-| E1 (2 ns)         | SAE and OLE raised, through a kit delay cell in their drivers; DOUT follows the latch |
-| E2 (4 ns)         | OLE, SAE and WLEN lowered, VALID raised; the word line falls in 4 to 8 ns |
-| E2 falling (5 ns) | EQ set again                                                       |
+| E0 falling (1 ns) | VALID lowered                                                      |
+| E1 (2 ns)         | EQ released                                                        |
+| E1 falling (3 ns) | SAE and OLE raised, through a kit delay cell in their drivers; DOUT follows the latch |
+| E2 (4 ns)         | WLEN lowered; the word line falls in 4 to 8 ns                     |
+| E2 falling (5 ns) | SAE and OLE lowered, VALID raised                                  |
+| E3 (6 ns)         | EQ set again                                                       |
 | E8 (16 ns)        | both pairs back on their clamps, every bit line at VREF            |
 | E9 (18 ns)        | READY raised, just after the edge                                  |
 | E10 (20 ns)       | next request sampled                                               |
@@ -79,6 +81,13 @@ word-line edge, so no cell of a read row sees more than 0.25 V in either
 polarity. The notes "Read disturb at the word-line edges" and "Unselected
 pair taken to VSS while the word line rises" in doc/notes give the causes
 and the fixes.
+
+SAE rises on the falling edge after E1, half a cycle later than the edge
+itself would give, because at the slow corners the clamps are still
+recovering from the bit-line sag of the word-line step. EQ is released
+at E1, half a cycle before SAE as in a read that senses on an edge, so the
+preamplifier has the same time to develop its output. The flow times
+these half-cycle paths at a duty cycle of 50%.
 
 A request is taken only at a rising edge that sees READY high. A request
 made while READY is low is refused, not held, so the host must repeat it
