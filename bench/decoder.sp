@@ -18,7 +18,7 @@
 .subckt wordline_load WL FAR VSS
 Rw  WL  FAR 32
 XCw FAR VSS cparasitic c=6.4f
-XMg VSS FAR VSS VSS sg13_lv_nmos w=16u l=0.13u ng=16 ad=3.04p as=3.34p pd=22.08u ps=24.68u
+XMg VSS FAR VSS VSS sg13_lv_nmos w=24u l=0.13u ng=16 ad=4.56p as=5.01p pd=30.08u ps=33.68u
 .ends wordline_load
 
 * ----- Supply and inputs ---------------------------------------------------

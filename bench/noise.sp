@@ -36,8 +36,8 @@ Xbias   VDD     0       VREF    VBP     VBN     bias
 * ----- cells, word line up -----------------------------------------------------
 Ncellt  BLT     MIDT    cell_20k state=1
 Ncellc  BLC     MIDC    cell_20k state=1
-XMacct  MIDT    VDD     0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
-XMaccc  MIDC    VDD     0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
+XMacct  MIDT    VDD     0       0       sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
+XMaccc  MIDC    VDD     0       0       sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
 XCblt   BLT     0       cparasitic c=30f
 XCblc   BLC     0       cparasitic c=30f
 

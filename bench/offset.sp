@@ -32,8 +32,8 @@ Xwl     WL      WL_IN   VDDD    0       sg13g2_buf_4
 XCwl    WL      0       cparasitic c=20f
 Ncellt  BLT     MIDT    cell_20k state=1
 Ncellc  BLC     MIDC    cell_20k state=1
-XMacct  MIDT    WL      0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
-XMaccc  MIDC    WL      0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
+XMacct  MIDT    WL      0       0       sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
+XMaccc  MIDC    WL      0       0       sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
 XCblt   BLT     0       cparasitic c=30f
 XCblc   BLC     0       cparasitic c=30f
 

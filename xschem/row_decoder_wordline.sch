@@ -8,9 +8,9 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP0 l=0.13u w=6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -100 0 0 {name=MP0 l=0.13u w=9u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=1.14p as=2.04p pd=6.76u ps=13.36u}
+ad=1.71p as=3.06p pd=9.76u ps=19.36u}
 T {word line to 90% within the access budget} 40 -130 0 0 0.25 0.25 {}
 N -20 -100 -40 -100 {lab=A}
 C {lab_pin.sym} -40 -100 0 0 {name=l1 sig_type=std_logic lab=A}
@@ -19,9 +19,9 @@ C {lab_pin.sym} 20 -150 0 1 {name=l2 sig_type=std_logic lab=VDD}
 N 20 -70 20 -50 {lab=Y}
 C {lab_pin.sym} 20 -50 0 1 {name=l3 sig_type=std_logic lab=Y}
 C {lab_pin.sym} 20 -100 0 1 {name=l4 sig_type=std_logic lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN0 l=2u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 100 0 0 {name=MN0 l=2u w=0.22u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng ad=@ad as=@as pd=@pd ps=@ps"
-ad=0.051p as=0.051p pd=0.98u ps=0.98u}
+ad=0.0748p as=0.0748p pd=1.12u ps=1.12u}
 T {weak on purpose: the word line falls in 4 to 8 ns,} 40 130 0 0 0.25 0.25 {}
 T {slow against a high-resistance cell's R x C} 40 150 0 0 0.25 0.25 {}
 N -20 100 -40 100 {lab=A}

@@ -39,8 +39,8 @@ XCwlc   WLC     0       cparasitic c=20f
 * 20 kOhm pair, 10 uA a line at VREF, as in the offset row
 Ncellt  BLT     MIDT    cell_20k state=1
 Ncellc  BLC     MIDC    cell_20k state=1
-XMacct  MIDT    WLA     0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
-XMaccc  MIDC    WLA     0       0       sg13_lv_nmos w=1.0u l=0.13u ng=1 ad=1.0p as=0.34p pd=4u ps=2.68u
+XMacct  MIDT    WLA     0       0       sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
+XMaccc  MIDC    WLA     0       0       sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
 
 * Array cells, a stored 1 on WLB and a stored 0 on WLC
 Xcellt  BLT     WLB     SLT     0       bitcell state=1
