@@ -18,7 +18,7 @@ CTRL_PORTS   := VDD VSS CLK RST_N REQ ADDR RA WLEN SEL0 SEL1 EQ_N SAE OLE VALID 
 
 .PHONY: all osdi netlists layout floorplan flow test logic read model signoff crossings mismatch noise supply clean
 
-all: osdi netlists spice/array.spice layout spice/wires.spice
+all: osdi netlists spice/array.spice spice/array_channel0.spice layout spice/wires.spice
 
 # Cell model
 osdi: $(BUILD)/rram.osdi
@@ -29,6 +29,11 @@ $(BUILD)/rram.osdi: veriloga/rram.va | $(BUILD)
 # Array, generated and committed
 spice/array.spice: scripts/gen_array.py
 	$(PYTHON) $< > $@.tmp || { rm -f $@.tmp; exit 1; }
+	mv $@.tmp $@
+
+# Channel 0's bit lines alone, for the channel-level read bench
+spice/array_channel0.spice: scripts/gen_array.py
+	$(PYTHON) $< --channel 0 > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 
 # xschem netlists

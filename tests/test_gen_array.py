@@ -96,3 +96,56 @@ def test_bad_argument_fails(argv, capsys):
         gen_array.main(argv)
     assert stop.value.code == 2
     assert capsys.readouterr().out == ""
+
+
+# Channel slice for the channel-level read bench
+def test_channel_cells_match_array():
+    for channel in range(4):
+        text = gen_array.channel_netlist(channel)
+        for far_word, background in [(15, 0), (0, 15), (FAR_WORD, BACKGROUND), (BACKGROUND, FAR_WORD)]:
+            whole = cell_states(gen_array.netlist(), far_word, background)
+            part = cell_states(text, far_word, background)
+            assert len(part) == 64
+            assert part == {name: whole[name] for name in part}
+            assert {int(name.split("c")[1]) for name in part} == set(range(4 * channel, 4 * channel + 4))
+
+
+def test_channel_word_lines_full_length():
+    text = gen_array.channel_netlist(0)
+    for row in range(16):
+        segments = re.findall(rf"^Rwl{row}_(\d+)\s", text, re.MULTILINE)
+        assert sorted(int(s) for s in segments) == list(range(16))
+    loads = re.findall(r"^XMg(\d+)\s+VSS\s+wl(\d+)_(\d+)\s+VSS\s+VSS\s+sg13_lv_nmos w=12u l=0.13u ng=12 ",
+                       text, re.MULTILINE)
+    assert [(int(a), int(b), int(c)) for a, b, c in loads] == [(row, row, 15) for row in range(16)]
+    far_load = re.search(r"^XMg0\s+VSS\s+(\S+)", gen_array.channel_netlist(3), re.MULTILINE)
+    assert far_load.group(1) == "wl0_11"
+
+
+def test_channel_ports_and_committed_copy():
+    text = gen_array.channel_netlist(0)
+    header = re.search(r"^\.subckt array_channel0 (.*?)far_word=15 background=0", text,
+                       re.MULTILINE | re.DOTALL).group(1)
+    ports = header.replace("+", " ").split()
+    assert ports == [f"BL{i}" for i in range(4)] + [f"WL{i}" for i in range(16)] + ["VSS"]
+    assert (ROOT / "spice" / "array_channel0.spice").read_text() == text
+
+
+def test_access_load_matches_bitcell():
+    line = next(line for line in (ROOT / "spice" / "bitcell.spice").read_text().splitlines()
+                if line.startswith("XMacc"))
+    values = dict(re.findall(r"(\w+)=([\d.]+)[upn]", line))
+    assert float(values["w"]) == gen_array.ACCESS_W_UM
+    assert float(values["l"]) == gen_array.ACCESS_L_UM
+    assert float(values["ad"]) == gen_array.ACCESS_AD_PM2
+    assert float(values["as"]) == gen_array.ACCESS_AS_PM2
+    assert float(values["pd"]) == gen_array.ACCESS_PD_UM
+    assert float(values["ps"]) == gen_array.ACCESS_PS_UM
+
+
+@pytest.mark.parametrize("argv", [["--channel", "4"], ["--channel", "-1"], ["--channel", "x"]])
+def test_bad_channel_fails(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        gen_array.main(argv)
+    assert stop.value.code == 2
+    assert capsys.readouterr().out == ""
