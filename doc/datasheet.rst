@@ -80,13 +80,19 @@ Parameter             Min         Typ     Max         Unit
 ===================== =========== ======= =========== ======
 Supply VDD            1.08        1.20    1.32        V
 Junction temperature  -40         25      105         C
-VREF                  --          0.20    --          V
+VREF                  0.196       0.20    0.204       V
 VREF source           --          1       --          kOhm
 CLK frequency         --          500     500         MHz
 Cell, low resistance  --          10      --          kOhm
 Cell, high resistance --          1       --          MOhm
 Reset after supply    1           --      --          us
 ===================== =========== ======= =========== ======
+
+VREF may lie 2% either side of 0.2 V. Over that range the channel-level
+read bench, channel extracted, read at least 0.150 V across the low cell
+at ss_cold at -40 C and 105 C, the least at 0.196 V and 105 C (run G).
+That holds for nominal devices only, since the read voltage under mismatch
+is not met yet.
 
 RST_N must stay low until at least 1 us after VDD and VREF are stable,
 because the bias reference and the clamps settle in that time. The
@@ -274,6 +280,9 @@ E    `signoff sim signoff/lovtwin.toml model --corner tt` of the model with
      its drift printout, for the drift curve
 F    `make supply` on commit aac0ba1: the path bench at tt with a supply
      for each part, the bench's clock buffer on its own
+G    `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
+     temp=-40,105 --samples 10 -j 2` on commit 3294d8f, channel extracted:
+     the channel-level read bench with VREF at 0.196 V and 0.204 V
 ===  ===========================================================================
 
 The corners plot uses runs A and B, the offset histogram run C, and the

@@ -211,6 +211,19 @@ extracted sense channel where a bench holds it.
        layout.
      - Every bench ran on the extracted cells at every corner in the whole
        .ci/run. Run in the .ci/run of commit 7af7f9f: no run voided.
+   * - R20
+     - The read voltage at ss_cold clears its floor by 5 mV nominal, while
+       each clamp's OTA offset moves its bit line by 6.5 mV sigma, and no
+       run under mismatch is made at ss_cold.
+     - high
+     - A binding project row on the nominal read voltage of the
+       channel-level read bench, at least 0.174 V at ss_cold at -40 C and
+       105 C, and 10 samples at each temperature within 0.15 V to 0.25 V.
+     - read_voltage_target and read_voltage_mismatch, run by `signoff sim`
+       on commit 3294d8f, extracted channel: 0.1551 V and 0.1535 V
+       nominal, 11 reads of 40 under 0.15 V, both missed
+       (signoff/pending). The whole path under mismatch at ss_cold was not
+       run on this design.
    * - R21
      - The top level joined the blocks with bare nets, while the outer
        channels' X and S wires run about 100 um and SAE, EQ_N and OLE
@@ -277,7 +290,9 @@ extracted sense channel where a bench holds it.
      - The run cost is counted in reference path runs; the path deck sets
        the latch state in place of a priming read, the controller's clock
        tree is taken out, and truncation error is allowed twice the
-       default. The channel-level read deck is not built yet.
+       default. The read voltage under mismatch is judged on the
+       channel-level read bench, 0.08 reference path runs a run against
+       0.05 planned (signoff/pending, channel_read_run_budget).
      - The README's run-cost table, from the .ci/run of commit
        aac0ba1: 27.5 to 30.8 reference path runs against 23, a path run
        1.10 reference runs against 0.95 (signoff/pending,
@@ -313,6 +328,20 @@ extracted sense channel where a bench holds it.
        and the boot bench's peak cell voltage over its whole run. Run in
        the .ci/run of commit aac0ba1: boot peak 0.210 V at
        ff_hot, phase margin 58.2 deg at its worst state.
+   * - R38
+     - A channel-level read deck with one read judges one clamp a sample,
+       and one with its word line driven without the controller's RA
+       register and the predecoder reads about 8 mV high.
+     - high
+     - bench/channel_read.sp reads both polarities with the word line from
+       the controller's own registers through the whole decoder, SAE, OLE
+       and EQ_N from its registers and port buffers through the top
+       level's drivers and wires, the farthest channel's wires and the
+       unselected pair.
+     - Its least read voltage against the path's at the five corners, in
+       the README: within 1.2 mV on commit 3294d8f. Row 15 on a line of
+       low-resistance cells, which neither bench reads, is 2 mV to 3 mV
+       lower (signoff/pending, far_row_full_line).
    * - R39
      - The hardened controller moves the charge of its clock input,
        about 23 uA, from the bench's buffer onto VDD.
@@ -333,5 +362,5 @@ extracted sense channel where a bench holds it.
      - The README's run-cost table from the .ci/run of commit
        aac0ba1, with the reference run named.
 
-Findings R20, R26 to R30, R34 to R36, R38 and R40 have no bench, row or
-run in the project yet.
+Findings R26 to R30, R34 to R36 and R40 have no bench, row or run in the
+project yet.

@@ -229,6 +229,65 @@ as section 6 gives step by step: the read voltage ends 0.8 mV over where
 it stood without them, 5 mV over its floor, and the access time at tt
 0.36 ns later, past its stretch goal.
 
+### Channel-level read
+
+The channel-level read bench (bench/channel_read.sp) holds the read
+voltage of both clamps of one channel, at a fraction of a path run, so
+that it can be judged under mismatch in CI. It carries channel 0's four
+bit lines over all 16 rows with their access devices and wire loads
+(spice/array_channel0.spice, written by the array generator, with the
+other channels' access gates on each word line), the whole decoder, the
+multiplexer with its select delay cell, the channel's X and S wires, the
+bias with VREF through 1 kOhm and the three bus wires, and the extracted
+sense channel. RA, WLEN, the selects, EQ_N, SAE and OLE leave the
+controller's own gate cells, registers and port buffers, the cells of the
+flow's final netlist, and pass the top level's drivers, delay cells and
+wires. It reads word 31 (row 15, C cell low) against its inverse and then
+word 14 (row 7, T cell low) on a line whose other cells all hold the low
+resistance, the path bench's second pattern on channel 0. It prints the
+read voltage of each read at SAE rising on the channel's own pin, and the
+number of reads whose DOUT is right.
+
+The lower of its two reads agrees with the path's least read voltage as
+given below. The path column is the whole `.ci/run` of commit aac0ba1
+(section 4). The bench column is `signoff sim signoff/lovtwin.toml
+channel_read --corner CORNER --at temp=T --at vref=0.2 --samples 0` on
+commit 3294d8f at each corner's own temperature. Both have the sense
+channel extracted.
+
+| Corner | Path, least (V) | Channel bench, least (V) | Difference (mV) |
+|---|---|---|---|
+| tt | 0.1718 | 0.1718 | -0.1 |
+| ss_cold | 0.1552 | 0.1551 | -0.1 |
+| ff_hot | 0.1811 | 0.1817 | +0.5 |
+| sf_hot | 0.1605 | 0.1603 | -0.3 |
+| fs_cold | 0.1645 | 0.1633 | -1.1 |
+
+The path's least read voltage is word 14 on a line of low-resistance
+cells, not word 31, and row 15 on such a line reads 2 mV to 3 mV lower
+still, a case that neither bench reads (note "Channel-level read against
+the path", signoff/pending).
+
+One `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
+temp=-40,105 --samples 10 -j 2` on commit 3294d8f, extracted channel, gave
+the rows below.
+
+| Row | Limit | Result |
+|---|---|---|
+| read_voltage_target | at least 0.174 V, nominal, -40 C and 105 C | 0.1551 V at -40 C, 0.1535 V at 105 C, missed |
+| read_voltage_mismatch | 0.15 V to 0.25 V, 10 samples at each temperature | 0.1423 V to 0.1668 V at -40 C, 0.1419 V to 0.1640 V at 105 C, 11 reads of 40 under 0.15 V (4 samples of 10 at -40 C, 5 at 105 C), missed |
+| read_voltage_vref | 0.15 V to 0.25 V, VREF 0.196 V and 0.204 V | 0.1503 V at 105 C and 0.196 V, met |
+| read_channel | 2 reads in every sample | 2 in all 20 samples |
+
+The nominal read voltage stands 19 mV to 21 mV under the target at both
+temperatures, so the read margin of review finding R20 is still open. A
+run of the bench took 18 s to 30 s of ngspice time (`Total elapsed time`
+in its logs, two runs at a time), 21.9 s on average, or 0.08 reference
+path runs against the 0.05 of the plan. Its 26 runs at ss_cold took
+569 s, 2.0 to 2.2 reference runs. The bench holds about 1,000 PSP
+devices, 40% of them in the controller's registers and gate cells, and
+its 70 ps step sets most of its time points.
+
 ## 5 Layout
 
 The sense channel is drawn in Magic Tcl (layout/) with the kit's own device
