@@ -26,12 +26,12 @@
 * clock must match: step_clock for a rising edge, step_fall for a falling
 * one. step_last is the last rising edge that the step gate passes.
 .param wlen_set=0  wlen_clear=4n
-.param eq_set=1n   eq_clear=5n
-.param sae_set=2n  sae_clear=4n
-.param step_last=4n
-Xrwlen  wlen_q  step_clock    nwlen   rst_b vdd 0 sg13g2_dfrbpq_2
-Xreq    eq_q    step_fall     neq     rst_b vdd 0 sg13g2_dfrbpq_1
-Xrsae   sae_q   step_clock    nsae    rst_b vdd 0 sg13g2_dfrbpq_2
+.param eq_set=2n   eq_clear=6n
+.param sae_set=3n  sae_clear=5n
+.param step_last=6n
+Xrwlen  wlen_q  step_clock    nwlen   rst_b vdd 0 sg13g2_dfrbpq_1
+Xreq    eq_q    step_clock    neq     rst_b vdd 0 sg13g2_dfrbpq_1
+Xrsae   sae_q   step_fall     nsae    rst_b vdd 0 sg13g2_dfrbpq_2
 
 * E0 of both reads, 0.5 ns before their clock edges as in the path bench
 .param first=4n
@@ -100,30 +100,35 @@ Rnra3   nra3_s   nra3   1k
 * The cells of the flow's final netlist, on the macro supply: each group's
 * gate cell, register and port buffer, and the rebuffers on the same nets.
 * The VALID register's clock pin is an inverter of the same devices. The
-* WLEN, EQ_N and SAE registers are with the launch edges. EQ_N takes WLEN at
-* the falling edges in the netlist, and here a source of the same timing.
+* WLEN, EQ_N and SAE registers are with the launch edges. The flow resizes
+* these cells whenever the controller changes, and they are copied here by
+* hand, so each flow run must be checked against them.
 Xgstep  step_clock    clk        gstep  vdd 0 sg13g2_lgcp_1
 Xgaddr  address_clock clk        gaddr  vdd 0 sg13g2_lgcp_1
 Xgsel   select_clock  clk        gsel   vdd 0 sg13g2_lgcp_1
-Xfall   step_fall     step_clock vdd 0 sg13g2_inv_1
-Xvalid  valid_clock   step_clock vdd 0 sg13g2_inv_1
+Xfall   step_fall     step_clock  vdd 0 sg13g2_inv_1
+Xvfall  valid_clock   step_clock  vdd 0 sg13g2_inv_1
+Xvalid  valid_pin     valid_clock vdd 0 sg13g2_inv_1
 
-Xrra0   ra0_q   address_clock nra0    rst_b vdd 0 sg13g2_dfrbpq_1
-Xrra1   ra1_q   address_clock nra1    rst_b vdd 0 sg13g2_dfrbpq_1
+Xrra0   ra0_q   address_clock nra0    rst_b vdd 0 sg13g2_dfrbpq_2
+Xrra1   ra1_q   address_clock nra1    rst_b vdd 0 sg13g2_dfrbpq_2
 Xrra2   ra2_q   address_clock nra2    rst_b vdd 0 sg13g2_dfrbpq_2
 Xrra3   ra3_q   address_clock nra3    rst_b vdd 0 sg13g2_dfrbpq_1
 Xrsel0  sel0_q  select_clock  nsel0   rst_b vdd 0 sg13g2_dfrbpq_1
 Xrsel1  sel1_q  select_clock  nsel1   rst_b vdd 0 sg13g2_dfrbpq_1
 
-Xowlen  wlen    wlen_q  vdd 0 sg13g2_buf_2
+Xpwlen  wlen_p  wlen_q  vdd 0 sg13g2_buf_2
+Xowlen  wlen    wlen_p  vdd 0 sg13g2_buf_2
 Xrbwlen wlen_rb wlen_q  vdd 0 sg13g2_buf_1
-Xlwlen  wlen_l  wlen_rb vdd 0 sg13g2_inv_1
-Xosae   sae     sae_q   vdd 0 sg13g2_buf_2
-Xoole   ole     sae_q   vdd 0 sg13g2_buf_1
+Xlwlen  wlen_l  wlen_rb vdd 0 sg13g2_inv_2
+Xrpwlen wlen_rp wlen_p  vdd 0 sg13g2_buf_2
+Xosae   sae     sae_q   vdd 0 sg13g2_buf_8
+Xoole   ole     sae_q   vdd 0 sg13g2_buf_2
 Xrbsae  sae_rb  sae_q   vdd 0 sg13g2_buf_1
 Xoeq    eq_n    eq_q    vdd 0 sg13g2_buf_2
-Xora0   ra0     ra0_q   vdd 0 sg13g2_buf_2
-Xora1   ra1     ra1_q   vdd 0 sg13g2_buf_2
+Xleq    eq_l    eq_q    vdd 0 sg13g2_inv_1
+Xora0   ra0     ra0_q   vdd 0 sg13g2_buf_8
+Xora1   ra1     ra1_q   vdd 0 sg13g2_buf_8
 Xora2   ra2     ra2_q   vdd 0 sg13g2_buf_8
 Xora3   ra3     ra3_q   vdd 0 sg13g2_buf_2
 Xosel0  sel0    sel0_q  vdd 0 sg13g2_buf_2
@@ -203,7 +208,7 @@ XCload dout   0    cparasitic c=10f
 save v(vdd) v(sae_0) v(dout) v(xarr.bl3_15) v(xarr.xr15c3.mid) v(xarr.bl0_7) v(xarr.xr7c0.mid)
 
 let first = 4n
-let tstop = first + 26.5n
+let tstop = first + 27.5n
 tran 0.07n $&tstop
 
 meas tran vsup find v(vdd) at=1n
@@ -211,7 +216,7 @@ let vh = vsup / 2
 
 * ----- Reads ---------------------------------------------------------------
 * Word 31 reads 0 from its C cell on BL3 of row 15, word 14 reads 1 from its
-* T cell on BL0 of row 7. DOUT must cross after E0 and hold the bit 6 ns
+* T cell on BL0 of row 7. DOUT must cross after E0 and hold the bit 7 ns
 * after it, once OLE has closed.
 let reads_ok = 0
 let read = 0
@@ -220,7 +225,7 @@ while read < 2
   let row = 15 - 8 * read
   let col = 3 - 3 * read
   let expect = read
-  let sample = e0 + 6n
+  let sample = e0 + 7n
 
 * Voltage across the low-resistance cell at SAE rising on the channel's pin
   let sae_at = -1
