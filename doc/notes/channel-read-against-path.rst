@@ -27,6 +27,13 @@ least read voltage within 1.2 mV at every corner (README, section 4).
 Row 15 on a line of low-resistance cells, 2 mV to 3 mV under the path's
 least, is read by no bench and stands in signoff/pending.
 
+With SAE at E1 falling and the redrawn clamp (a copy of commit 1dbaf2f
+with the bench added, path and bench at every corner) the path's least
+read voltage stays on word 14 at ss_cold and moves to word 31 read after
+another read at the other corners, mostly on channels 1 and 2. The bench
+reads word 31 as the first read after reset and lands 0.1 mV to 1.1 mV
+over the path's least.
+
 The first cut also closed the gate enables of its controller registers
 0.6 ns after E0, before the clock buffer's edge at ss_cold, so RA and the
 selects never changed and the bench printed 0 V. Every enable now closes

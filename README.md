@@ -240,53 +240,71 @@ other channels' access gates on each word line), the whole decoder, the
 multiplexer with its select delay cell, the channel's X and S wires, the
 bias with VREF through 1 kOhm and the three bus wires, and the extracted
 sense channel. RA, WLEN, the selects, EQ_N, SAE and OLE leave the
-controller's own gate cells, registers and port buffers, the cells of the
-flow's final netlist, and pass the top level's drivers, delay cells and
-wires. It reads word 31 (row 15, C cell low) against its inverse and then
-word 14 (row 7, T cell low) on a line whose other cells all hold the low
-resistance, the path bench's second pattern on channel 0. It prints the
-read voltage of each read at SAE rising on the channel's own pin, and the
-number of reads whose DOUT is right.
+controller's own gate cells, registers and port buffers, copied by hand
+from the flow's final netlist of the controller of commit 1dbaf2f, and
+pass the top level's drivers, delay cells and wires. The launch edges of WLEN, EQ_N and SAE are set in one block at the
+top of the deck, and follow the controller that raises SAE and OLE at E1
+falling (commit 7e87e11). The bench reads word 31 (row 15, C cell low)
+against its inverse and then word 14 (row 7, T cell low) on a line whose
+other cells all hold the low resistance, the path bench's second pattern
+on channel 0. It prints the read voltage of each read at SAE rising on the
+channel's own pin, and the number of reads whose DOUT is right.
 
-The lower of its two reads agrees with the path's least read voltage as
-given below. The path column is the whole `.ci/run` of commit aac0ba1
-(section 4). The bench column is `signoff sim signoff/lovtwin.toml
-channel_read --corner CORNER --at temp=T --at vref=0.2 --samples 0` on
-commit 3294d8f at each corner's own temperature. Both have the sense
-channel extracted.
+The lower of its two reads agrees with the path's least read voltage on
+both controllers, as given below. On the controller of section 4 (SAE at
+E1 rising) the path column is the whole `.ci/run` of commit aac0ba1 and
+the bench column `signoff sim signoff/lovtwin.toml channel_read --corner
+CORNER --at temp=T --at vref=0.2 --samples 0` on commit 3294d8f, at each
+corner's own temperature. For SAE at E1 falling, the bench and rows of
+commit 5becf25 were added to a copy of commit 1dbaf2f, which holds that
+controller and the redrawn clamp, the copy was built whole, and the path
+and the bench were each run there with `signoff sim --corner CORNER
+--samples 0`. Every run has the sense channel extracted.
 
-| Corner | Path, least (V) | Channel bench, least (V) | Difference (mV) |
+| Corner | SAE at E1 rising: path, least (V) | bench (V) | difference (mV) | SAE at E1 falling: path, least (V) | bench (V) | difference (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.1718 | 0.1718 | -0.1 | 0.1791 | 0.1802 | +1.1 |
+| ss_cold | 0.1552 | 0.1551 | -0.1 | 0.1677 | 0.1678 | +0.1 |
+| ff_hot | 0.1811 | 0.1817 | +0.5 | 0.1839 | 0.1848 | +0.9 |
+| sf_hot | 0.1605 | 0.1603 | -0.3 | 0.1705 | 0.1712 | +0.7 |
+| fs_cold | 0.1645 | 0.1633 | -1.1 | 0.1749 | 0.1758 | +0.8 |
+
+With SAE at E1 rising the path's least read voltage is word 14 on a line
+of low-resistance cells, not word 31. With SAE at E1 falling it stays
+there at ss_cold, and moves to word 31 read after another read at the
+other corners (on channels 1 and 2 at tt, ff_hot and fs_cold). The bench
+reads word 31 on channel 0 as the first read after reset, 0.7 mV to
+1.1 mV over that least. Row 15 on a line of low-resistance cells read 2 mV to 3 mV under
+the path's least with SAE at E1 rising, a case that neither bench reads
+(note "Channel-level read against the path", signoff/pending).
+
+The rows of the bench gave the figures below at ss_cold, each from one
+`signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
+temp=-40,105 --samples 10 -j 2`, extracted channel, on commit 3294d8f
+(SAE at E1 rising) and on the copy of commit 1dbaf2f (SAE at E1 falling,
+redrawn clamp).
+
+| Row | Limit | SAE at E1 rising | SAE at E1 falling |
 |---|---|---|---|
-| tt | 0.1718 | 0.1718 | -0.1 |
-| ss_cold | 0.1552 | 0.1551 | -0.1 |
-| ff_hot | 0.1811 | 0.1817 | +0.5 |
-| sf_hot | 0.1605 | 0.1603 | -0.3 |
-| fs_cold | 0.1645 | 0.1633 | -1.1 |
+| read_voltage_target | at least 0.174 V, nominal, -40 C and 105 C | 0.1551 V at -40 C, 0.1535 V at 105 C, missed | 0.1678 V at -40 C, 0.1660 V at 105 C, missed |
+| read_voltage_mismatch | 0.15 V to 0.25 V, 10 samples at each temperature | 0.1423 V to 0.1668 V at -40 C, 0.1419 V to 0.1640 V at 105 C, 11 reads of 40 under 0.15 V, missed | 0.1528 V to 0.1774 V at -40 C, 0.1525 V to 0.1763 V at 105 C, met |
+| read_voltage_vref | 0.15 V to 0.25 V, VREF 0.196 V and 0.204 V | 0.1503 V at 105 C and 0.196 V, met | 0.1627 V at 105 C and 0.196 V, met |
+| read_channel | 2 reads in every sample | 2 in all 20 samples | 2 in all 20 samples |
 
-The path's least read voltage is word 14 on a line of low-resistance
-cells, not word 31, and row 15 on such a line reads 2 mV to 3 mV lower
-still, a case that neither bench reads (note "Channel-level read against
-the path", signoff/pending).
+On commit 5becf25 alone, whose bench raises SAE at E1 falling over the
+earlier clamp, the same command gave 0.1670 V and 0.1655 V nominal and 2
+reads of 40 under 0.15 V (0.1473 V at -40 C and 0.1495 V at 105 C, both in
+sample 5), the VREF rows at least 0.1621 V and every read right.
 
-One `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
-temp=-40,105 --samples 10 -j 2` on commit 3294d8f, extracted channel, gave
-the rows below.
-
-| Row | Limit | Result |
-|---|---|---|
-| read_voltage_target | at least 0.174 V, nominal, -40 C and 105 C | 0.1551 V at -40 C, 0.1535 V at 105 C, missed |
-| read_voltage_mismatch | 0.15 V to 0.25 V, 10 samples at each temperature | 0.1423 V to 0.1668 V at -40 C, 0.1419 V to 0.1640 V at 105 C, 11 reads of 40 under 0.15 V (4 samples of 10 at -40 C, 5 at 105 C), missed |
-| read_voltage_vref | 0.15 V to 0.25 V, VREF 0.196 V and 0.204 V | 0.1503 V at 105 C and 0.196 V, met |
-| read_channel | 2 reads in every sample | 2 in all 20 samples |
-
-The nominal read voltage stands 19 mV to 21 mV under the target at both
-temperatures, so the read margin of review finding R20 is still open. A
-run of the bench took 18 s to 30 s of ngspice time (`Total elapsed time`
-in its logs, two runs at a time), 21.9 s on average, or 0.08 reference
-path runs against the 0.05 of the plan. Its 26 runs at ss_cold took
-569 s, 2.0 to 2.2 reference runs. The bench holds about 1,000 PSP
-devices, 40% of them in the controller's registers and gate cells, and
-its 70 ps step sets most of its time points.
+With SAE at E1 falling the nominal read voltage stands 6 mV to 8 mV
+under the target, so the read margin of review finding R20 is still
+open, while every sample clears the floor. A run of the bench took 17 s
+to 30 s of ngspice time (`Total elapsed time` in its logs, two runs at a
+time), 20.3 s to 21.9 s on average over the 26 runs of each set, or 0.07
+to 0.08 reference path runs against the 0.05 of the plan. Each set of 26
+runs took 528 s to 569 s, 1.8 to 2.2 reference runs. The bench holds
+about 1,000 PSP devices, 40% of them in the controller's registers and
+gate cells, and its 70 ps step sets most of its time points.
 
 ## 5 Layout
 
