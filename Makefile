@@ -32,7 +32,7 @@ spice/array.spice: scripts/gen_array.py
 	mv $@.tmp $@
 
 # Channel 0's bit lines alone, for the channel-level read bench
-spice/array_channel0.spice: scripts/gen_array.py
+spice/array_channel0.spice: scripts/gen_array.py spice/bitcell.spice
 	$(PYTHON) $< --channel 0 > $@.tmp || { rm -f $@.tmp; exit 1; }
 	mv $@.tmp $@
 

@@ -5,6 +5,8 @@
 """Write the array netlist to standard output."""
 
 import argparse
+import pathlib
+import re
 import sys
 
 SUBCKT = "array"
@@ -22,14 +24,11 @@ CAP_PER_UM = 0.2e-15
 ROW_PITCH_UM = 1.5
 COLUMN_PITCH_UM = 2.0
 
-# Access device of spice/bitcell.spice, for the word-line load of the other
+# Access device of the bitcell, for the word-line load of the other
 # channels' cells in a one-channel slice
-ACCESS_W_UM = 1.0
-ACCESS_L_UM = 0.13
-ACCESS_AD_PM2 = 1.0
-ACCESS_AS_PM2 = 0.34
-ACCESS_PD_UM = 4.0
-ACCESS_PS_UM = 2.68
+BITCELL = pathlib.Path(__file__).resolve().parents[1] / "spice" / "bitcell.spice"
+ACCESS_SIZES = {"w": 1e-6, "l": 1e-6, "ad": 1e-12, "as": 1e-12, "pd": 1e-6, "ps": 1e-6}
+SUFFIX = {"u": 1e-6, "p": 1e-12, "n": 1e-9}
 
 
 def cell_role(row, column):
@@ -153,18 +152,33 @@ def netlist(rows=ROWS, columns=COLUMNS, r_segment=R_SEGMENT,
     return "\n".join(lines)
 
 
-def access_load(name, gate, count):
+def access_device(text):
+    """Sizes of the access device (XMacc) in a bitcell netlist, in um and pm2."""
+    line = next((line for line in text.splitlines() if line.startswith("XMacc")), None)
+    if line is None:
+        raise ValueError("no access device XMacc in the bitcell")
+    sizes = {}
+    for key, unit in ACCESS_SIZES.items():
+        match = re.search(rf"\s{key}=([\d.]+)([upn])(?=\s|$)", line)
+        if match is None:
+            raise ValueError(f"access device without {key}: {line}")
+        sizes[key] = float(match.group(1)) * SUFFIX[match.group(2)] / unit
+    return sizes
+
+
+def access_load(name, gate, count, access):
     """One device standing for the gates of count access devices."""
     return (f"{name:<10s} {'VSS':<8s} {gate:<8s} {'VSS':<8s} {'VSS':<8s} sg13_lv_nmos "
-            f"w={count * ACCESS_W_UM:g}u l={ACCESS_L_UM:g}u ng={count} "
-            f"ad={count * ACCESS_AD_PM2:g}p as={count * ACCESS_AS_PM2:g}p "
-            f"pd={count * ACCESS_PD_UM:g}u ps={count * ACCESS_PS_UM:g}u")
+            f"w={count * access['w']:.6g}u l={access['l']:.6g}u ng={count} "
+            f"ad={count * access['ad']:.6g}p as={count * access['as']:.6g}p "
+            f"pd={count * access['pd']:.6g}u ps={count * access['ps']:.6g}u")
 
 
 def channel_netlist(channel, rows=ROWS, columns=COLUMNS, r_segment=R_SEGMENT,
                     row_pitch_um=ROW_PITCH_UM, column_pitch_um=COLUMN_PITCH_UM,
-                    cap_per_um=CAP_PER_UM):
+                    cap_per_um=CAP_PER_UM, bitcell=None):
     """The bit lines of one channel's two pairs, on full-length word lines."""
+    access = access_device(BITCELL.read_text() if bitcell is None else bitcell)
     if rows < 1 or columns < 4 or columns % 4:
         raise ValueError(f"{rows} x {columns} is no array of bit pairs "
                          "(at least one row, columns a multiple of 4)")
@@ -219,7 +233,7 @@ def channel_netlist(channel, rows=ROWS, columns=COLUMNS, r_segment=R_SEGMENT,
 
     lines += ["", "* other channels' access gates"]
     for row in range(rows):
-        lines.append(access_load(f"XMg{row}", f"wl{row}_{load_column}", len(others)))
+        lines.append(access_load(f"XMg{row}", f"wl{row}_{load_column}", len(others), access))
 
     lines += ["", "* cells, state 1 is the low-resistance cell"]
     for row in range(rows):

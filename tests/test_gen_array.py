@@ -131,16 +131,33 @@ def test_channel_ports_and_committed_copy():
     assert (ROOT / "spice" / "array_channel0.spice").read_text() == text
 
 
-def test_access_load_matches_bitcell():
-    line = next(line for line in (ROOT / "spice" / "bitcell.spice").read_text().splitlines()
-                if line.startswith("XMacc"))
-    values = dict(re.findall(r"(\w+)=([\d.]+)[upn]", line))
-    assert float(values["w"]) == gen_array.ACCESS_W_UM
-    assert float(values["l"]) == gen_array.ACCESS_L_UM
-    assert float(values["ad"]) == gen_array.ACCESS_AD_PM2
-    assert float(values["as"]) == gen_array.ACCESS_AS_PM2
-    assert float(values["pd"]) == gen_array.ACCESS_PD_UM
-    assert float(values["ps"]) == gen_array.ACCESS_PS_UM
+WIDE_CELL = """.subckt bitcell BL WL SL VSS state=1
+Ncell BL MID rram_cell state={state}
+XMacc MID WL SL VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
+.ends bitcell
+"""
+
+
+def test_access_device_known_answer():
+    sizes = gen_array.access_device(WIDE_CELL)
+    assert sizes == pytest.approx({"w": 1.5, "l": 0.13, "ad": 1.5, "as": 0.51, "pd": 5.0, "ps": 3.68})
+
+
+def test_access_load_follows_bitcell():
+    wide = gen_array.channel_netlist(0, bitcell=WIDE_CELL)
+    assert re.search(r"^XMg15\s+VSS\s+wl15_15\s+VSS\s+VSS\s+sg13_lv_nmos w=18u l=0.13u ng=12 "
+                     r"ad=18p as=6.12p pd=60u ps=44.16u$", wide, re.MULTILINE)
+    committed = gen_array.access_device((ROOT / "spice" / "bitcell.spice").read_text())
+    line = re.search(r"^XMg0 .*$", gen_array.channel_netlist(0), re.MULTILINE).group(0)
+    assert f"w={12 * committed['w']:.6g}u " in line
+
+
+@pytest.mark.parametrize("text", [WIDE_CELL.replace("XMacc", "XMother"),
+                                  WIDE_CELL.replace(" pd=5u", ""),
+                                  WIDE_CELL.replace("w=1.5u", "w=1.5")])
+def test_access_device_garbled_fails(text):
+    with pytest.raises(ValueError):
+        gen_array.access_device(text)
 
 
 @pytest.mark.parametrize("argv", [["--channel", "4"], ["--channel", "-1"], ["--channel", "x"]])
