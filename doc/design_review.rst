@@ -223,8 +223,10 @@ extracted sense channel where a bench holds it.
        on commit 3294d8f, extracted channel: 0.1551 V and 0.1535 V
        nominal, 11 reads of 40 under 0.15 V, both missed. With SAE at E1
        falling on a copy of commit 1dbaf2f: 0.1678 V and 0.1660 V nominal,
-       missed, and every sample over 0.15 V (README). The whole path under
-       mismatch at ss_cold was not run on either design.
+       missed, and every sample over 0.15 V; with the wider access device
+       of commit 789f7b0 as well, 0.1715 V and 0.1702 V, missed, and every
+       sample over 0.156 V (README). The whole path under mismatch at
+       ss_cold was not run on these designs.
    * - R21
      - The top level joined the blocks with bare nets, while the outer
        channels' X and S wires run about 100 um and SAE, EQ_N and OLE
@@ -340,8 +342,9 @@ extracted sense channel where a bench holds it.
        level's drivers and wires, the farthest channel's wires and the
        unselected pair.
      - Its least read voltage against the path's at the five corners, in
-       the README: within 1.2 mV on commit 3294d8f, and within 1.1 mV with
-       SAE at E1 falling on a copy of commit 1dbaf2f. Row 15 on a line of
+       the README: within 1.2 mV on commit 3294d8f, within 1.1 mV with
+       SAE at E1 falling on a copy of commit 1dbaf2f, and within 1.3 mV on
+       a copy of commit 789f7b0 with the wider access device. Row 15 on a line of
        low-resistance cells, which neither bench reads, is 2 mV to 3 mV
        lower (signoff/pending, far_row_full_line).
    * - R39

@@ -32,7 +32,8 @@ with the bench added, path and bench at every corner) the path's least
 read voltage stays on word 14 at ss_cold and moves to word 31 read after
 another read at the other corners, mostly on channels 1 and 2. The bench
 reads word 31 as the first read after reset and lands 0.1 mV to 1.1 mV
-over the path's least.
+over the path's least, and within 1.3 mV on a copy of commit 789f7b0 with
+the access device 1.5 um wide.
 
 The first cut also closed the gate enables of its controller registers
 0.6 ns after E0, before the clock buffer's edge at ss_cold, so RA and the

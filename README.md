@@ -269,6 +269,19 @@ and the bench were each run there with `signoff sim --corner CORNER
 | sf_hot | 0.1605 | 0.1603 | -0.3 | 0.1705 | 0.1712 | +0.7 |
 | fs_cold | 0.1645 | 0.1633 | -1.1 | 0.1749 | 0.1758 | +0.8 |
 
+The same was done on a copy of commit 789f7b0, which adds the access
+device 1.5 um wide and the scaled word-line driver to that controller,
+with the bench and rows of commit 684272b (whose array slice takes the
+access device from the bitcell). The bench again agrees within 2 mV.
+
+| Corner | Path, least (V) | Bench, least (V) | Difference (mV) |
+|---|---|---|---|
+| tt | 0.1833 | 0.1847 | +1.3 |
+| ss_cold | 0.1718 | 0.1715 | -0.2 |
+| ff_hot | 0.1882 | 0.1893 | +1.1 |
+| sf_hot | 0.1756 | 0.1758 | +0.2 |
+| fs_cold | 0.1793 | 0.1796 | +0.3 |
+
 With SAE at E1 rising the path's least read voltage is word 14 on a line
 of low-resistance cells, not word 31. With SAE at E1 falling it stays
 there at ss_cold, and moves to word 31 read after another read at the
@@ -280,29 +293,29 @@ the path's least with SAE at E1 rising, a case that neither bench reads
 
 The rows of the bench gave the figures below at ss_cold, each from one
 `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
-temp=-40,105 --samples 10 -j 2`, extracted channel, on commit 3294d8f
-(SAE at E1 rising) and on the copy of commit 1dbaf2f (SAE at E1 falling,
-redrawn clamp).
+temp=-40,105 --samples 10`, extracted channel, on commit 3294d8f (SAE at
+E1 rising), on the copy of commit 1dbaf2f (SAE at E1 falling, redrawn
+clamp) and on the copy of commit 789f7b0 (wider access device as well).
 
-| Row | Limit | SAE at E1 rising | SAE at E1 falling |
-|---|---|---|---|
-| read_voltage_target | at least 0.174 V, nominal, -40 C and 105 C | 0.1551 V at -40 C, 0.1535 V at 105 C, missed | 0.1678 V at -40 C, 0.1660 V at 105 C, missed |
-| read_voltage_mismatch | 0.15 V to 0.25 V, 10 samples at each temperature | 0.1423 V to 0.1668 V at -40 C, 0.1419 V to 0.1640 V at 105 C, 11 reads of 40 under 0.15 V, missed | 0.1528 V to 0.1774 V at -40 C, 0.1525 V to 0.1763 V at 105 C, met |
-| read_voltage_vref | 0.15 V to 0.25 V, VREF 0.196 V and 0.204 V | 0.1503 V at 105 C and 0.196 V, met | 0.1627 V at 105 C and 0.196 V, met |
-| read_channel | 2 reads in every sample | 2 in all 20 samples | 2 in all 20 samples |
+| Row | Limit | SAE at E1 rising | SAE at E1 falling | Wider access device |
+|---|---|---|---|---|
+| read_voltage_target | at least 0.174 V, nominal, -40 C and 105 C | 0.1551 V and 0.1535 V, missed | 0.1678 V and 0.1660 V, missed | 0.1715 V and 0.1702 V, missed |
+| read_voltage_mismatch | 0.15 V to 0.25 V, 10 samples at each temperature | 0.1419 V to 0.1668 V, 11 reads of 40 under 0.15 V, missed | 0.1525 V to 0.1774 V, met | 0.1560 V to 0.1813 V, met |
+| read_voltage_vref | 0.15 V to 0.25 V, VREF 0.196 V and 0.204 V | 0.1503 V at least, met | 0.1627 V at least, met | 0.1668 V at least, met |
+| read_channel | 2 reads in every sample | 2 in all 20 samples | 2 in all 20 samples | 2 in all 20 samples |
 
 On commit 5becf25 alone, whose bench raises SAE at E1 falling over the
 earlier clamp, the same command gave 0.1670 V and 0.1655 V nominal and 2
 reads of 40 under 0.15 V (0.1473 V at -40 C and 0.1495 V at 105 C, both in
 sample 5), the VREF rows at least 0.1621 V and every read right.
 
-With SAE at E1 falling the nominal read voltage stands 6 mV to 8 mV
-under the target, so the read margin of review finding R20 is still
-open, while every sample clears the floor. A run of the bench took 17 s
-to 30 s of ngspice time (`Total elapsed time` in its logs, two runs at a
-time), 20.3 s to 21.9 s on average over the 26 runs of each set, or 0.07
-to 0.08 reference path runs against the 0.05 of the plan. Each set of 26
-runs took 528 s to 569 s, 1.8 to 2.2 reference runs. The bench holds
+With the wider access device the nominal read voltage stands 2.5 mV to
+3.8 mV under the target, so the read margin of review finding R20 is
+still open, while every sample clears the floor by 6 mV or more. A run of
+the bench took 17 s to 30 s of ngspice time (`Total elapsed time` in its
+logs, two runs at a time), 20.3 s to 21.9 s on average over the 26 runs
+of each set, or 0.07 to 0.08 reference path runs against the 0.05 of the
+plan. Each set of 26 runs took 528 s to 569 s, 1.8 to 2.2 reference runs. The bench holds
 about 1,000 PSP devices, 40% of them in the controller's registers and
 gate cells, and its 70 ps step sets most of its time points.
 
