@@ -242,13 +242,14 @@ bias with VREF through 1 kOhm and the three bus wires, and the extracted
 sense channel. RA, WLEN, the selects, EQ_N, SAE and OLE leave the
 controller's own gate cells, registers and port buffers, copied by hand
 from the flow's final netlist of the controller of commit 1dbaf2f, and
-pass the top level's drivers, delay cells and wires. The launch edges of WLEN, EQ_N and SAE are set in one block at the
-top of the deck, and follow the controller that raises SAE and OLE at E1
-falling (commit 7e87e11). The bench reads word 31 (row 15, C cell low)
-against its inverse and then word 14 (row 7, T cell low) on a line whose
-other cells all hold the low resistance, the path bench's second pattern
-on channel 0. It prints the read voltage of each read at SAE rising on the
-channel's own pin, and the number of reads whose DOUT is right.
+pass the top level's drivers, delay cells and wires. The launch edges of
+WLEN, EQ_N and SAE are set in one block at the top of the deck, and follow
+the controller that raises SAE and OLE at E1 falling (commit 7e87e11). The
+bench reads word 31 (row 15, C cell low) against its inverse and then word
+14 (row 7, T cell low) on a line whose other cells all hold the low
+resistance, the path bench's second pattern on channel 0. It prints the
+read voltage of each read at SAE rising on the channel's own pin, and the
+number of reads whose DOUT is right.
 
 The lower of its two reads agrees with the path's least read voltage on
 both controllers, as given below. On the controller of section 4 (SAE at
@@ -286,10 +287,10 @@ With SAE at E1 rising the path's least read voltage is word 14 on a line
 of low-resistance cells, not word 31. With SAE at E1 falling it stays
 there at ss_cold, and moves to word 31 read after another read at the
 other corners (on channels 1 and 2 at tt, ff_hot and fs_cold). The bench
-reads word 31 on channel 0 as the first read after reset, 0.7 mV to
-1.1 mV over that least. Row 15 on a line of low-resistance cells read 2 mV to 3 mV under
-the path's least with SAE at E1 rising, a case that neither bench reads
-(note "Channel-level read against the path", signoff/pending).
+reads word 31 on channel 0 as the first read after reset, 0.7 mV to 1.1 mV
+over that least. Row 15 on a line of low-resistance cells read 2 mV to 3
+mV under the path's least with SAE at E1 rising, a case that neither bench
+reads (note "Channel-level read against the path", signoff/pending).
 
 The rows of the bench gave the figures below at ss_cold, each from one
 `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
@@ -309,15 +310,15 @@ earlier clamp, the same command gave 0.1670 V and 0.1655 V nominal and 2
 reads of 40 under 0.15 V (0.1473 V at -40 C and 0.1495 V at 105 C, both in
 sample 5), the VREF rows at least 0.1621 V and every read right.
 
-With the wider access device the nominal read voltage stands 2.5 mV to
-3.8 mV under the target, so the read margin of review finding R20 is
-still open, while every sample clears the floor by 6 mV or more. A run of
-the bench took 17 s to 30 s of ngspice time (`Total elapsed time` in its
-logs, two runs at a time), 20.3 s to 21.9 s on average over the 26 runs
-of each set, or 0.07 to 0.08 reference path runs against the 0.05 of the
-plan. Each set of 26 runs took 528 s to 569 s, 1.8 to 2.2 reference runs. The bench holds
-about 1,000 PSP devices, 40% of them in the controller's registers and
-gate cells, and its 70 ps step sets most of its time points.
+With the wider access device the nominal read voltage stands 2.5 mV to 3.8
+mV under the target, so the read margin of review finding R20 is still
+open, while every sample clears the floor by 6 mV or more. A run of the
+bench took 17 s to 30 s of ngspice time (`Total elapsed time` in its logs,
+two runs at a time), 20.3 s to 21.9 s on average over the 26 runs of each
+set, or 0.07 to 0.08 reference path runs against the 0.05 of the plan.
+Each set of 26 runs took 528 s to 569 s, 1.8 to 2.2 reference runs. The
+bench holds about 1,000 PSP devices, 40% of them in the controller's
+registers and gate cells, and its 70 ps step sets most of its time points.
 
 ## 5 Layout
 
