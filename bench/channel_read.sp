@@ -16,8 +16,9 @@
 .param vdd=1.2 vref=0.2
 * Newton tolerances of the path bench, at the default truncation error. A
 * run at reltol 1e-4 with 10 ps steps (20 ps at most) gave read voltages
-* within 0.5 mV of these at tt and ss_cold. The path bench's trtol=14 read
-* 0.9 mV higher at ss_cold, since SAE came 60 ps early.
+* within 0.1 mV of these at tt and ss_cold. The path bench's trtol=14 read
+* 0.9 mV higher at ss_cold with SAE at E1 rising, since SAE came 60 ps
+* early.
 .option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu
 
 * ----- Launch edges --------------------------------------------------------
