@@ -96,3 +96,73 @@ def test_bad_argument_fails(argv, capsys):
         gen_array.main(argv)
     assert stop.value.code == 2
     assert capsys.readouterr().out == ""
+
+
+# Channel slice for the channel-level read bench
+def test_channel_cells_match_array():
+    for channel in range(4):
+        text = gen_array.channel_netlist(channel)
+        for far_word, background in [(15, 0), (0, 15), (FAR_WORD, BACKGROUND), (BACKGROUND, FAR_WORD)]:
+            whole = cell_states(gen_array.netlist(), far_word, background)
+            part = cell_states(text, far_word, background)
+            assert len(part) == 64
+            assert part == {name: whole[name] for name in part}
+            assert {int(name.split("c")[1]) for name in part} == set(range(4 * channel, 4 * channel + 4))
+
+
+def test_channel_word_lines_full_length():
+    text = gen_array.channel_netlist(0)
+    for row in range(16):
+        segments = re.findall(rf"^Rwl{row}_(\d+)\s", text, re.MULTILINE)
+        assert sorted(int(s) for s in segments) == list(range(16))
+    loads = re.findall(r"^XMg(\d+)\s+VSS\s+wl(\d+)_(\d+)\s+VSS\s+VSS\s+sg13_lv_nmos w=12u l=0.13u ng=12 ",
+                       text, re.MULTILINE)
+    assert [(int(a), int(b), int(c)) for a, b, c in loads] == [(row, row, 15) for row in range(16)]
+    far_load = re.search(r"^XMg0\s+VSS\s+(\S+)", gen_array.channel_netlist(3), re.MULTILINE)
+    assert far_load.group(1) == "wl0_11"
+
+
+def test_channel_ports_and_committed_copy():
+    text = gen_array.channel_netlist(0)
+    header = re.search(r"^\.subckt array_channel0 (.*?)far_word=15 background=0", text,
+                       re.MULTILINE | re.DOTALL).group(1)
+    ports = header.replace("+", " ").split()
+    assert ports == [f"BL{i}" for i in range(4)] + [f"WL{i}" for i in range(16)] + ["VSS"]
+    assert (ROOT / "spice" / "array_channel0.spice").read_text() == text
+
+
+WIDE_CELL = """.subckt bitcell BL WL SL VSS state=1
+Ncell BL MID rram_cell state={state}
+XMacc MID WL SL VSS sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=1.5p as=0.51p pd=5u ps=3.68u
+.ends bitcell
+"""
+
+
+def test_access_device_known_answer():
+    sizes = gen_array.access_device(WIDE_CELL)
+    assert sizes == pytest.approx({"w": 1.5, "l": 0.13, "ad": 1.5, "as": 0.51, "pd": 5.0, "ps": 3.68})
+
+
+def test_access_load_follows_bitcell():
+    wide = gen_array.channel_netlist(0, bitcell=WIDE_CELL)
+    assert re.search(r"^XMg15\s+VSS\s+wl15_15\s+VSS\s+VSS\s+sg13_lv_nmos w=18u l=0.13u ng=12 "
+                     r"ad=18p as=6.12p pd=60u ps=44.16u$", wide, re.MULTILINE)
+    committed = gen_array.access_device((ROOT / "spice" / "bitcell.spice").read_text())
+    line = re.search(r"^XMg0 .*$", gen_array.channel_netlist(0), re.MULTILINE).group(0)
+    assert f"w={12 * committed['w']:.6g}u " in line
+
+
+@pytest.mark.parametrize("text", [WIDE_CELL.replace("XMacc", "XMother"),
+                                  WIDE_CELL.replace(" pd=5u", ""),
+                                  WIDE_CELL.replace("w=1.5u", "w=1.5")])
+def test_access_device_garbled_fails(text):
+    with pytest.raises(ValueError):
+        gen_array.access_device(text)
+
+
+@pytest.mark.parametrize("argv", [["--channel", "4"], ["--channel", "-1"], ["--channel", "x"]])
+def test_bad_channel_fails(argv, capsys):
+    with pytest.raises(SystemExit) as stop:
+        gen_array.main(argv)
+    assert stop.value.code == 2
+    assert capsys.readouterr().out == ""
