@@ -30,8 +30,8 @@
 .param eq_set=2n   eq_clear=6n
 .param sae_set=3n  sae_clear=5n
 .param step_last=6n
-Xrwlen  wlen_q  step_clock    nwlen   rst_b vdd 0 sg13g2_dfrbpq_1
-Xreq    eq_q    step_clock    neq     rst_b vdd 0 sg13g2_dfrbpq_1
+Xrwlen  wlen_q  step_clock    nwlen   rst_b vdd 0 sg13g2_dfrbpq_2
+Xreq    eq_q    step_clock    neq     rst_b vdd 0 sg13g2_dfrbpq_2
 Xrsae   sae_q   step_fall     nsae    rst_b vdd 0 sg13g2_dfrbpq_2
 
 * E0 of both reads, 0.5 ns before their clock edges as in the path bench
@@ -100,36 +100,31 @@ Rnra3   nra3_s   nra3   1k
 * ----- Controller registers ------------------------------------------------
 * The cells of the flow's final netlist, on the macro supply: each group's
 * gate cell, register and port buffer, and the rebuffers on the same nets.
-* The VALID register's clock pin is an inverter of the same devices. The
-* WLEN, EQ_N and SAE registers are with the launch edges. The flow resizes
+* The VALID register stands as a load on the step clock. The WLEN, EQ_N and
+* SAE registers are with the launch edges; SAE and OLE share one register. The flow resizes
 * these cells whenever the controller changes, and they are copied here by
 * hand, so each flow run must be checked against them.
 Xgstep  step_clock    clk        gstep  vdd 0 sg13g2_lgcp_1
 Xgaddr  address_clock clk        gaddr  vdd 0 sg13g2_lgcp_1
 Xgsel   select_clock  clk        gsel   vdd 0 sg13g2_lgcp_1
 Xfall   step_fall     step_clock  vdd 0 sg13g2_inv_1
-Xvfall  valid_clock   step_clock  vdd 0 sg13g2_inv_1
-Xvalid  valid_pin     valid_clock vdd 0 sg13g2_inv_1
+Xrvalid valid_q       step_clock  0       rst_b vdd 0 sg13g2_dfrbpq_1
 
-Xrra0   ra0_q   address_clock nra0    rst_b vdd 0 sg13g2_dfrbpq_2
-Xrra1   ra1_q   address_clock nra1    rst_b vdd 0 sg13g2_dfrbpq_2
+Xrra0   ra0_q   address_clock nra0    rst_b vdd 0 sg13g2_dfrbpq_1
+Xrra1   ra1_q   address_clock nra1    rst_b vdd 0 sg13g2_dfrbpq_1
 Xrra2   ra2_q   address_clock nra2    rst_b vdd 0 sg13g2_dfrbpq_2
 Xrra3   ra3_q   address_clock nra3    rst_b vdd 0 sg13g2_dfrbpq_1
 Xrsel0  sel0_q  select_clock  nsel0   rst_b vdd 0 sg13g2_dfrbpq_1
 Xrsel1  sel1_q  select_clock  nsel1   rst_b vdd 0 sg13g2_dfrbpq_1
 
-Xpwlen  wlen_p  wlen_q  vdd 0 sg13g2_buf_2
-Xowlen  wlen    wlen_p  vdd 0 sg13g2_buf_2
+Xowlen  wlen    wlen_q  vdd 0 sg13g2_buf_2
 Xrbwlen wlen_rb wlen_q  vdd 0 sg13g2_buf_1
-Xlwlen  wlen_l  wlen_rb vdd 0 sg13g2_inv_2
-Xrpwlen wlen_rp wlen_p  vdd 0 sg13g2_buf_2
-Xosae   sae     sae_q   vdd 0 sg13g2_buf_8
+Xosae   sae     sae_q   vdd 0 sg13g2_buf_2
 Xoole   ole     sae_q   vdd 0 sg13g2_buf_2
-Xrbsae  sae_rb  sae_q   vdd 0 sg13g2_buf_1
 Xoeq    eq_n    eq_q    vdd 0 sg13g2_buf_2
-Xleq    eq_l    eq_q    vdd 0 sg13g2_inv_1
-Xora0   ra0     ra0_q   vdd 0 sg13g2_buf_8
-Xora1   ra1     ra1_q   vdd 0 sg13g2_buf_8
+Xrbeq   eq_rb   eq_q    vdd 0 sg13g2_buf_1
+Xora0   ra0     ra0_q   vdd 0 sg13g2_buf_2
+Xora1   ra1     ra1_q   vdd 0 sg13g2_buf_2
 Xora2   ra2     ra2_q   vdd 0 sg13g2_buf_8
 Xora3   ra3     ra3_q   vdd 0 sg13g2_buf_2
 Xosel0  sel0    sel0_q  vdd 0 sg13g2_buf_2
@@ -151,7 +146,8 @@ Xosl1  sel1_o sel1_w sel1_l vdd 0 sg13g2_or2_1
 Xdsel0 sel0_d sel0_o vdd 0 sg13g2_buf_4
 Xdsel1 sel1_d sel1_o vdd 0 sg13g2_buf_4
 Xdeq   eq_n_d eq_n_w vdd 0 sg13g2_buf_4
-Xlsae  sae_l  sae_w  vdd 0 sg13g2_dlygate4sd2_1
+Xlsae  sae_m  sae_w  vdd 0 sg13g2_dlygate4sd3_1
+Xlsae2 sae_l  sae_m  vdd 0 sg13g2_dlygate4sd2_1
 Xdsae  sae_d  sae_l  vdd 0 sg13g2_buf_8
 Xlole  ole_l  ole_w  vdd 0 sg13g2_dlygate4sd2_1
 Xdole  ole_d  ole_l  vdd 0 sg13g2_buf_2

@@ -78,8 +78,9 @@ module read_ctrl (
 
     always_ff @(posedge step_clock or negedge reset_n) begin
         if (!reset_n) begin
-            WLEN <= 1'b0;
-            EQ_N <= 1'b0;
+            WLEN  <= 1'b0;
+            EQ_N  <= 1'b0;
+            VALID <= 1'b0;
         end else begin
             // E0 up, E2 down
             if (cycle == 0)
@@ -89,28 +90,28 @@ module read_ctrl (
 
             // released at E1, set at E3
             EQ_N <= cycle == 1 || cycle == 2;
+
+            // VALID down at E0, up at E3 after a read, once DOUT has settled
+            // at the slow corner
+            if (cycle == 0)
+                VALID <= 1'b0;
+            else if (EQ_N && !WLEN)
+                VALID <= 1'b1;
         end
     end
 
     // SAE and OLE rise at E1 falling, half a cycle later than an edge
     // would give, because the clamps are still recovering from the
-    // word-line step at the slow corners. VALID rises with the output
-    // latch's close, at E2 falling, and falls at E0 falling. These half-cycle
-    // paths start from WLEN and EQ_N alone, since a decode of the counter
-    // behind its gate cell misses the falling edge at the slow corner.
+    // word-line step at the slow corners. These half-cycle paths start from
+    // WLEN and EQ_N alone, since a decode of the counter behind its gate
+    // cell misses the falling edge at the slow corner.
     always_ff @(negedge step_clock or negedge reset_n) begin
         if (!reset_n) begin
-            SAE   <= 1'b0;
-            OLE   <= 1'b0;
-            VALID <= 1'b0;
+            SAE <= 1'b0;
+            OLE <= 1'b0;
         end else begin
             SAE <= WLEN && EQ_N;
             OLE <= WLEN && EQ_N;
-
-            if (WLEN && !EQ_N)
-                VALID <= 1'b0;
-            else if (SAE && !WLEN)
-                VALID <= 1'b1;
         end
     end
 

@@ -40,10 +40,12 @@ Xosel1 sel1_o sel1_w sel1_l VDD VSS sg13g2_or2_1
 Xdsel0 sel0_d sel0_o VDD VSS sg13g2_buf_4
 Xdsel1 sel1_d sel1_o VDD VSS sg13g2_buf_4
 Xdeq   eq_n_d eq_n_w VDD VSS sg13g2_buf_4
-* SAE and OLE pass a delay cell, so the clamps have recovered more of the
-* word-line sag when SAE rises (0.153 V across the cell at ss_cold in place
-* of 0.148 V). OLE keeps in step, so it stays open for the whole of SAE.
-Xlsae  sae_l  sae_w  VDD VSS sg13g2_dlygate4sd2_1
+* SAE passes two delay cells, so the clamps have recovered more of the
+* word-line sag when it rises (0.175 V across the cell at ss_cold in place
+* of 0.170 V with one sd2 cell). OLE passes one and opens first, which
+* only shows the old word until the latch decides.
+Xlsae  sae_m  sae_w  VDD VSS sg13g2_dlygate4sd3_1
+Xlsae2 sae_l  sae_m  VDD VSS sg13g2_dlygate4sd2_1
 Xdsae  sae_d  sae_l  VDD VSS sg13g2_buf_8
 Xlole  ole_l  ole_w  VDD VSS sg13g2_dlygate4sd2_1
 Xdole  ole_d  ole_l  VDD VSS sg13g2_buf_2

@@ -39,7 +39,8 @@ Xctrl   vdd 0 clk rst_n req addr addr addr addr addr ra0 ra1 ra2 ra3
 * ----- control line drivers and wires, as in the top level -----------------
 Xwcsae  sae     sae_w   0       wire_ctrl_sae
 Xwcole  ole     ole_w   0       wire_ctrl_ole
-Xlsae   sae_l   sae_w   vdd     0       sg13g2_dlygate4sd2_1
+Xlsae   sae_m   sae_w   vdd     0       sg13g2_dlygate4sd3_1
+Xlsae2  sae_l   sae_m   vdd     0       sg13g2_dlygate4sd2_1
 Xdsae   sae_d   sae_l   vdd     0       sg13g2_buf_8
 Xlole   ole_l   ole_w   vdd     0       sg13g2_dlygate4sd2_1
 Xdole   ole_d   ole_l   vdd     0       sg13g2_buf_2

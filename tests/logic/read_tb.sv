@@ -81,7 +81,14 @@ module read_tb;
                 sel0_expected  = !ADDR[0];
                 sel1_expected  = ADDR[0];
                 reading        = 1'b1;
+                valid_expected = 1'b0;
                 word_read      = memory[ADDR];
+            end
+
+            // E3
+            if (busy && phase == 3 && reading) begin
+                valid_expected = 1'b1;
+                word_expected  = word_read;
             end
 
             // E8
@@ -93,20 +100,6 @@ module read_tb;
 
         // EQ released at E1 and set at E3
         eq_expected = busy && reading && (phase == 1 || phase == 2);
-    end
-
-    // VALID falls at E0 falling and rises at E2 falling, after a read's SAE
-    always @(negedge CLK or negedge RST_N) begin
-        if (!RST_N) begin
-            valid_expected = 1'b0;
-        end else begin
-            if (busy && phase == 0)
-                valid_expected = 1'b0;
-            if (busy && phase == 2 && reading) begin
-                valid_expected = 1'b1;
-                word_expected  = word_read;
-            end
-        end
     end
 
     // SAE and OLE high from E1 falling to E2 falling
@@ -163,7 +156,7 @@ module read_tb;
         check_bit("READY", ready, ready_expected());
         if (valid_expected) begin
             check_word("DOUT", DOUT, word_expected);
-            if (busy && phase == 2 && !CLK)
+            if (busy && phase == 3 && CLK)
                 reads++;
         end
     end
