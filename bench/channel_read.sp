@@ -101,9 +101,9 @@ Rnra3   nra3_s   nra3   1k
 * The cells of the flow's final netlist, on the macro supply: each group's
 * gate cell, register and port buffer, and the rebuffers on the same nets.
 * The VALID register stands as a load on the step clock. The WLEN, EQ_N and
-* SAE registers are with the launch edges; SAE and OLE share one register. The flow resizes
-* these cells whenever the controller changes, and they are copied here by
-* hand, so each flow run must be checked against them.
+* SAE registers are with the launch edges, and SAE and OLE share one. The
+* flow resizes these cells whenever the controller changes, and they are
+* copied here by hand, so make test checks them against its netlist.
 Xgstep  step_clock    clk        gstep  vdd 0 sg13g2_lgcp_1
 Xgaddr  address_clock clk        gaddr  vdd 0 sg13g2_lgcp_1
 Xgsel   select_clock  clk        gsel   vdd 0 sg13g2_lgcp_1
