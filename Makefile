@@ -127,16 +127,21 @@ JOBS ?= 4
 crossings: all
 	$(PYTHON) scripts/crossings.py --jobs $(JOBS)
 
-# Outside CI: a longer mismatch run under another seed
+# Outside CI: longer mismatch runs under another seed, the offset at tt
+# and at both extreme corners
 MISMATCH_SEED ?= 7
+MISMATCH_OFFSET := tt:200 ss_cold:40 ff_hot:40
 mismatch: all
 	mkdir -p $(BUILD)/mismatch
 	status=0; \
-	signoff sim $(CONFIG) offset --corner tt --samples 200 --seed $(MISMATCH_SEED) -j $(JOBS) \
-	    --out $(BUILD)/mismatch/offset > $(BUILD)/mismatch/offset.log 2>&1 || status=1; \
+	for run in $(MISMATCH_OFFSET); do \
+	    corner=$${run%%:*}; samples=$${run##*:}; \
+	    signoff sim $(CONFIG) offset --corner $$corner --samples $$samples --seed $(MISMATCH_SEED) -j $(JOBS) \
+	        --out $(BUILD)/mismatch/offset_$$corner > $(BUILD)/mismatch/offset_$$corner.log 2>&1 || status=1; \
+	done; \
 	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) \
 	    --out $(BUILD)/mismatch/path > $(BUILD)/mismatch/path.log 2>&1 || status=1; \
-	tail -n 4 $(BUILD)/mismatch/offset.log $(BUILD)/mismatch/path.log; exit $$status
+	tail -n 4 $(BUILD)/mismatch/offset_*.log $(BUILD)/mismatch/path.log; exit $$status
 
 # Outside CI: supply current at tt by part, the path bench with a supply
 # for each block and the channel on its schematic with its leaves extracted

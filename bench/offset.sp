@@ -12,7 +12,7 @@
 
 * Cells of 20 kOhm give 10 uA on both lines at VREF.
 .model cell_20k rram r_low=20k r_high=1meg
-.option klu reltol=5e-4
+.option klu reltol=2e-4
 
 * ----- supplies, reference and bench drivers ------------------------------
 Vdd     VDD     0       {vdd}

@@ -4,9 +4,9 @@
 
 # ----- device sizes (um) ---------------------------------------------------
 set w_pmirror  8.0     ;# PMOS diodes and copies, two fingers each
-set l_pmirror  0.3
+set l_pmirror  0.45
 set w_ndiode   3.1     ;# NMOS diodes, drawn as two halves
-set w_ncopy    2.5     ;# NMOS copies, drawn as two halves
+set w_ncopy    2.7     ;# NMOS copies, drawn as two halves
 set l_nmirror  1.0
 set w_eq       1.0
 set l_eq       0.13
@@ -112,7 +112,7 @@ set hw_nisland [half_width 2 $pitch_n]
 set x_n2  [expr {$gap / 2.0 + $hw_nisland}]
 set x_n1  [expr {$x_n2 + 2 * $hw_nisland + $gap}]
 set x_nd  [expr {$x_n1 + $hw_nisland + $gap + [half_width 1 $pitch_n]}]
-set x_edge [expr {$x_nd + [half_width 1 $pitch_n] + 0.3}]
+set x_edge [expr {max($x_nd + [half_width 1 $pitch_n], $x_pd + [half_width 1 $pitch_p]) + 0.3}]
 set x_tap  [expr {$x_edge - 0.5}]
 
 # Supply lines in the gaps
@@ -130,29 +130,33 @@ set y_vss    0.0
 set y_nrow   [expr {$y_vss + 0.5 + $w_nd_half / 2.0}]
 
 # Gate pads carry no Metal2: every gate drops on a stub to its own track
-# inside the channel, away from the OUTP and OUTN tracks of the rows.
+# inside the channel, away from the OUTP and OUTN tracks of the rows.  The
+# stack is mirrored about EQ_N (NDT INT - EQ - INC NDC), so its edge
+# couples alike into both sides.
 set level_pn  [expr {$y_nrow + $w_nd_half / 2.0 + 0.22}]
 set level_ndt [expr {$level_pn + 0.46}]
-set level_ndc [expr {$level_ndt + $step}]
-set level_eq  [expr {$level_ndc + $step}]
+set level_int [expr {$level_ndt + $step}]
+set level_eq  [expr {$level_int + $step}]
 set level_inc [expr {$level_eq + $step}]
-set level_int [expr {$level_inc + $step}]
-set level_pp  [expr {$level_int + 0.46}]
+set level_ndc [expr {$level_inc + $step}]
+set level_pp  [expr {$level_ndc + 0.46}]
 set y_prow   [expr {$level_pp + $w_pfinger / 2.0 + 0.22}]
 set y_vdd    [expr {$y_prow + $w_pfinger / 2.0 + 0.6}]
 
 # Metal2 tracks over the rows, counted from the bottom.  The PMOS stack
-# is its own mirror image (INT NDT - OUTP OUTN - NDC INC), so each T net
-# has the neighbours of its C partner.
+# is its own mirror image (INT NDT OUTP - - OUTN NDC INC), so each T net
+# has the neighbours of its C partner.  OUTP and OUTN are kept two tracks
+# apart in both rows, as their coupling counts twice against the
+# preamplifier's differential gain.
 proc ptrack {n} {expr {$::y_prow - $::w_pfinger / 2.0 + 0.53 + ($n - 1) * $::step}}
 set track_int  [ptrack 1]
 set track_ndt  [ptrack 2]
-set track_outp [ptrack 4]
-set track_outn [ptrack 5]
+set track_outp [ptrack 3]
+set track_outn [ptrack 6]
 set track_ndc  [ptrack 7]
 set track_inc  [ptrack 8]
 set ntrack_outp [expr {$y_nrow - $step}]
-set ntrack_outn $y_nrow
+set ntrack_outn [expr {$y_nrow + $step}]
 
 # Metal3 columns; T nets on the left, C nets mirrored on the right
 set x_col_in   [expr {$x_p1 + $pitch_p / 2.0 + 0.165}]
@@ -182,7 +186,7 @@ foreach side {-1 1} {
 }
 
 # ----- wells, taps and rails -----------------------------------------------
-rect nwell [expr {-$x_pd - [half_width 1 $pitch_p] - 0.35}] [expr {$level_inc - 0.25}] \
+rect nwell [expr {-$x_pd - [half_width 1 $pitch_p] - 0.35}] [expr {$level_pp - 1.13}] \
     [expr {$x_pd + [half_width 1 $pitch_p] + 0.35}] [expr {$y_vdd + 0.45}]
 
 box values [um -$x_tap] [um [expr {$y_vss - 0.08}]] [um $x_tap] [um [expr {$y_vss + 0.08}]]
@@ -262,28 +266,45 @@ hwire m2 -$x_end $x_end $track_ndt
 hwire m2 -$x_end $x_end $track_ndc
 
 # ----- PMOS gates ----------------------------------------------------------
-# T gates to the INT track, C gates to the INC track
+# T gates to the INT track, C gates to the INC track. Every gate stub of
+# either row runs the whole height of the stack, so each gate net crosses
+# the tracks of both sides alike.
+set stack_low  [expr {$level_ndt - 0.15}]
+set stack_high [expr {$level_ndc + 0.15}]
 foreach side {-1 1} {
     foreach x [list $x_p1 $x_p2 $x_p3] {
         set x_t [expr {$side * ($x + $pitch_p / 2.0)}]
-        vwire m1 $x_t $level_int [expr {$level_pp + 0.08}]
+        vwire m1 $x_t $stack_low [expr {$level_pp + 0.08}]
         via1 $x_t $level_int h
         set x_c [expr {$side * ($x - $pitch_p / 2.0)}]
-        vwire m1 $x_c $level_inc [expr {$level_pp + 0.08}]
+        vwire m1 $x_c $stack_low [expr {$level_pp + 0.08}]
         via1 $x_c $level_inc h
     }
 }
 hwire m2 -$x_end_in $x_end_in $level_int
 hwire m2 -$x_end_in $x_end_in $level_inc
 
-# EQ gates joined in Metal1 and taken down to their own track
+# EQ gates joined in Metal1 and met by the EQ_N column in Metal3, which
+# crosses every track of the stack once at the centre line
 rect m1 [expr {-$pitch_eq - 0.13}] [expr {$level_pp - 0.08}] [expr {$pitch_eq + 0.13}] [expr {$level_pp + 0.08}]
-vwire m1 $x_col_eq $level_eq $level_pp
-via1 $x_col_eq $level_eq h
+via1 $x_col_eq $level_pp h
+via2 $x_col_eq $level_pp
+rect m2 -0.145 [expr {$level_pp - 0.1}] 0.145 [expr {$level_pp + 0.4}]
 via2 $x_col_eq $level_eq
 hwire m2 -0.4 0.4 $level_eq
 
 # ----- NMOS ----------------------------------------------------------------
+# The NMOS gate stubs pass among the PMOS ones, so the T stubs are taken
+# off their gate pads that far along them to meet the centre of the inner
+# PMOS island, and the C stubs that of the middle one.
+set t_offset [expr {$x_p3 - ($x_n2 + $pitch_n / 2.0)}]
+set c_offset [expr {$x_p2 - ($x_n1 - $pitch_n / 2.0)}]
+foreach offset [list $t_offset $c_offset] {
+    if {abs($offset) > $l_nmirror / 2.0 - 0.1} {
+        error "NMOS gate stub falls off its gate pad ($offset um)"
+    }
+}
+
 # Diodes: drain strip joined to its own gate pad in Metal1
 foreach side {-1 1} {
     set x_drain [expr {$side * ($x_n1 + $pitch_n)}]
@@ -297,21 +318,20 @@ foreach side {-1 1} {
 
     # T gates to the NDT track, C gates to the NDC track
     foreach x [list $x_n1 $x_n2] {
-        set x_t [expr {$side * ($x + $pitch_n / 2.0)}]
-        vwire m1 $x_t [expr {$level_pn - 0.08}] $level_ndt
-        via1 $x_t $level_ndt h
-        set x_c [expr {$side * ($x - $pitch_n / 2.0)}]
-        vwire m1 $x_c [expr {$level_pn - 0.08}] $level_ndc
-        via1 $x_c $level_ndc h
+        set x_t [expr {$side * ($x + $pitch_n / 2.0 + $t_offset)}]
+        vwire m1 $x_t [expr {$level_pn - 0.08}] $stack_high
+        via1 $x_t $level_ndt v
+        set x_c [expr {$side * ($x - $pitch_n / 2.0 + $c_offset)}]
+        vwire m1 $x_c [expr {$level_pn - 0.08}] $stack_high
+        via1 $x_c $level_ndc v
     }
 
     # Copy drains
     via1 [expr {$side * ($x_n2 - $pitch_n)}] $ntrack_outp v
     via1 [expr {$side * ($x_n2 + $pitch_n)}] $ntrack_outn v
 }
-set x_end [expr {$x_n1 + $pitch_n / 2.0 + 0.15}]
+set x_end [expr {max($x_n1 + $pitch_n / 2.0 + 0.15, $x_col_nd + 0.145)}]
 hwire m2 -$x_end $x_end $level_ndt
-set x_end [expr {$x_n1 - $pitch_n / 2.0 + 0.15}]
 hwire m2 -$x_end $x_end $level_ndc
 set x_end [expr {$x_n2 + $pitch_n + 0.145}]
 hwire m2 -$x_end $x_end $ntrack_outp
@@ -332,12 +352,12 @@ via2 -$x_col_out $ntrack_outp
 via2 $x_col_out $track_outn
 via2 $x_col_out $ntrack_outn
 foreach side {-1 1} {
-    vwire m3 [expr {$side * $x_col_in}] [expr {$level_inc - 0.145}] [expr {$track_inc + 0.145}] 0.2
+    vwire m3 [expr {$side * $x_col_in}] [expr {$level_int - 0.145}] [expr {$track_inc + 0.145}] 0.2
     vwire m3 [expr {$side * $x_col_nd}] [expr {$level_ndt - 0.145}] [expr {$track_ndc + 0.145}] 0.2
-    vwire m3 [expr {$side * $x_col_out}] [expr {$y_vss - 0.2}] [expr {$track_outn + 0.145}] 0.2
+    vwire m3 [expr {$side * $x_col_out}] [expr {$y_vss - 0.2}] [expr {$track_inc + 0.145}] 0.2
 }
 
-vwire m3 $x_col_eq [expr {$y_vss - 0.2}] [expr {$level_eq + 0.145}] 0.2
+vwire m3 $x_col_eq [expr {$y_vss - 0.2}] [expr {$level_pp + 0.145}] 0.2
 
 # ----- ports ---------------------------------------------------------------
 proc port_label {name layer x y} {

@@ -36,11 +36,11 @@ set buf_a        {1.9475 1.68}
 set buf_x        {1.105 1.0}
 
 # Preamplifier, centred on x = 0
-set preamp_w     18.6
+set preamp_w     20.39
 set preamp_vdd   9.69   ;# Metal1 rail, free of Metal2 and Metal3 above
 set preamp_vdd_x {-4.5 0.0 4.5}
-set preamp_int   {-7.01 8.705}  ;# top of the Metal3 column
-set preamp_inc   {7.01 8.705}
+set preamp_int   {-7.835 8.705} ;# top of the Metal3 column
+set preamp_inc   {7.835 8.705}
 set preamp_outp  {-0.55 0.0}    ;# Metal3 columns from the south edge
 set preamp_outn  {0.55 0.0}
 set preamp_eq    {0.0 0.0}

@@ -32,3 +32,9 @@ A later trial of reltol=1e-3 on the boot deck, with the 2 ns segments and
 KLU (signoff sim boot at all five corners, on the drawn channel), read the
 word at four corners and stopped at tt with 'timestep too small' at node
 VREF 171 ns into the run, in the 1 us wait. The boot deck stays at 5e-4.
+
+With the redrawn preamplifier, sample 38 of the sign-off draw at tt
+stopped at reltol=5e-4 with 'timestep too small' at node VREF 12.3 ns into
+a bisection step, just after SAE. The same deck gave 0.281 uA at 4e-4 and
+at 2e-4 (ngspice alone on the run's deck, 10 s and 14 s). The offset deck
+now uses reltol=2e-4, for margin over the other samples of the long runs.

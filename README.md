@@ -242,13 +242,18 @@ lengths of its logic column's NMOS and PMOS apart (l_logic_n, l_logic_p)
 and draws each row at its own finger pitch; at the lengths of the
 schematic it draws the same cell as before, and the latch fault of section
 4 draws the PMOS row ten times longer, clean in DRC and LVS.
+The preamplifier and channel rows are from `signoff run
+signoff/sense_channel.toml --only drc,lvs,pex` on the preamplifier of
+section 8, whose gate stack runs NDT, INT, EQ_N, INC and NDC from the NMOS
+row up, with every gate stub crossing the whole stack, and whose OUTP and
+OUTN tracks lie two tracks apart.
 
 | Cell          | Size (um)     | Area (um2) | Matching                                                    | DRC | LVS   |
 |---------------|---------------|------------|-------------------------------------------------------------|-----|-------|
 | clamp         | 27.2 x 13.8   | 374.8      | OTA pair ABBAABBA, mirrors paired, cascode and bleed at the centre edge | 0 | match |
-| preamp        | 18.6 x 10.3   | 192.3      | T and C interdigitated about one centroid, end dummies       | 0   | match |
+| preamp        | 20.4 x 10.3   | 210.8      | T and C interdigitated about one centroid, end dummies, gate stack mirrored about EQ_N | 0 | match |
 | sense_latch   | 11.5 x 11.7   | 134.4      | input quad ABBA over BAAB, a dummy at each row end           | 0   | match |
-| sense_channel | 75.0 x 26.8   | 2010       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
+| sense_channel | 76.8 x 26.8   | 2058       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
 
 ![Sense channel layout](doc/sense_channel_layout.png)
 
@@ -272,7 +277,7 @@ tables.
 
 The blocks are given below. A drawn size comes from the cell's GDS, or
 for the controller from the die of the flow run that `make all` makes. A
-budgeted size is the device area of the block's netlist times 3.26, the
+budgeted size is the device area of the block's netlist times 3.23, the
 ratio of the three drawn leaves' area to their own device area. Each MOS
 finger counts with 0.34 um of diffusion on either side, each MIM plate
 with a 1 um margin outside the factor, and kit cells, the delay cells of
@@ -280,15 +285,15 @@ the select and channel drivers among them, at their library size.
 
 | Block | Size (um) | Area (um2) | Source | Basis |
 |---|---|---|---|---|
-| sense_channel (x4) | 75.0 x 26.8 | 2010 | drawn | sense_channel layout |
-| col_mux (x4) | 8.0 x 8.7 | 70 | budgeted | devices x 3.26 |
+| sense_channel (x4) | 76.8 x 26.8 | 2058 | drawn | sense_channel layout |
+| col_mux (x4) | 8.0 x 8.7 | 69 | budgeted | devices x 3.23 |
 | array | 32.0 x 24.0 | 768 | budgeted | 16 x 2 um columns, 16 x 1.5 um rows |
-| row_decoder | 40.2 x 24.0 | 964 | budgeted | devices x 3.26, at the row pitch |
+| row_decoder | 39.8 x 24.0 | 954 | budgeted | devices x 3.23, at the row pitch |
 | select drivers | 10.6 x 7.6 | 80 | budgeted | kit cells sg13g2_dlygate4sd3_1, sg13g2_or2_1, sg13g2_buf_4, one row for each select |
 | read_ctrl | 99.9 x 99.9 | 9976 | drawn | die of the flow run, CORE_UTILIZATION 30 |
 | channel drivers | 20.2 x 3.8 | 76 | budgeted | kit cells sg13g2_buf_4, sg13g2_dlygate4sd2_1, sg13g2_buf_8, sg13g2_dlygate4sd2_1, sg13g2_buf_2 in one row |
-| bias | 43.8 x 43.8 | 1918 | budgeted | devices x 3.26, MIM plates with 1 um margins |
-| macro outline | 354.8 x 131.7 | 46724 | | bounding box of the blocks |
+| bias | 43.7 x 43.7 | 1912 | budgeted | devices x 3.23, MIM plates with 1 um margins |
+| macro outline | 357.9 x 131.7 | 47135 | | bounding box of the blocks |
 
 The channels abut in pairs, with a lane of 2 um between channels 1 and 2
 where the control lines drop to a strip under the row, since the
@@ -313,30 +318,30 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 
 | Net | Subcircuit | From | To | Length (um) | Layer | R (Ohm) | C (fF) |
 |---|---|---|---|---|---|---|---|
-| XT0 | wire_xt0 | mux0 | channel0 | 113.6 | Metal3 | 50.0 | 22.7 |
-| ST0 | wire_st0 | mux0 | channel0 | 114.9 | Metal3 | 50.6 | 23.0 |
-| XC0 | wire_xc0 | mux0 | channel0 | 99.7 | Metal3 | 43.8 | 19.9 |
-| SC0 | wire_sc0 | mux0 | channel0 | 98.2 | Metal3 | 43.2 | 19.6 |
-| XT1 | wire_xt1 | mux1 | channel1 | 46.6 | Metal3 | 20.5 | 9.3 |
-| ST1 | wire_st1 | mux1 | channel1 | 47.9 | Metal3 | 21.1 | 9.6 |
-| XC1 | wire_xc1 | mux1 | channel1 | 32.6 | Metal3 | 14.4 | 6.5 |
+| XT0 | wire_xt0 | mux0 | channel0 | 117.1 | Metal3 | 51.5 | 23.4 |
+| ST0 | wire_st0 | mux0 | channel0 | 118.5 | Metal3 | 52.2 | 23.7 |
+| XC0 | wire_xc0 | mux0 | channel0 | 101.4 | Metal3 | 44.6 | 20.3 |
+| SC0 | wire_sc0 | mux0 | channel0 | 100.0 | Metal3 | 44.0 | 20.0 |
+| XT1 | wire_xt1 | mux1 | channel1 | 48.3 | Metal3 | 21.3 | 9.7 |
+| ST1 | wire_st1 | mux1 | channel1 | 49.7 | Metal3 | 21.9 | 9.9 |
+| XC1 | wire_xc1 | mux1 | channel1 | 32.7 | Metal3 | 14.4 | 6.5 |
 | SC1 | wire_sc1 | mux1 | channel1 | 31.3 | Metal3 | 13.8 | 6.2 |
 | XT2 | wire_xt2 | mux2 | channel2 | 32.7 | Metal3 | 14.4 | 6.5 |
 | ST2 | wire_st2 | mux2 | channel2 | 31.3 | Metal3 | 13.8 | 6.2 |
-| XC2 | wire_xc2 | mux2 | channel2 | 46.5 | Metal3 | 20.5 | 9.3 |
-| SC2 | wire_sc2 | mux2 | channel2 | 47.9 | Metal3 | 21.1 | 9.6 |
-| XT3 | wire_xt3 | mux3 | channel3 | 99.7 | Metal3 | 43.8 | 19.9 |
-| ST3 | wire_st3 | mux3 | channel3 | 98.2 | Metal3 | 43.2 | 19.6 |
-| XC3 | wire_xc3 | mux3 | channel3 | 113.5 | Metal3 | 50.0 | 22.7 |
-| SC3 | wire_sc3 | mux3 | channel3 | 115.0 | Metal3 | 50.6 | 23.0 |
-| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 61.2 | Metal3 | 25.7 | 12.2 |
-| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 58.8 | Metal3 | 25.5 | 11.8 |
-| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 337.6 | Metal5 | 97.4 | 67.5 |
-| SAE | wire_sae | channel drivers | channel0 to channel3 | 331.1 | Metal4 | 95.2 | 66.2 |
-| OLE | wire_ole | channel drivers | channel0 to channel3 | 323.5 | Metal3 | 97.1 | 64.7 |
-| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
-| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
-| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 299.6 bus | Metal4 | 89.7 | 0.8 |
+| XC2 | wire_xc2 | mux2 | channel2 | 48.3 | Metal3 | 21.3 | 9.7 |
+| SC2 | wire_sc2 | mux2 | channel2 | 49.7 | Metal3 | 21.9 | 9.9 |
+| XT3 | wire_xt3 | mux3 | channel3 | 101.4 | Metal3 | 44.6 | 20.3 |
+| ST3 | wire_st3 | mux3 | channel3 | 100.0 | Metal3 | 44.0 | 20.0 |
+| XC3 | wire_xc3 | mux3 | channel3 | 117.1 | Metal3 | 51.5 | 23.4 |
+| SC3 | wire_sc3 | mux3 | channel3 | 118.5 | Metal3 | 52.2 | 23.7 |
+| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 60.5 | Metal3 | 25.5 | 12.1 |
+| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 58.3 | Metal3 | 25.3 | 11.7 |
+| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 342.6 | Metal5 | 98.4 | 68.5 |
+| SAE | wire_sae | channel drivers | channel0 to channel3 | 336.1 | Metal4 | 96.2 | 67.2 |
+| OLE | wire_ole | channel drivers | channel0 to channel3 | 328.4 | Metal3 | 98.1 | 65.7 |
+| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 306.8 bus | Metal4 | 91.8 | 0.8 |
+| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 306.8 bus | Metal4 | 91.8 | 0.8 |
+| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 306.8 bus | Metal4 | 91.8 | 0.8 |
 | RA0 | wire_ra0 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
 | RA1 | wire_ra1 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
 | RA2 | wire_ra2 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
@@ -352,13 +357,16 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 | DOUT2 | wire_dout2 | channel2 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
 | DOUT3 | wire_dout3 | channel3 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
 
-The X and S wires of the outer channels run 98 um to 115 um, because each
-channel is 75 um wide while its multiplexer spans 8 um of array. Folding
+The X and S wires of the outer channels run 100 um to 119 um, because each
+channel is 76.8 um wide while its multiplexer spans 8 um of array. Folding
 each channel to half its width, in the same row, would bring the longest
-to about 53 um. Stacking the channels in two rows of two, with the lower
+to about 55 um. Stacking the channels in two rows of two, with the lower
 pair reached through a lane between the upper pair, leaves it at about
-100 um, so folding is the arrangement that shortens them. Neither is
-drawn.
+102 um, so folding is the arrangement that shortens them. Neither is
+drawn. The tables above are those of `make floorplan` on the channel with
+the preamplifier of section 8, 1.8 um wider than before, and the wires of
+spice/wires.spice follow them; the picture and the runs of section 4 are
+from commit aac0ba1.
 
 The read voltage at ss_cold and the access time at tt, which hold the
 least margin, moved as below as the wires and the hardened controller
@@ -530,7 +538,7 @@ the same script.
 | `make supply`   | path bench at tt with a supply for each part (section 4)                 |
 | `make noise`    | channel noise estimate at typical from .noise (doc/datasheet.rst)        |
 | `make crossings`| block benches at eight crossing corners, into doc/crossings.rst          |
-| `make mismatch` | 200 offset and 30 path samples under seed 7 (section 8)                  |
+| `make mismatch` | offset at 200 samples at tt and 40 at ss_cold and ff_hot, 30 path samples at tt, seed 7 (section 8) |
 
 ## 11 Tools
 
