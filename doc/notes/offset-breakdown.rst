@@ -84,3 +84,27 @@ with half the width added little. The NMOS at 2 um would need a row twice
 as wide, so the drawn cell keeps the NMOS at 1 um and takes the PMOS at
 0.45 um. At 0.6 um the gain falls to 26 mV/uA, which raises the latch's
 share, and INT drops a further 23 mV towards the cascode's headroom.
+
+4 Drawn cell
+------------
+
+The drawn preamplifier's outputs at SAE on the extracted channel are given
+below, from nominal runs of the offset deck with a step of 1 uA of each
+sign, against the landed cell at tt.
+
+===========  ===============  =========  ===========  ============
+Corner       Cell             INT (V)    Drop (mV)    Gain (mV/uA)
+===========  ===============  =========  ===========  ============
+tt           landed           0.695      146          20
+tt           drawn            0.673      139          17
+ss_cold      drawn            0.512      95           13
+ff_hot       drawn            0.847      180          18
+===========  ===============  =========  ===========  ============
+
+The drawn cell loses about a sixth of the landed cell's gain on the
+extracted channel, although both give 34 mV/uA to 36 mV/uA on the
+schematic. Its gate stubs and tracks add 3 fF to 5 fF of wiring to INT and
+INC and about 3.5 fF to NDT and NDC, which slows the mirrors before EQ is
+released. The common mode at ss_cold, 95 mV under VDD, lies just above the
+range of 0.1 V to 0.15 V that the decision deck holds. The offset figures of the drawn cell are in the README,
+section 8.

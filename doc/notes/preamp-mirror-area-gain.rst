@@ -16,9 +16,11 @@ of four times the area slow INT and INC about four times, and the decision
 comes 1 ns after EQ is released.
 
 Fix: area is not the lever in this timing, overdrive is. The PMOS diodes
-and copies keep 8 um and go from 0.3 um to 0.45 um, the longest that keeps
-INT above the clamp cascode's headroom at ss_cold. The NMOS copies go from
-2.5 um to 2.7 um, so the outputs again sit near 180 mV under VDD at SAE,
-with 34 mV for a 1 uA step. The preamplifier devices alone then give
-0.80 uA sigma against 0.94 uA (schematic, 40 samples). The trials are in
-note "Offset by device group".
+and copies keep 8 um and go from 0.3 um to 0.45 um, which lowers INT by
+about 25 mV (0.51 V at ss_cold on the extracted channel). The NMOS copies
+go from 2.5 um to 2.7 um, so the outputs again sit about 180 mV under VDD
+at SAE, with 34 mV for a 1 uA step (schematic). The preamplifier devices
+alone then give 0.80 uA sigma against 0.94 uA (schematic, 40 samples).
+At 0.6 um, with NMOS of 2 um, they gave 0.70 uA but 26 mV/uA, and INT sat
+a further 23 mV lower.
+The trials are in note "Offset by device group".

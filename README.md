@@ -359,13 +359,13 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 
 The X and S wires of the outer channels run 100 um to 119 um, because each
 channel is 76.8 um wide while its multiplexer spans 8 um of array. Folding
-each channel to half its width, in the same row, would bring the longest
-to about 55 um. Stacking the channels in two rows of two, with the lower
-pair reached through a lane between the upper pair, leaves it at about
-102 um, so folding is the arrangement that shortens them. Neither is
-drawn. The tables above are those of `make floorplan` on the channel with
-the preamplifier of section 8, 1.8 um wider than before, and the wires of
-spice/wires.spice follow them; the picture and the runs of section 4 are
+each channel to half its width, in the same row, would bring the longest to
+about 55 um. Stacking the channels in two rows of two, with the lower pair
+reached through a lane between the upper pair, leaves it at about 102 um,
+so folding is the arrangement that shortens them. Neither is drawn. The
+tables above are those of `scripts/floorplan.py --tables` on the channel
+with the preamplifier of section 8, 1.8 um wider than before, and the wires
+of spice/wires.spice follow them; the picture and the runs of section 4 are
 from commit aac0ba1.
 
 The read voltage at ss_cold and the access time at tt, which hold the
@@ -426,19 +426,82 @@ only, so the report prints them as missed there without any row failing.
 
 ## 8 Mismatch
 
-`make mismatch` ran a longer fixed-seed mismatch run under seed 7 at tt,
-outside CI, with the benches of commit 7af7f9f and the sense channel
-extracted, before the top-level wires and the hardened controller; it has
-not been run again on this design. The ten path samples at tt of section
-4 are the mismatch figures of the present design. Its offset part ran as the target wrote it (`-j 4`). Its path
-part was stopped at its start and run again by hand with the same command
-and `-j 6`, to share the machine with the CI run of section 9. Every run of
-both parts gave figures, and no sample failed.
+The offset row holds 3 sigma of the input-referred offset about its mean
+within 4 uA over 40 samples at tt. A 40-sample sigma is known only to about
+11%, so the plan budgets a sigma of at most 1.0 uA at every corner, which
+keeps the row met under any draw. The offset deck holds one channel with
+20 kOhm cells, extracted flat, and finds the flip point by six bisection
+steps over 12 uA (0.19 uA resolution).
+
+`make mismatch` runs the offset deck under seed 7 with 200 samples at tt
+and 40 at ss_cold and at ff_hot, and the path with 30 samples at tt. Its
+offset part was run on commit 4bc4412 as the target's commands, with
+`-j 2` at tt and `-j 1` at each of the other corners, two runs at a time;
+its path part was not run on this design. The offset row's own run,
+under the sign-off draw, is given with them. Every sample of these runs
+gave a figure.
+
+| Run | Corner | Samples | Mean (uA) | Sigma (uA) | 3 sigma about the mean (uA) | Worst sample (uA) |
+|---|---|---|---|---|---|---|
+| Offset row, sign-off draw | tt | 40 | 0.31 | 1.05 | -2.83 to 3.46 | 3.47 |
+| `make mismatch`, seed 7 | tt | 200 | 0.27 | 1.08 | -2.97 to 3.51 | 3.09 |
+| `make mismatch`, seed 7 | ss_cold | 40 | 0.20 | 1.03 | -2.90 to 3.29 | 2.53 |
+| `make mismatch`, seed 7 | ff_hot | 40 | 0.22 | 1.09 | -3.06 to 3.50 | 2.72 |
+
+On commit 7d57aec, before the preamplifier was resized, the sign-off draw
+gave a mean of -0.16 uA and a sigma of 1.20 uA at tt (-3.77 uA to 3.45 uA),
+and 200 samples of seed 7 on commit 7af7f9f a sigma of 1.15 uA. The sigma
+at tt is now under its old value under both draws, but it stays over the
+budget of 1.0 uA at every corner, and the mean has moved to about +0.2 uA
+to +0.3 uA, which the row's 3-sigma limits carry (signoff/pending,
+offset_budget).
+
+The offset was broken down by device group first (note "Offset by device
+group"). On the schematic at tt, with 0.85 uA in all, the preamplifier's
+PMOS diodes and copies gave 0.49 uA, its NMOS mirrors 0.46 uA, the clamp
+OTA's mirrors 0.45 uA, the latch 0.28 uA, and the OTA input pair and the
+bleed sinks 0.16 uA each. The extracted channel gives about 1.4 times the
+schematic's sigma, because the wiring roughly halves the preamplifier's
+gain at SAE. The plan's fourfold mirror area lost that gain outright (note
+"Larger preamplifier mirrors lost the gain at SAE"), so the PMOS mirrors
+were lengthened from 0.3 um to 0.45 um at the same width and the NMOS
+copies widened from 2.5 um to 2.7 um to hold the outputs' common mode. In
+the layout, OUTP and OUTN run two tracks apart (4.3 fF between them in the
+preamplifier cell before, 1.7 fF now), and the gate stack is mirrored about
+EQ_N with every gate stub crossing the whole stack. The bleed sinks were
+left at their size, as they hold 4% of the variance.
+
+The redrawn cell was also run in the path at ss_cold (`signoff sim
+signoff/lovtwin.toml path --corner ss_cold --samples 0`) and in the
+decision deck at every corner, on commit 4bc4412. The path read all eight
+words, with an access time of 4.100 ns and a read voltage of 0.1542 V, 1 mV
+under the 0.1552 V of section 4. The outer channels' X and S wires are 3.5
+um longer and INT sits about 25 mV lower; the two were not run apart. The
+decision time was 0.85 ns at worst (ss_cold), as before, since its deck
+holds the latch alone.
+
+The attempts, each the offset row's run on the extracted channel at tt
+under the sign-off draw (`signoff sim signoff/lovtwin.toml offset --corner
+tt --samples 40 -j 2`), are given below.
+
+| Attempt | Mean (uA) | Sigma (uA) | 3 sigma about the mean (uA) |
+|---|---|---|---|
+| Landed preamplifier, commit 7d57aec | -0.16 | 1.20 | -3.77 to 3.45 |
+| PMOS 0.45 um, NMOS copies 2.7 um, OUTP and OUTN apart, stack mirrored | 0.34 | 1.03 | -2.75 to 3.42 |
+| The same with every gate stub across the stack (commit 4bc4412) | 0.31 | 1.05 | -2.83 to 3.45 |
+
+The second and third ran the deck at reltol=5e-4, under which sample 38
+stopped on the third (note "Offset bench stopped on one mismatch sample");
+its figure is the deck's at 2e-4.
+
+The path figures under mismatch below are from `make mismatch` on the
+benches of commit 7af7f9f, before the top-level wires and the hardened
+controller; the ten path samples at tt of section 4, from commit aac0ba1
+before the preamplifier was resized, are the latest mismatch figures of
+the path.
 
 | Figure                       | Samples | Result                                            | Limit            |
 |------------------------------|---------|---------------------------------------------------|------------------|
-| offset, 3 sigma about mean   | 200     | -3.59 uA to 3.29 uA (mean -0.15 uA, sigma 1.15 uA) | within 4 uA      |
-| offset, single samples       | 200     | -3.81 uA to 3.19 uA                               |                  |
 | words read of eight          | 30      | 8 in every sample                                 | 8                |
 | access time                  | 30      | 2.922 ns to 2.947 ns                              | at most 6 ns (3 ns stretch) |
 | read voltage at SAE          | 30      | 0.155 V to 0.191 V                                | 0.15 V to 0.25 V |
@@ -446,9 +509,9 @@ both parts gave figures, and no sample failed.
 | supply current               | 30      | 683 uA to 748 uA                                  | at most 800 uA   |
 
 The read-voltage row holds the nominal read at each corner. Under mismatch
-the lowest sample at tt reads 0.155 V, 5 mV over the floor, with a spread
-of 6.5 mV sigma that this run did not break down by device. The offset
-histogram is in the datasheet.
+the lowest sample at tt read 0.155 V in that run, 5 mV over the floor,
+with a spread of 6.5 mV sigma. The offset histogram in the datasheet is
+from the 200 samples of commit 7af7f9f.
 
 ## 9 Run cost
 
