@@ -471,14 +471,19 @@ preamplifier cell before, 1.7 fF now), and the gate stack is mirrored about
 EQ_N with every gate stub crossing the whole stack. The bleed sinks were
 left at their size, as they hold 4% of the variance.
 
-The redrawn cell was also run in the path at ss_cold (`signoff sim
-signoff/lovtwin.toml path --corner ss_cold --samples 0`) and in the
+The redrawn cell was also run in the path at ss_cold and at tt (`signoff
+sim signoff/lovtwin.toml path --corner CORNER --samples 0`) and in the
 decision deck at every corner, on commit 4bc4412. The path read all eight
-words, with an access time of 4.100 ns and a read voltage of 0.1542 V, 1 mV
-under the 0.1552 V of section 4. The outer channels' X and S wires are 3.5
-um longer and INT sits about 25 mV lower; the two were not run apart. The
-decision time was 0.85 ns at worst (ss_cold), as before, since its deck
-holds the latch alone.
+words at both corners. At ss_cold the access time was 4.100 ns and the read
+voltage 0.1542 V, 1 mV under the 0.1552 V of section 4. The outer channels'
+X and S wires are 3.5 um longer and INT sits about 25 mV lower; the two
+were not run apart. At tt the access time was 3.282 ns, the read voltage
+0.1702 V and the supply current 770.8 uA, 5.0 uA over section 4. No bias
+current was raised. The NMOS copies, 8% wider against their diodes, draw
+more through the EQ switches while the outputs are precharged: one channel
+in the offset deck on its schematic draws 91.22 uA between reads at tt
+against 89.97 uA before, about 5 uA for four. The decision time was 0.85 ns
+at worst (ss_cold), as before, since its deck holds the latch alone.
 
 The attempts, each the offset row's run on the extracted channel at tt
 under the sign-off draw (`signoff sim signoff/lovtwin.toml offset --corner
