@@ -115,7 +115,7 @@ def test_channel_word_lines_full_length():
     for row in range(16):
         segments = re.findall(rf"^Rwl{row}_(\d+)\s", text, re.MULTILINE)
         assert sorted(int(s) for s in segments) == list(range(16))
-    loads = re.findall(r"^XMg(\d+)\s+VSS\s+wl(\d+)_(\d+)\s+VSS\s+VSS\s+sg13_lv_nmos w=12u l=0.13u ng=12 ",
+    loads = re.findall(r"^XMg(\d+)\s+VSS\s+wl(\d+)_(\d+)\s+VSS\s+VSS\s+sg13_lv_nmos w=18u l=0.13u ng=12 ",
                        text, re.MULTILINE)
     assert [(int(a), int(b), int(c)) for a, b, c in loads] == [(row, row, 15) for row in range(16)]
     far_load = re.search(r"^XMg0\s+VSS\s+(\S+)", gen_array.channel_netlist(3), re.MULTILINE)

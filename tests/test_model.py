@@ -46,7 +46,7 @@ def sweep(binary, cells, params=PARAMS):
 VCLAMP = 0.2
 R_ACCESS = 1000.0
 R_WIRE = 2.0
-SETTLED = 1 - math.exp(-2.0)
+SETTLED = 1 - math.exp(-3.0)
 OFFSET_UA = 0.5
 ALLOWANCE_UA = 4.0
 
@@ -62,7 +62,7 @@ def test_known_pair_margin(model):
     # Word 9 bit 2 at 30 kOhm and 300 kOhm in row 4 is the weakest pair
     margin, word, bit, data, _, time_s = sweep(model, CASES / "model_weak_pair.cells")
     assert margin == pytest.approx(pair_margin_ua(4, 30e3, 300e3), abs=1e-3)
-    assert margin == pytest.approx(0.5004, abs=1e-3)
+    assert margin == pytest.approx(0.9951, abs=1e-3)
     assert (word, bit, data, time_s) == (9, 2, 1, 1.0)
 
 
@@ -136,12 +136,12 @@ def test_garbled_parameter_fails(model, tmp_path):
 
 # ----- Reads -----------------------------------------------------------------
 def test_reads_and_access_time(model):
-    # E1 at 2 ns, SAE 0.5 ns, a full-swing decision (0.3 ns falling, the
-    # slower Q edge) and DOUT 0.25 ns falling; rising is 2.5 + 0.2 + 0.3
+    # E1 falling at 3 ns, SAE 0.5 ns, a full-swing decision (0.3 ns falling,
+    # the slower Q edge) and DOUT 0.25 ns falling; rising is 3.5 + 0.2 + 0.3
     code, text = run_model(model, f"+params={PARAMS}", "+r_low=1e4", "+r_high=1e6")
     assert code == 0, text
     assert re.search(r"(?m)^words_ok = 64$", text)
-    assert float(re.search(r"(?m)^access_ns = (\S+)$", text)[1]) == pytest.approx(3.05, abs=1e-3)
+    assert float(re.search(r"(?m)^access_ns = (\S+)$", text)[1]) == pytest.approx(4.05, abs=1e-3)
 
 
 def test_reads_fail_under_a_large_offset(model, tmp_path):
