@@ -144,9 +144,11 @@ mismatch: all
 	    signoff sim $(CONFIG) offset --corner $$corner --samples $$samples --seed $(MISMATCH_SEED) -j $(JOBS) \
 	        --out $(BUILD)/mismatch/offset_$$corner > $(BUILD)/mismatch/offset_$$corner.log 2>&1 || status=1; \
 	done; \
-	signoff sim $(CONFIG) path --corner tt --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) \
-	    --out $(BUILD)/mismatch/path > $(BUILD)/mismatch/path.log 2>&1 || status=1; \
-	tail -n 4 $(BUILD)/mismatch/offset_*.log $(BUILD)/mismatch/path.log; exit $$status
+	for corner in tt ss_cold; do \
+	    signoff sim $(CONFIG) path --corner $$corner --samples 30 --seed $(MISMATCH_SEED) -j $(JOBS) \
+	        --out $(BUILD)/mismatch/path_$$corner > $(BUILD)/mismatch/path_$$corner.log 2>&1 || status=1; \
+	done; \
+	tail -n 4 $(BUILD)/mismatch/offset_*.log $(BUILD)/mismatch/path_*.log; exit $$status
 
 # Outside CI: supply current at tt by part, the path bench with a supply
 # for each block and the channel on its schematic with its leaves extracted

@@ -11,11 +11,11 @@
 
 .param far_word=15 background=0
 .option reltol=1e-3 vntol=1e-4 abstol=1e-9 klu
-* Truncation error allowed twice the default, and Newton tolerances on
-* nodes and branches looser than the defaults. reltol=2e-3 saved a fifth
-* of the iterations at tt but aborted the run at ff_hot with too small a
-* time step (note "Path bench too slow for the run-cost budget", item 11).
-.option trtol=14
+* Newton tolerances on nodes and branches looser than the defaults. Looser
+* time-step control (reltol=2e-3, trtol=14) saved up to a fifth of the
+* iterations but stopped runs with too small a time step at ff_hot and in
+* a mismatch sample at tt (note "Path bench too slow for the run-cost
+* budget", items 11 and 12).
 
 * Supplies, macro apart from the bench's own gates
 Vdd   vdd  0 {vdd}

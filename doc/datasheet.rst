@@ -62,7 +62,7 @@ REQ         input     read request, sampled on the rising CLK edge
 ADDR[4:0]   input     word address, sampled with REQ
 VREF        input     clamp reference, 0.2 V from a source of 1 kOhm
 DOUT[3:0]   output    read data, held until the next read
-VALID       output    high from the output-latch close until the next read
+VALID       output    high from E3 of a read, after DOUT has settled, until the next read
 READY       output    high from E9 until a request is taken
 =========== ========= ========================================================
 
@@ -116,7 +116,7 @@ at E10. A request made while READY is low is refused, not held.
     EQ_N   ________/~~~~~~~~~~~~~~~\_______ ... ________________________
     SAE    ____________/~~~~~~~\___________ ... ________________________
     OLE    ____________/~~~~~~~\___________ ... ________________________
-    VALID  ~~~~\_______________/~~~~~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~~~~~
+    VALID  \_______________________/~~~~~~~ ... ~~~~~~~~~~~~~~~~~~~~~~~~
     DOUT   ==============X=== new word, held ===========================
     READY  \_______________________________ ... _________/~~~~~~~~~~~~~~
     SELx   \_______________________________ ... /~~~~~~~~~~~~~~~~~~~~~~~
@@ -127,14 +127,13 @@ that is not read. The edges are given below against E0.
 ================= ==============================================================
 Time              Event
 ================= ==============================================================
-E0 (0 ns)         RA and WLEN set, READY cleared, the unselected select falls
+E0 (0 ns)         RA and WLEN set, VALID and READY cleared, the unselected select falls
 after E0          word line up within 0.6 ns of WLEN, the unselected pair held at VSS
-E0 falling (1 ns) VALID cleared
 E1 (2 ns)         EQ released, the preamplifier outputs diverge
-E1 falling (3 ns) SAE and OLE raised through a delay cell, DOUT follows the latch
+E1 falling (3 ns) SAE and OLE raised through delay cells, DOUT follows the latch
 E2 (4 ns)         WLEN lowered, the word line falls in 4 to 8 ns
-E2 falling (5 ns) SAE and OLE lowered, VALID raised, DOUT held
-E3 (6 ns)         EQ set again
+E2 falling (5 ns) SAE and OLE lowered, DOUT held
+E3 (6 ns)         EQ set again, VALID raised
 E8 (16 ns)        both pairs back on their clamps
 E9 (18 ns)        READY raised
 E10 (20 ns)       next request sampled

@@ -366,6 +366,48 @@ extracted sense channel where a bench holds it.
        --reference), with faults at their benches' own rates.
      - The README's run-cost table from the .ci/run of commit
        aac0ba1, with the reference run named.
+   * - R28
+     - The clamp's OTA pair had no dummies and unequal drain junctions, the
+       preamplifier's gate stack put EQ_N beside the C side only, the
+       channel script copied leaf coordinates by hand, and the preamplifier
+       schematic gave each NMOS as one device where two are drawn.
+     - medium
+     - OTA pair AABBBBAA between end dummies with equal drains, the
+       preamplifier's stack mirrored about EQ_N with OUTP and OUTN apart,
+       the channel placed from the leaves' own labels, schematics device
+       for device, and one file of layout procedures (layout/common.tcl)
+       that all four scripts source.
+     - DRC, LVS and extraction of all four cells in
+       signoff/sense_channel.toml and the offset row, in the .ci/run of
+       commit @@COMMIT@@ (README sections 5 and 8).
+   * - R35
+     - A bleed raised while the word line is up adds its own step to the
+       sag that SAE samples.
+     - medium
+     - Not used. The read voltage is raised by sensing later (SAE on E1
+       falling, through two delay cells) and by a wider access device,
+       neither of which adds bias current.
+     - read_voltage_target and read_voltage_vref on the channel-level
+       read bench at ss_cold, -40 C and 105 C (R20).
+   * - R36
+     - The offset row passed under the sign-off draw only; other fixed
+       draws gave -4.3 uA to -4.4 uA at 3 sigma.
+     - high
+     - A sigma of at most 1.0 uA at every corner, taken from the
+       preamplifier mirrors after a breakdown by device group.
+     - The offset row in the .ci/run of commit @@COMMIT@@ (@@OFFSET@@),
+       and `make mismatch` under seed 7 on commit 4bc4412: sigma 1.08 uA
+       at tt (200 samples), 1.03 uA at ss_cold and 1.09 uA at ff_hot (40
+       each), over the 1.0 uA budget (signoff/pending, offset_budget).
+   * - R40
+     - Most of the offset lies outside the clamp OTA, so resizing the OTA
+       alone can't reach the budget.
+     - medium
+     - The share of each device group measured first, then the
+       preamplifier mirrors resized.
+     - Note "Offset by device group": on the schematic at tt, 0.49 uA
+       from the preamplifier's PMOS, 0.46 uA from its NMOS mirrors, 0.45
+       uA from the OTA mirrors and 0.28 uA from the latch, of 0.85 uA.
 
-Findings R26 to R30, R34 to R36 and R40 have no bench, row or run in the
+Findings R26, R27, R29, R30 and R34 have no bench, row or run in the
 project yet.

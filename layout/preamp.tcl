@@ -11,68 +11,7 @@ set l_nmirror  1.0
 set w_eq       1.0
 set l_eq       0.13
 
-# ----- drawing helpers -----------------------------------------------------
-proc um {value} {format %.3fum $value}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc hwire {layer x1 x2 y {width 0.2}} {
-    set half [expr {$width / 2.0}]
-    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.16}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
-}
-
-# Via1 with Metal2 stretched along x, Metal1 along x (h) or y (v)
-proc via1 {x y {m1dir h}} {
-    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    if {$m1dir eq "h"} {
-        rect m1 [expr {$x - 0.15}] [expr {$y - 0.105}] [expr {$x + 0.15}] [expr {$y + 0.105}]
-    } else {
-        rect m1 [expr {$x - 0.105}] [expr {$y - 0.15}] [expr {$x + 0.105}] [expr {$y + 0.15}]
-    }
-}
-
-# Via2 with Metal2 stretched along x and Metal3 along y
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    rect m2 [expr {$x - 0.145}] [expr {$y - 0.1}] [expr {$x + 0.145}] [expr {$y + 0.1}]
-    rect m3 [expr {$x - 0.1}] [expr {$y - 0.145}] [expr {$x + 0.1}] [expr {$y + 0.145}]
-}
-
-# Generate a device once and return its cell name
-proc device {type width length fingers contacts} {
-    global device_count pad_side
-    incr device_count
-    set name scratch$device_count
-    if {$contacts eq "top"} {set pads {topc 1 botc 0}} else {set pads {topc 0 botc 1}}
-    box 0 0 0 0
-    magic::gencell sg13g2::$type $name w $width l $length nf $fingers guard 0 \
-        doports 0 viasrc 0 viadrn 0 viagate 0 {*}$pads
-    set cell [instance list celldef $name]
-    select cell $name
-    delete
-    set pad_side($cell) $contacts
-    return $cell
-}
-
-# Place a generated device with its gate centre at x y.  The generator
-# centres a cell on its bounding box, so a device with pads on one side
-# only has its gate 0.095 um off the cell origin, away from the pads.
-proc place {cell x y} {
-    global pad_side
-    set origin [expr {$pad_side($cell) eq "top" ? $y + 0.095 : $y - 0.095}]
-    box values [um $x] [um $origin] [um $x] [um $origin]
-    getcell $cell child 0 0 parent [um $x] [um $origin]
-}
+source [file join [file dirname [info script]] common.tcl]
 
 # Start from an empty cell; a cell left by an earlier run would be loaded
 file delete -force preamp.mag preamp.gds
@@ -360,12 +299,6 @@ foreach side {-1 1} {
 vwire m3 $x_col_eq [expr {$y_vss - 0.2}] [expr {$level_pp + 0.145}] 0.2
 
 # ----- ports ---------------------------------------------------------------
-proc port_label {name layer x y} {
-    box values [um $x] [um $y] [um $x] [um $y]
-    label $name c $layer
-    select area label
-    port make
-}
 port_label VSS  m1 [expr {-$x_edge + 0.1}] $y_vss
 port_label VDD  m1 [expr {-$x_edge + 0.1}] $y_vdd
 port_label INT  m3 -$x_col_in [expr {($level_int + $track_int) / 2.0}]

@@ -86,6 +86,12 @@ below are trials of one pattern at tt.
     same deck at reltol=1e-3, and at reltol=2e-3 with trtol=7, read all
     eight words at ff_hot (4.5 minutes each). reltol=1e-3 is back, the
     setting that every corner had passed in CI before.
+12. trtol=14 taken back. The whole `.ci/run` of commit d8309b0 lost the
+    path run of mismatch sample 1 at tt to it: ngspice stopped at 37.2 ns
+    with too small a time step at the bench clock buffer's inner node. The
+    same deck read all eight words at trtol=7 and at trtol=10. The path
+    bench now runs at the default trtol, the iterations of item 10 given
+    back.
 
 The controller alone, with the bench's clock and request buffers and the
 same tolerances, takes 9,925 iterations in 100 ns, as many as the whole

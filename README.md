@@ -23,7 +23,7 @@ column and both lines of a pair share the same wire drop. A read returns a
  |  netlist)|---------------->| select delay -> col_mux x4: force, sense, |
  |          |                 |   hold and park gates of each bit line    |
  |          |  EQ_N, SAE, OLE |                                           |
- |          |---------------->| drivers (SAE, OLE through a delay cell)   |
+ |          |---------------->| drivers (SAE, OLE through delay cells)    |
  |          |                 |   -> sense_channel x4 (drawn):            |
  +--+----+--+                 |   clamp T, clamp C -> preamp -> latch     |
     |    |                    |   -> D latch -> DOUT[c]                   |
@@ -50,7 +50,7 @@ The macro has the ports given below. Logic levels are VDD and VSS.
 | ADDR[4:0]   | input     | word address, sampled with REQ                           |
 | VREF        | input     | clamp reference, 0.2 V from a source of 1 kOhm           |
 | DOUT[3:0]   | output    | read data, held until the next read                      |
-| VALID       | output    | high from the output-latch close until the next read     |
+| VALID       | output    | high from E3 of a read, after DOUT has settled, until the next read |
 | READY       | output    | high from E9 until a request is taken                    |
 
 RST_N must stay low until at least 1 us after VDD and VREF are stable. The
@@ -64,14 +64,13 @@ The edges of a read are given below against the sampling edge E0.
 
 | Time              | Event                                                              |
 |-------------------|--------------------------------------------------------------------|
-| E0 rising         | RA and WLEN set, READY lowered, the unselected pair's select falls |
+| E0 rising         | RA and WLEN set, VALID and READY lowered, the unselected pair's select falls |
 | after E0          | word line up, within 0.6 ns of WLEN; the select, through its delay cell, opens the unselected pair and holds it at VSS |
-| E0 falling (1 ns) | VALID lowered                                                      |
 | E1 (2 ns)         | EQ released                                                        |
-| E1 falling (3 ns) | SAE and OLE raised, through a kit delay cell in their drivers; DOUT follows the latch |
+| E1 falling (3 ns) | SAE and OLE raised, through two kit delay cells and one in their drivers; DOUT follows the latch |
 | E2 (4 ns)         | WLEN lowered; the word line falls in 4 to 8 ns                     |
-| E2 falling (5 ns) | SAE and OLE lowered, VALID raised                                  |
-| E3 (6 ns)         | EQ set again                                                       |
+| E2 falling (5 ns) | SAE and OLE lowered, DOUT held                                     |
+| E3 (6 ns)         | EQ set again, VALID raised                                         |
 | E8 (16 ns)        | both pairs back on their clamps, every bit line at VREF            |
 | E9 (18 ns)        | READY raised, just after the edge                                  |
 | E10 (20 ns)       | next request sampled                                               |
@@ -84,10 +83,14 @@ and the fixes.
 
 SAE rises on the falling edge after E1, half a cycle later than the edge
 itself would give, because at the slow corners the clamps are still
-recovering from the bit-line sag of the word-line step. EQ is released
-at E1, half a cycle before SAE as in a read that senses on an edge, so the
-preamplifier has the same time to develop its output. The flow times
-these half-cycle paths at a duty cycle of 50%.
+recovering from the bit-line sag of the word-line step. SAE then passes
+two kit delay cells in its driver (sg13g2_dlygate4sd3_1 and
+sg13g2_dlygate4sd2_1) and OLE one (sg13g2_dlygate4sd2_1), so OLE opens
+first, which only shows the old word until the latch decides. EQ is
+released at E1, half a cycle before SAE as in a read that senses on an
+edge, so the preamplifier has the same time to develop its output. VALID
+rises at E3, after DOUT has settled at the slow corner. The flow times the
+half-cycle paths at a duty cycle of 50%.
 
 A request is taken only at a rising edge that sees READY high. A request
 made while READY is low is refused, not held, so the host must repeat it
