@@ -379,7 +379,7 @@ extracted sense channel where a bench holds it.
        that all four scripts source.
      - DRC, LVS and extraction of all four cells in
        signoff/sense_channel.toml and the offset row, in the .ci/run of
-       commit @@COMMIT@@ (README sections 5 and 8).
+       commit 7598013 (README sections 5 and 8).
    * - R35
      - A bleed raised while the word line is up adds its own step to the
        sag that SAE samples.
@@ -395,7 +395,7 @@ extracted sense channel where a bench holds it.
      - high
      - A sigma of at most 1.0 uA at every corner, taken from the
        preamplifier mirrors after a breakdown by device group.
-     - The offset row in the .ci/run of commit @@COMMIT@@ (@@OFFSET@@),
+     - The offset row in the .ci/run of commit 7598013,
        and `make mismatch` under seed 7 on commit 4bc4412: sigma 1.08 uA
        at tt (200 samples), 1.03 uA at ss_cold and 1.09 uA at ff_hot (40
        each), over the 1.0 uA budget (signoff/pending, offset_budget).

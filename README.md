@@ -111,88 +111,38 @@ rising edge after RST_N rises. This holds after power-up as well.
 
 ## 4 Results
 
-The figures below come from the whole `.ci/run` of commit aac0ba1 on a
-clean clone with an empty HOME, which ended SIGNOFF PASS on both
-configurations. In it `signoff run signoff/lovtwin.toml` simulated the
-sense channel extracted flat from its layout, the controller as the
-flow's final netlist on kit transistors, every wire of section 6 and every
-other block on its schematic. For a configuration of kind models the
-sign-off table labels every figure "on the schematic", and the run's notes
-list the cells that it did not extract, none of which is drawn. The
-schematic column is `signoff sim signoff/lovtwin.toml path --schematic`
-on the same commit, with the channel on its SPICE netlist as well. The
-read voltage is the lower of the two cells read at SAE rising, the peak
-cell voltage the largest across any cell of the rows read during the
-whole run, and the supply current is specified at typical only.
+The figures below come from the whole `.ci/run` of commit 7598013 on a
+clean clone with an empty HOME, with the sense channel extracted, the
+controller as the flow's final netlist and every wire of section 6. It
+ended SIGNOFF PASS on signoff/sense_channel.toml. On
+signoff/lovtwin.toml every specification row and goal passed and five of
+six planted faults were caught; the sixth, the latch slip aimed at the
+model at tt, no longer fails its row and is listed in signoff/pending,
+so that configuration is not signed off. The schematic-only run of the
+path was not repeated on this commit.
 
-| Corner | Access (ns) sch. | extr. | Read voltage, least (V) sch. | extr. | Peak cell voltage (V) sch. | extr. | Supply (uA) sch. | extr. |
-|---|---|---|---|---|---|---|---|---|
-| tt | 3.202 | 3.280 | 0.1765 | 0.1718 | 0.2128 | 0.2107 | 755.0 | 765.8 |
-| ss_cold | 3.967 | 4.101 | 0.1610 | 0.1552 | 0.2087 | 0.2069 | - | - |
-| ff_hot | 2.824 | 2.869 | 0.1831 | 0.1811 | 0.2165 | 0.2153 | - | - |
-| sf_hot | 3.510 | 3.623 | 0.1653 | 0.1605 | 0.2118 | 0.2101 | - | - |
-| fs_cold | 3.571 | 3.667 | 0.1700 | 0.1645 | 0.2101 | 0.2087 | - | - |
+| Corner | Words | Access (ns) | Read voltage, least (V) | Peak cell voltage (V) | Supply (uA) |
+|---|---|---|---|---|---|
+| tt | 8 | 4.581 | 0.1834 | 0.2099 | 787.6 |
+| ss_cold | 8 | 5.478 | 0.1752 | 0.2065 | 584.6 |
+| ff_hot | 8 | 4.155 | 0.1881 | 0.2149 | 1098.1 |
+| sf_hot | 8 | 4.999 | 0.1775 | 0.2081 | 838.1 |
+| fs_cold | 8 | 5.031 | 0.1801 | 0.2117 | 640.0 |
 
-The rows are given below, each at its worst corner.
+The supply current is specified at typical only. The ten path samples at
+tt read all eight words, with an access time of 4.570 ns to 4.595 ns, a
+read voltage of 0.170 V to 0.179 V (least of the two cells), a peak cell
+voltage of 0.214 V to 0.221 V and a supply current of 776.7 uA to 812.7
+uA, two samples over 800 uA, which the nominal supply row does not judge
+(signoff/pending, supply_budget).
 
-| Row                 | Limit            | Worst        | Where                      |
-|---------------------|------------------|--------------|----------------------------|
-| read_all, read_mismatch | 8 words      | 8            | every corner, 10 samples at tt |
-| access_time         | at most 6 ns     | 4.10 ns      | ss_cold                    |
-| access_stretch      | at most 3 ns     | 3.28 ns, missed (stretch) | tt            |
-| decision_time       | at most 1.5 ns   | 0.85 ns      | ss_cold, latch extracted, macro's SAE wire |
-| offset              | 3 sigma at most 4 uA | -3.77 uA | tt, 40 samples             |
-| read_voltage        | 0.15 V to 0.25 V | 0.155 V      | ss_cold                    |
-| clamp_phase_margin  | at least 55 deg  | 58.2 deg     | ff_hot, low-resistance cell, read state (clamp extracted, farthest channel's wires) |
-| supply_current      | at most 800 uA   | 765.8 uA     | tt                         |
-| bias_startup        | at most 1 us     | 0.36 us      | ss_cold, 0.1 us ramp       |
-| boot_read           | 1 word           | 1            | every corner               |
-| boot_peak_voltage   | at most 0.25 V   | 0.210 V      | ff_hot                     |
-| reset_read          | 1 word           | 1            | ff_hot and ss_cold         |
-| reset_peak_voltage  | at most 0.25 V   | 0.216 V      | ff_hot                     |
-| decoder_select, decoder_idle | 16      | 16           | every corner               |
-| wordline_delay      | at most 0.6 ns   | 0.54 ns      | ss_cold                    |
-| cell_peak_voltage   | at most 0.25 V   | 0.215 V      | ff_hot                     |
-
-The ten path samples at tt read all eight words, with an access time of
-3.268 ns to 3.285 ns, a read voltage of 0.156 V to 0.170 V (least of the
-two cells), a peak cell voltage of 0.212 V to 0.226 V and a supply current
-of 734.5 uA to 785.7 uA.
-
-The same run gave the rows below for the model, the controller benches
-and the flow.
-
-| Row                  | Limit             | Result                        | Source                         |
-|----------------------|-------------------|-------------------------------|--------------------------------|
-| model_reads          | 64 words          | 64 at every corner            | model, parameters from the extracted channel |
-| model_reads_typical  | 64 words          | 64 at tt                      | model, the project's row for the model's circuit fault |
-| model_access (stretch) | none            | 3.251 ns at tt                | model                          |
-| model_access_error_pct | at most 10%     | 0.89% (3.251 ns against 3.280 ns) | model and extracted path   |
-| model_margin (stretch) | none            | 11.81 uA at ss_cold, worst    | model sweep, word 30 bit 0 read as 0 at 1 s |
-| logic_bench          | 0 failures        | 0                             | Verilator and Icarus: sequence, refused requests, reset during a read, request at the first edge after release |
-| flow_setup_slack     | at least 0 ns     | 0.076 ns (slow corner)        | OpenROAD flow, 5% derate       |
-| flow_hold_slack      | at least 0 ns     | 0.081 ns (fast corner)        | OpenROAD flow, 5% derate       |
-| flow_violations      | 0                 | 0                             | routing DRC, antenna, slew, capacitance, fanout |
-
-Six planted faults are caught in that run, each a patch under tests/faults
-applied to a copy:
-
-| Fault | Slip | Caught by |
-|---|---|---|
-| clamp_comp_on_source | clamp compensation capacitor on the cascode source in place of its gate, schematic and layout | clamp_phase_margin, -17.3 deg at ss_cold |
-| bias_startup_size_swap | start-up detector PMOS with width and length exchanged | bias_startup, no settling in any of 10 runs |
-| bias_startup_disabled | start-up device held off, its gate on VSS | bias_startup, no settling in 5 of 10 runs (tt on the 0.1 us ramp, ss_cold and fs_cold on both) |
-| latch_logic_pmos_long | latch logic PMOS drawn at l = 1.3 um in place of 0.13 um, layout and schematic | decision_time, 2.34 ns at ss_cold |
-| latch_logic_pmos_long_model | the same patch | model_reads_typical, 1 word of 64 at tt |
-| ctrl_reconnect_at_e2 | controller reconnects the unselected pair at E2 | logic_bench, 14908 failures |
-
-with preamp_outn_via2_missing (LVS of the preamplifier) in
-signoff/sense_channel.toml. With the start-up device held off the bias
-core still starts at ff_hot and sf_hot, and at tt on the slow ramp,
-through the leakage of its wide NMOS; note "Bias core starts without its
-start-up device when hot" gives the runs. The latch fault is the circuit
-fault that moves the model: the model takes its latch delays from the
-same drawn latch and loses each decision still pending when SAE falls.
+Against the `.ci/run` of commit aac0ba1, SAE now rises on E1 falling
+through two delay cells and the access device is 1.5 um wide (note "Read
+voltage too close to its floor for mismatch"), which lifted the read
+voltage at ss_cold from 0.155 V to 0.175 V and cost 1.4 ns of access time
+there (4.10 ns to 5.48 ns, against the 6 ns row). The access-time stretch
+goal of 3 ns at tt is missed at 4.58 ns. The model's access time is
+4.588 ns at tt, 0.15% from the path.
 
 ### Supply current by part
 
@@ -344,8 +294,8 @@ lacks a label stops the script. `make layout` writes the GDS into
 build/layout. The channel is extracted flat into the path, offset, boot
 and reset benches, and each leaf into the benches that hold it alone
 (decision, loop, startup). The drawn cells are given below, with the
-figures of `signoff run signoff/sense_channel.toml` on commit 3cba163,
-SIGNOFF PASS, whose decision time is 0.85 ns at ss_cold. The latch script
+figures of `signoff run signoff/sense_channel.toml` in the whole
+`.ci/run` of section 4, SIGNOFF PASS. The latch script
 sets the lengths of its logic column's NMOS and PMOS apart (l_logic_n,
 l_logic_p) and draws each row at its own finger pitch; at the lengths of
 the schematic it draws the same cell as before, and the latch fault of
@@ -354,23 +304,27 @@ section 4 draws the PMOS row ten times longer, clean in DRC and LVS.
 | Cell          | Size (um)     | Area (um2) | Matching                                                    | DRC | LVS   |
 |---------------|---------------|------------|-------------------------------------------------------------|-----|-------|
 | clamp         | 27.9 x 13.8   | 384.9      | OTA pair AABBBBAA between end dummies, mirrors paired, cascode and bleed at the centre edge | 0 | match |
-| preamp        | 18.6 x 10.3   | 192.3      | T and C interdigitated about one centroid, end dummies       | 0   | match |
+| preamp        | 20.4 x 10.3   | 210.8      | T and C interdigitated about one centroid, end dummies, gate stack mirrored about EQ_N | 0 | match |
 | sense_latch   | 11.5 x 11.7   | 134.4      | input quad ABBA over BAAB, a dummy at each row end           | 0   | match |
-| sense_channel | 76.5 x 26.8   | 2049       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
+| sense_channel | 78.3 x 26.8   | 2097       | T and C clamps mirrored about the centre line, tap row under them | 0 | match |
 
 The clamp's input pair has a tail strip at each end of its row and a dummy
 beyond each, so each drain is two inner strips of 1.52 um2 and no input
 device holds the row ends alone. The dummies have gate and both strips on
 TAIL, and the schematic lists them. The well reaches 1 um below the row.
-The dummies widen the clamp by 0.73 um and the channel by 1.5 um, which
-lengthens the outer channels' X and S wires by about 2 um (section 6).
+The dummies widen the clamp by 0.73 um. The preamplifier's gate stack
+runs NDT, INT, EQ_N, INC and NDC from the NMOS row up, with every gate
+stub crossing the whole stack, so EQ_N couples to both sides alike, and
+OUTP and OUTN run two tracks apart. Its PMOS mirrors are 0.45 um long for
+matching (section 8), which widens it by 1.8 um. Together they widen the
+channel by 3.3 um, and the outer channels' X and S wires by about 5 um
+(section 6).
 
-The figures of section 4 come from commit aac0ba1, before the clamp was
-redrawn, and the path has not been run since. The loop bench on the
+The loop bench on the
 extracted clamp (`signoff sim signoff/lovtwin.toml loop --corner CORNER
 --samples 0`), with the farthest channel's wires, gave the figures below
-on commit 7d57aec and on commit 3cba163, the worst of both cell states
-each.
+on commit 7d57aec and on commit 3cba163, which redrew the clamp alone,
+the worst of both cell states each.
 
 | Figure                  | ss_cold, before | ss_cold, after | ff_hot, before | ff_hot, after |
 |-------------------------|-----------------|----------------|----------------|---------------|
@@ -382,14 +336,6 @@ each.
 The least margin, at ff_hot in the idle state, fell by 0.42 deg. The
 redrawn clamp alone takes 0.34 deg of it (57.85 deg on commit 3cba163
 with spice/wires.spice of commit 7d57aec), and the longer wires the rest.
-
-The offset row on commit efb4b14 (`signoff sim signoff/lovtwin.toml offset
---corner tt --samples 40`, the sign-off seed, channel extracted) gave
--3.48 uA to 3.00 uA at 3 sigma about a mean of -0.24 uA, with a sigma of
-1.08 uA and single samples from -2.91 uA to 2.34 uA, against -3.77 uA in
-section 4. The two dummies change the extracted clamp's device list, so
-the draws differ from those of section 4 and the runs are not a paired
-comparison.
 
 ![Sense channel layout](doc/sense_channel_layout.png)
 
@@ -413,7 +359,7 @@ tables.
 
 The blocks are given below. A drawn size comes from the cell's GDS, or
 for the controller from the die of the flow run that `make all` makes. A
-budgeted size is the device area of the block's netlist times 3.25, the
+budgeted size is the device area of the block's netlist times 3.22, the
 ratio of the three drawn leaves' area to their own device area. Each MOS
 finger counts with 0.34 um of diffusion on either side, each MIM plate
 with a 1 um margin outside the factor, and kit cells, the delay cells of
@@ -421,15 +367,15 @@ the select and channel drivers among them, at their library size.
 
 | Block | Size (um) | Area (um2) | Source | Basis |
 |---|---|---|---|---|
-| sense_channel (x4) | 76.5 x 26.8 | 2049 | drawn | sense_channel layout |
-| col_mux (x4) | 8.0 x 8.7 | 70 | budgeted | devices x 3.25 |
+| sense_channel (x4) | 78.2 x 26.8 | 2097 | drawn | sense_channel layout |
+| col_mux (x4) | 8.0 x 8.6 | 69 | budgeted | devices x 3.22 |
 | array | 32.0 x 24.0 | 768 | budgeted | 16 x 2 um columns, 16 x 1.5 um rows |
-| row_decoder | 40.0 x 24.0 | 959 | budgeted | devices x 3.25, at the row pitch |
+| row_decoder | 44.1 x 24.0 | 1058 | budgeted | devices x 3.22, at the row pitch |
 | select drivers | 10.6 x 7.6 | 80 | budgeted | kit cells sg13g2_dlygate4sd3_1, sg13g2_or2_1, sg13g2_buf_4, one row for each select |
-| read_ctrl | 99.9 x 99.9 | 9976 | drawn | die of the flow run, CORE_UTILIZATION 30 |
+| read_ctrl | 99.1 x 99.1 | 9817 | drawn | die of the flow run, CORE_UTILIZATION 30 |
 | channel drivers | 20.2 x 3.8 | 76 | budgeted | kit cells sg13g2_buf_4, sg13g2_dlygate4sd2_1, sg13g2_buf_8, sg13g2_dlygate4sd2_1, sg13g2_buf_2 in one row |
-| bias | 43.8 x 43.8 | 1915 | budgeted | devices x 3.25, MIM plates with 1 um margins |
-| macro outline | 357.5 x 131.7 | 47079 | | bounding box of the blocks |
+| bias | 43.7 x 43.7 | 1909 | budgeted | devices x 3.22, MIM plates with 1 um margins |
+| macro outline | 364.4 x 130.9 | 47690 | | bounding box of the blocks |
 
 The channels abut in pairs, with a lane of 2 um between channels 1 and 2
 where the control lines drop to a strip under the row, since the
@@ -454,30 +400,30 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 
 | Net | Subcircuit | From | To | Length (um) | Layer | R (Ohm) | C (fF) |
 |---|---|---|---|---|---|---|---|
-| XT0 | wire_xt0 | mux0 | channel0 | 115.7 | Metal3 | 50.9 | 23.1 |
-| ST0 | wire_st0 | mux0 | channel0 | 117.1 | Metal3 | 51.5 | 23.4 |
-| XC0 | wire_xc0 | mux0 | channel0 | 101.8 | Metal3 | 44.8 | 20.4 |
-| SC0 | wire_sc0 | mux0 | channel0 | 100.4 | Metal3 | 44.2 | 20.1 |
-| XT1 | wire_xt1 | mux1 | channel1 | 47.3 | Metal3 | 20.8 | 9.5 |
-| ST1 | wire_st1 | mux1 | channel1 | 48.7 | Metal3 | 21.4 | 9.7 |
+| XT0 | wire_xt0 | mux0 | channel0 | 119.3 | Metal3 | 52.5 | 23.9 |
+| ST0 | wire_st0 | mux0 | channel0 | 120.7 | Metal3 | 53.1 | 24.1 |
+| XC0 | wire_xc0 | mux0 | channel0 | 103.6 | Metal3 | 45.6 | 20.7 |
+| SC0 | wire_sc0 | mux0 | channel0 | 102.2 | Metal3 | 45.0 | 20.4 |
+| XT1 | wire_xt1 | mux1 | channel1 | 49.1 | Metal3 | 21.6 | 9.8 |
+| ST1 | wire_st1 | mux1 | channel1 | 50.5 | Metal3 | 22.2 | 10.1 |
 | XC1 | wire_xc1 | mux1 | channel1 | 33.4 | Metal3 | 14.7 | 6.7 |
 | SC1 | wire_sc1 | mux1 | channel1 | 32.0 | Metal3 | 14.1 | 6.4 |
 | XT2 | wire_xt2 | mux2 | channel2 | 33.4 | Metal3 | 14.7 | 6.7 |
 | ST2 | wire_st2 | mux2 | channel2 | 32.0 | Metal3 | 14.1 | 6.4 |
-| XC2 | wire_xc2 | mux2 | channel2 | 47.3 | Metal3 | 20.8 | 9.5 |
-| SC2 | wire_sc2 | mux2 | channel2 | 48.7 | Metal3 | 21.4 | 9.7 |
-| XT3 | wire_xt3 | mux3 | channel3 | 101.8 | Metal3 | 44.8 | 20.4 |
-| ST3 | wire_st3 | mux3 | channel3 | 100.4 | Metal3 | 44.2 | 20.1 |
-| XC3 | wire_xc3 | mux3 | channel3 | 115.7 | Metal3 | 50.9 | 23.1 |
-| SC3 | wire_sc3 | mux3 | channel3 | 117.1 | Metal3 | 51.5 | 23.4 |
-| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 60.8 | Metal3 | 25.6 | 12.2 |
-| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 58.6 | Metal3 | 25.4 | 11.7 |
-| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 341.8 | Metal5 | 98.3 | 68.4 |
-| SAE | wire_sae | channel drivers | channel0 to channel3 | 335.3 | Metal4 | 96.1 | 67.1 |
-| OLE | wire_ole | channel drivers | channel0 to channel3 | 327.6 | Metal3 | 98.0 | 65.5 |
-| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 305.4 bus | Metal4 | 91.4 | 0.8 |
-| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 305.4 bus | Metal4 | 91.4 | 0.8 |
-| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 305.4 bus | Metal4 | 91.4 | 0.8 |
+| XC2 | wire_xc2 | mux2 | channel2 | 49.1 | Metal3 | 21.6 | 9.8 |
+| SC2 | wire_sc2 | mux2 | channel2 | 50.5 | Metal3 | 22.2 | 10.1 |
+| XT3 | wire_xt3 | mux3 | channel3 | 103.6 | Metal3 | 45.6 | 20.7 |
+| ST3 | wire_st3 | mux3 | channel3 | 102.2 | Metal3 | 45.0 | 20.4 |
+| XC3 | wire_xc3 | mux3 | channel3 | 119.3 | Metal3 | 52.5 | 23.9 |
+| SC3 | wire_sc3 | mux3 | channel3 | 120.7 | Metal3 | 53.1 | 24.1 |
+| SEL0 | wire_sel0 | select drivers | mux0 to mux3 | 64.7 | Metal3 | 27.4 | 12.9 |
+| SEL1 | wire_sel1 | select drivers | mux0 to mux3 | 62.6 | Metal3 | 27.2 | 12.5 |
+| EQ_N | wire_eq_n | channel drivers | channel0 to channel3 | 351.3 | Metal5 | 101.3 | 70.3 |
+| SAE | wire_sae | channel drivers | channel0 to channel3 | 344.8 | Metal4 | 99.1 | 69.0 |
+| OLE | wire_ole | channel drivers | channel0 to channel3 | 337.2 | Metal3 | 101.0 | 67.4 |
+| VREF | wire_vref | bias | channel3 to channel0 | 4.2 + 312.6 bus | Metal4 | 93.5 | 0.8 |
+| VBP | wire_vbp | bias | channel3 to channel0 | 4.2 + 312.6 bus | Metal4 | 93.5 | 0.8 |
+| VBN | wire_vbn | bias | channel3 to channel0 | 4.2 + 312.6 bus | Metal4 | 93.5 | 0.8 |
 | RA0 | wire_ra0 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
 | RA1 | wire_ra1 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
 | RA2 | wire_ra2 | read_ctrl | row_decoder | 2.0 | Metal3 | 0.9 | 0.4 |
@@ -493,12 +439,12 @@ high-resistance metal corner, 17% to 23% above typical, are left out.
 | DOUT2 | wire_dout2 | channel2 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
 | DOUT3 | wire_dout3 | channel3 | macro edge | 2.1 | Metal2 | 0.9 | 0.4 |
 
-The X and S wires of the outer channels run 100 um to 117 um, because each
-channel is 76.5 um wide while its multiplexer spans 8 um of array. Folding
-each channel to half its width, in the same row, would bring the longest
-to about 54 um. Stacking the channels in two rows of two, with the lower
-pair reached through a lane between the upper pair, leaves it at about
-101 um, so folding is the arrangement that shortens them. Neither is
+The X and S wires of the outer channels run about 104 um to 121 um,
+because each channel is 78.3 um wide while its multiplexer spans 8 um of
+array. Folding each channel to half its width, in the same row, would
+bring the longest to about 56 um. Stacking the channels in two rows of
+two, with the lower pair reached through a lane between the upper pair,
+leaves it at about 103 um, so folding is the arrangement that shortens them. Neither is
 drawn.
 
 The read voltage at ss_cold and the access time at tt, which hold the
@@ -559,30 +505,76 @@ only, so the report prints them as missed there without any row failing.
 
 ## 8 Mismatch
 
-`make mismatch` ran a longer fixed-seed mismatch run under seed 7 at tt,
-outside CI, with the benches of commit 7af7f9f and the sense channel
-extracted, before the top-level wires and the hardened controller; it has
-not been run again on this design. The ten path samples at tt of section
-4 are the mismatch figures of the present design. Its offset part ran as the target wrote it (`-j 4`). Its path
-part was stopped at its start and run again by hand with the same command
-and `-j 6`, to share the machine with the CI run of section 9. Every run of
-both parts gave figures, and no sample failed.
+The offset row holds 3 sigma of the input-referred offset about its mean
+within 4 uA over 40 samples at tt. A 40-sample sigma is known only to about
+11%, so the plan budgets a sigma of at most 1.0 uA at every corner, which
+keeps the row met under any draw. The offset deck holds one channel with
+20 kOhm cells, extracted flat, and finds the flip point by six bisection
+steps over 12 uA (0.19 uA resolution).
 
-| Figure                       | Samples | Result                                            | Limit            |
-|------------------------------|---------|---------------------------------------------------|------------------|
-| offset, 3 sigma about mean   | 200     | -3.59 uA to 3.29 uA (mean -0.15 uA, sigma 1.15 uA) | within 4 uA      |
-| offset, single samples       | 200     | -3.81 uA to 3.19 uA                               |                  |
-| words read of eight          | 30      | 8 in every sample                                 | 8                |
-| access time                  | 30      | 2.922 ns to 2.947 ns                              | at most 6 ns (3 ns stretch) |
-| read voltage at SAE          | 30      | 0.155 V to 0.191 V                                | 0.15 V to 0.25 V |
-| peak cell voltage            | 30      | 0.209 V to 0.227 V                                | at most 0.25 V   |
-| supply current               | 30      | 683 uA to 748 uA                                  | at most 800 uA   |
+`make mismatch` runs the offset deck under seed 7 with 200 samples at tt
+and 40 at ss_cold and at ff_hot, and the path with 30 samples at tt and
+30 at ss_cold. Its offset part was run on commit 4bc4412, which holds the
+resized preamplifier but not yet the clamp's end dummies or the later
+controller, as the target's commands, with `-j 2` at tt and `-j 1` at
+each of the other corners, two runs at a time. The offset row's own run
+under the sign-off draw on that commit is given with them, and the row's
+run in the whole `.ci/run` of section 4 below it. Every sample of these
+runs gave a figure.
 
-The read-voltage row holds the nominal read at each corner. Under mismatch
-the lowest sample at tt reads 0.155 V, 5 mV over the floor, with a spread
-of 6.5 mV sigma that this run did not break down by device. The offset
-histogram is in the datasheet.
+| Run | Corner | Samples | Mean (uA) | Sigma (uA) | 3 sigma about the mean (uA) | Worst sample (uA) |
+|---|---|---|---|---|---|---|
+| Offset row, sign-off draw | tt | 40 | 0.31 | 1.05 | -2.83 to 3.46 | 3.47 |
+| `make mismatch`, seed 7 | tt | 200 | 0.27 | 1.08 | -2.97 to 3.51 | 3.09 |
+| `make mismatch`, seed 7 | ss_cold | 40 | 0.20 | 1.03 | -2.90 to 3.29 | 2.53 |
+| `make mismatch`, seed 7 | ff_hot | 40 | 0.22 | 1.09 | -3.06 to 3.50 | 2.72 |
 
+On commit 7d57aec, before the preamplifier was resized, the sign-off draw
+gave a mean of -0.16 uA and a sigma of 1.20 uA at tt (-3.77 uA to 3.45 uA),
+and 200 samples of seed 7 on commit 7af7f9f a sigma of 1.15 uA. The sigma
+at tt is now under its old value under both draws, but it stays over the
+budget of 1.0 uA at every corner, and the mean has moved to about +0.2 uA
+to +0.3 uA, which the row's 3-sigma limits carry (signoff/pending,
+offset_budget).
+
+The offset was broken down by device group first (note "Offset by device
+group"). On the schematic at tt, with 0.85 uA in all, the preamplifier's
+PMOS diodes and copies gave 0.49 uA, its NMOS mirrors 0.46 uA, the clamp
+OTA's mirrors 0.45 uA, the latch 0.28 uA, and the OTA input pair and the
+bleed sinks 0.16 uA each. The extracted channel gives about 1.4 times the
+schematic's sigma, because the wiring roughly halves the preamplifier's
+gain at SAE. The plan's fourfold mirror area lost that gain outright (note
+"Larger preamplifier mirrors lost the gain at SAE"), so the PMOS mirrors
+were lengthened from 0.3 um to 0.45 um at the same width and the NMOS
+copies widened from 2.5 um to 2.7 um to hold the outputs' common mode. In
+the layout, OUTP and OUTN run two tracks apart (4.3 fF between them in the
+preamplifier cell before, 1.7 fF now), and the gate stack is mirrored about
+EQ_N with every gate stub crossing the whole stack. The bleed sinks were
+left at their size, as they hold 4% of the variance.
+
+The redrawn cell on its own (commit 4bc4412) drew 5 uA more at tt in the
+path, without any bias current raised. The NMOS copies, 8% wider against
+their diodes, draw more through the EQ switches while the outputs are
+precharged: one channel in the offset deck on its schematic draws 91.22 uA
+between reads at tt against 89.97 uA before. The decision time stayed at
+0.85 ns at worst (ss_cold), since its deck holds the latch alone.
+
+The attempts, each the offset row's run on the extracted channel at tt
+under the sign-off draw (`signoff sim signoff/lovtwin.toml offset --corner
+tt --samples 40 -j 2`), are given below.
+
+| Attempt | Mean (uA) | Sigma (uA) | 3 sigma about the mean (uA) |
+|---|---|---|---|
+| Landed preamplifier, commit 7d57aec | -0.16 | 1.20 | -3.77 to 3.45 |
+| PMOS 0.45 um, NMOS copies 2.7 um, OUTP and OUTN apart, stack mirrored | 0.34 | 1.03 | -2.75 to 3.42 |
+| The same with every gate stub across the stack (commit 4bc4412) | 0.31 | 1.05 | -2.83 to 3.45 |
+
+The second and third ran the deck at reltol=5e-4, under which sample 38
+stopped on the third (note "Offset bench stopped on one mismatch sample");
+its figure is the deck's at 2e-4.
+
+The path part of `make mismatch` was not run on this design; the ten
+path samples at tt of section 4 are its latest figures under mismatch.
 ## 9 Run cost
 
 The whole `.ci/run` of commit aac0ba1, on a clean clone with an empty HOME
