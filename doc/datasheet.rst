@@ -5,10 +5,11 @@
 Lovtwin read path
 =================
 
-Lovtwin is the read path of a 512-bit embedded resistive memory on IHP
-SG13G2, for boot and trim storage beside a microcontroller. It reads a
-4-bit word from a 16 by 16 array of one-transistor-one-resistor cells in
-one access of about 3 ns, at 50 MHz continuous reads.
+Lovtwin is the read path of a 128-bit embedded resistive memory on IHP
+SG13G2, for boot and trim storage beside a microcontroller. It reads one of
+32 words of 4 bits from a 16 by 16 array of one-transistor-one-resistor
+cells, with an access time of 4.58 ns at typical and at most 5.48 ns over
+the corners, at 50 MHz continuous reads.
 
 1 Features
 ----------
@@ -89,10 +90,9 @@ Reset after supply    1           --      --          us
 ===================== =========== ======= =========== ======
 
 VREF may lie 2% either side of 0.2 V. Over that range the channel-level
-read bench, channel extracted, read at least 0.150 V across the low cell
-at ss_cold at -40 C and 105 C, the least at 0.196 V and 105 C (run G).
-That holds for nominal devices only, since the read voltage under mismatch
-is not met yet.
+read bench, channel extracted, read at least 0.1668 V across the low cell
+at ss_cold at -40 C and 105 C (run C). In run A the same bench held it
+within 0.15 V to 0.25 V at both ends of the range.
 
 RST_N must stay low until at least 1 us after VDD and VREF are stable,
 because the bias reference and the clamps settle in that time. The
@@ -154,47 +154,54 @@ names its run (section 10) and its netlist. Min and max are taken over the
 five sign-off corners (tt, ss_cold, ff_hot, sf_hot, fs_cold), typical at
 tt.
 
-The figures come from the final CI run (run A in section 10) unless the
-last column names another. "Extr." is the sense channel extracted from its
-layout with the other blocks on their schematics, "sch." every block on
-its schematic, and "model" the real-number model with its parameters from
-block decks on the extracted channel.
+The figures come from run A unless the last column names another. "Extr."
+is the sense channel extracted from its layout with the other blocks on
+their schematics and the controller as the flow's final netlist, "sch."
+the block on its schematic, "leaves" the sense channel on its schematic
+with its three leaves extracted, and "model" the real-number model with
+its parameters from block decks on the extracted channel.
 
-=============================================== ========= ========= ========= ======= =============
-Parameter                                       Min       Typ       Max       Unit    Netlist, run
-=============================================== ========= ========= ========= ======= =============
-Access time, CLK at E0 to DOUT                  2.869     3.280     4.101     ns      extr., A
-Access time, CLK at E0 to DOUT                  2.824     3.202     3.967     ns      sch., B
-Read voltage across the low cell at SAE         0.155     0.172     0.184     V       extr., A
-Peak voltage across any cell of a read row      0.207     0.211     0.215     V       extr., A
-Supply current on VDD, 50 MHz continuous reads  561       766       1087      uA      extr., A
-Current into CLK's input, 500 MHz               --        28        --        uA      sch., F
-Latch decision time, 5 mV input                 0.233     0.425     0.854     ns      extr., A
-Input-referred offset, 3 sigma about the mean   -3.77     --        3.45      uA      extr., A (40 samples)
-Input-referred offset, 3 sigma about the mean   -3.59     --        3.29      uA      extr., C (200 samples)
-Clamp loop phase margin, any state              58.2      61.9      84.7      deg     extr., A
-Bias settling after a 0.1 us supply ramp        0.17      0.26      0.36      us      sch., A
-RA or WLEN to the far word line at 90%          0.254     0.347     0.542     ns      sch., A
-Channel transresistance at the latch input      --        137       --        kOhm    sch., D
-Input-referred current noise at 1 MHz           --        9.8       --        pA/rtHz sch., D
-Input-referred current noise at 100 MHz         --        6.0       --        pA/rtHz sch., D
-Input-referred current noise, total             --        76        --        nA rms  sch., D
-Access time, model                              --        3.251     --        ns      model, A
-Worst read margin over cells, data and drift    11.81     12.80     13.25     uA      model, A
-=============================================== ========= ========= ========= ======= =============
+==================================================== ========= ========= ========= ======= =============
+Parameter                                            Min       Typ       Max       Unit    Netlist, run
+==================================================== ========= ========= ========= ======= =============
+Access time, CLK at E0 to DOUT                       4.155     4.581     5.478     ns      extr., A
+Read voltage across the low cell at SAE              0.1752    0.1834    0.1881    V       extr., A
+Peak voltage across any cell of a read row           0.2065    0.2099    0.2149    V       extr., A
+Supply current on VDD, 50 MHz continuous reads       584.6     787.6     1098.1    uA      extr., A
+Supply current of the bench's CLK driver, 500 MHz    --        28.0      --        uA      leaves, B
+Access time, model                                   --        4.588     --        ns      model, A
+==================================================== ========= ========= ========= ======= =============
 
-Typical is the worst figure at tt. The decision time, the phase margin
-and the bias settling come from the latch, the clamp and the bias alone at
-each corner. The total noise is the
-differential noise at the latch input integrated over the preamplifier's
-own bandwidth (81 MHz), referred to the input by the transresistance.
-It is 76 nA rms against a current difference of about 16 uA at SAE.
+Typical is the worst figure at tt. The supply current is specified at
+typical only. The ten mismatch samples of run A at tt gave an access time
+of 4.570 ns to 4.595 ns, a read voltage of 0.170 V to 0.179 V, a peak cell
+voltage of 0.214 V to 0.221 V and a supply current of 776.7 uA to 812.7
+uA, two samples over the specification's 800 uA.
 
-Input-referred current noise is an estimate. ngspice has no periodic noise
-analysis and its devices are silent in transient, so the figure comes from
-a small-signal .noise analysis of one channel held in its read state with
-both cells at 20 kOhm (bench/noise.sp, `make noise`), at typical, on the
-schematic.
+The CLK driver row is the whole supply current of the bench's
+sg13g2_buf_4, fed by a 500 MHz sine source on a supply of its own. It
+includes the driver's own current as well as the charge that the
+controller's CLK input takes, and the share of the pin alone has not been
+measured. Run B is of an earlier commit than run A.
+
+The rows below were met in run A, but their figures were not recorded for
+this design, so only the specification's limit is given.
+
+==================================================== =========== ======= ============================
+Parameter                                            Limit       Unit    Netlist, corners
+==================================================== =========== ======= ============================
+Latch decision time, 5 mV input                      max 1.5     ns      extr., all five
+Input-referred offset, 3 sigma about the mean        -4 to 4     uA      extr., 40 samples at tt
+Clamp loop phase margin, cell high or low            min 55      deg     extr., all five
+Bias within 5% of final, 0.1 us and 10 us ramps      max 1       us      sch., all five
+RA or WLEN to the far word line at 90%               max 0.6     ns      sch., all five
+Controller setup and hold slack, 5% derate           min 0       ns      flow, slow and fast
+==================================================== =========== ======= ============================
+
+The decision time, the phase margin and the bias settling come from the
+latch, the clamp and the bias alone. The channel's transresistance and
+input-referred noise (`make noise`) have not been estimated on this
+design.
 
 7 Read margin and drift
 -----------------------
@@ -208,11 +215,9 @@ every pair of the array as the one read, in both data states, under every
 background of the other words, with every high-resistance cell drifting as
 R(t) = R0 (t / 1 s)^0.1 from 1 s to ten years.
 
-The worst margin is 11.33 uA at ss_cold (12.54 uA at tt), at word 30, bit 0
-read as 0, at 1 s. High-resistance drift lowers the current of the high
-cell, so the margin grows slightly with time (12.54 uA to 12.69 uA at tt
-over ten years). The model equations and the parameter table are in
-model/lovtwin_model.sv.
+The worst margin of this design has not been recorded, and the
+specification sets no limit on it. The model equations and the parameter
+table are in model/lovtwin_model.sv.
 
 8 Area
 ------
@@ -222,42 +227,27 @@ The drawn and hardened areas are given below.
 ============================================ ============= ========== =================
 Block                                        Size (um)     Area (um2) Source
 ============================================ ============= ========== =================
-Sense channel (two clamps, preamp, latch)    76.5 x 26.8   2049       Magic layout
-Clamp                                        27.9 x 13.8   384.9      Magic layout
-Preamplifier                                 18.6 x 10.3   192.3      Magic layout
-Sense latch                                  11.5 x 11.7   134.4      Magic layout
-Controller, standard cells                   --            1324.5     OpenROAD flow, A
-Controller, core                             --            3429.2     OpenROAD flow, A
-Controller, die                              --            9232.3     OpenROAD flow, A
+Sense channel (two clamps, preamp, latch)    78.3 x 26.8   2097       Magic layout, A
+Clamp                                        27.9 x 13.8   384.9      Magic layout, A
+Preamplifier                                 20.4 x 10.3   210.8      Magic layout, A
+Sense latch                                  11.5 x 11.7   134.4      Magic layout, A
+Controller, die                              99.1 x 99.1   9817       OpenROAD flow, A
 ============================================ ============= ========== =================
 
-The controller was routed at 500 MHz with no violation. Its worst setup
-slack is 0.034 ns at the slow corner and its worst hold slack 0.137 ns at
-the fast corner, both with a 5% derate (run A). The array, decoder,
-multiplexer and bias are not drawn yet.
+The controller was routed at 500 MHz with no violation, and its setup and
+hold slack were met at the slow and fast corners with a 5% derate (run A).
+The array, decoder, multiplexer and bias are not drawn yet.
 
-9 Curves
----------
-
-Access time and read voltage at the five corners, on the schematic and
-with the sense channel extracted:
-
-.. image:: plots/corners.png
-
-Input-referred offset over the long mismatch run:
-
-.. image:: plots/offset.png
-
-Worst read margin from the model against time after programming:
-
-.. image:: plots/drift.png
+9 Layout
+--------
 
 The sense channel as drawn:
 
 .. image:: sense_channel_layout.png
 
-The plots are drawn by scripts/datasheet_plots.py from the runs named in
-section 10, and the layout by scripts/layout_png.py.
+The picture is drawn by scripts/layout_png.py from the GDS that `make
+layout` writes. No curves of access time, offset or margin have been drawn
+from a run of this design.
 
 10 Runs
 -------
@@ -267,25 +257,19 @@ The runs that made these figures are listed below.
 ===  ===========================================================================
 Run  Command and state
 ===  ===========================================================================
-A    `.ci/run` of commit aac0ba1 on a clean clone with an empty HOME:
+A    `.ci/run` of commit 7598013 on a clean clone with an empty HOME:
      `signoff run signoff/lovtwin.toml` and `signoff/sense_channel.toml`,
-     SIGNOFF PASS on both, five corners, 10 path and 40 offset samples,
-     the top-level wires and the controller as the flow builds it in
-B    `signoff sim signoff/lovtwin.toml path --schematic --samples 0`,
-     five corners, on commit aac0ba1, same path bench as run A
-C    `make mismatch`, seed 7, 200 offset and 30 path samples at tt, with the
-     benches of commit 7af7f9f (offset by seven bisection steps over 16 uA),
-     before the top-level wires and the hardened controller
-D    `make noise`, bench/noise.sp at tt, .noise around the read state, from
-     a run on an earlier commit
-E    `signoff sim signoff/lovtwin.toml model --corner tt` of the model with
-     its drift printout, for the drift curve
-F    `make supply` on commit aac0ba1: the path bench at tt with a supply
-     for each part, the bench's clock buffer on its own
-G    `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
-     temp=-40,105 --samples 10 -j 2` on commit 3294d8f, channel extracted:
-     the channel-level read bench with VREF at 0.196 V and 0.204 V
+     five corners, 10 path and 40 offset samples, the sense channel
+     extracted, the top-level wires and the controller as the flow builds
+     it. signoff/sense_channel.toml ended SIGNOFF PASS. On
+     signoff/lovtwin.toml every specification row and goal passed, and the
+     model's latch fault, listed in signoff/pending, was not caught, so
+     that configuration is not signed off
+B    `make supply` on commit aac0ba1: the path bench at tt with a supply
+     for each part, the bench's CLK driver on its own
+C    `signoff sim signoff/lovtwin.toml channel_read --corner ss_cold --at
+     temp=-40,105 --samples 10`, channel extracted, on a copy of commit
+     789f7b0 (access device 1.5 um wide, SAE on E1 falling through one
+     delay cell) with the channel-level read bench and rows of commit
+     684272b: VREF at 0.196 V and 0.204 V
 ===  ===========================================================================
-
-The corners plot uses runs A and B, the offset histogram run C, and the
-drift curve run E.

@@ -354,9 +354,9 @@ extracted sense channel where a bench holds it.
      - The supply by part counts the controller with its clock input, from
        the hardened path, before the read margin is designed.
      - `make supply` at tt on commit aac0ba1, in the README's supply
-       table: 763.0 uA on VDD by part and 28.0 uA into the controller's
-       clock input, 791 uA in all against the plan's 765 uA
-       (signoff/pending, supply_budget).
+       table: 763.0 uA on VDD by part and 28.0 uA for the bench's CLK
+       driver, its own current included, 791 uA with it against the
+       plan's 765 uA (signoff/pending, supply_budget).
    * - R41
      - The run-cost count divided by its own path runs, so no saving in
        the path showed, and missed its own total.
@@ -408,6 +408,13 @@ extracted sense channel where a bench holds it.
      - Note "Offset by device group": on the schematic at tt, 0.49 uA
        from the preamplifier's PMOS, 0.46 uA from its NMOS mirrors, 0.45
        uA from the OTA mirrors and 0.28 uA from the latch, of 0.85 uA.
+   * - R29
+     - The datasheet gave 512 bits and an earlier design's figures, 3 ns
+       access among them.
+     - medium
+     - Figures from named runs of this design, or withdrawn.
+     - Read against README section 4. The missing characteristics are
+       not added yet.
 
-Findings R26, R27, R29, R30 and R34 have no bench, row or run in the
+Findings R26, R27, R30 and R34 have no bench, row or run in the
 project yet.

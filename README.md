@@ -149,15 +149,17 @@ goal of 3 ns at tt is missed at 4.58 ns. The model's access time is
 `make supply` on commit aac0ba1 ran the path bench at tt with a supply for
 each part: the top-level blocks apart, and the sense channel split into
 its clamps, preamplifier, latch and output stage, on its schematic with
-its leaves extracted. The bench's clock buffer, on a supply of its own,
-charges the controller's CLK input, which the flow's port buffer drives
-on a die; it is counted with the controller. Each figure is the average
-over the same 60 ns as idd_ua, the two patterns within the range shown.
+its leaves extracted. The bench's CLK driver, an sg13g2_buf_4 fed by a
+sine source on a supply of its own, drives the controller's CLK input.
+Its row is the whole current of that supply, the driver's own current
+included, so it is more than the charge that the CLK pin takes, which no
+run has measured alone. Each figure is the average over the same 60 ns as
+idd_ua, the two patterns within the range shown.
 
 | Part | Current at tt (uA) |
 |---|---|
 | Controller, on VDD | 233.1 to 233.2 |
-| Controller's clock input, from the bench's buffer | 28.0 |
+| Bench's CLK driver, its own current included | 28.0 |
 | Clamps, eight (OTA and cascode) | 85.7 |
 | Preamplifiers, four, with the eight 12 uA bleeds | 355.8 to 356.1 |
 | Control-line and select drivers, with the wires they charge | 33.6 |
@@ -167,22 +169,22 @@ over the same 60 ns as idd_ua, the two patterns within the range shown.
 | Output stages, four | 8.8 to 9.6 |
 | Multiplexers, four | 2.0 |
 | All on VDD | 763.0 |
-| All with the clock input | 791.0 |
+| All with the bench's CLK driver | 791.0 |
 
-Against the plan's section 5 the controller with its clock takes 261 uA
-of its 270 uA, the clamps and preamplifiers 442 uA of 425 uA, the bias,
-decoder, multiplexers, latches and output stages 55 uA of 40 uA, and the
-drivers with the wires 34 uA of 30 uA: 791 uA against 765 uA.
+Against the plan's section 5 the controller takes 233 uA on VDD, 261 uA
+with the bench's CLK driver, of its 270 uA, the clamps and preamplifiers
+442 uA of 425 uA, the bias, decoder, multiplexers, latches and output
+stages 55 uA of 40 uA, and the drivers with the wires 34 uA of 30 uA: 763
+uA on VDD, or 791 uA with the CLK driver, against 765 uA.
 
-The same deck with one supply gave 765.8 uA in section 4, on the channel
-extracted whole. The wires draw no supply of their own: their charge is
-in the parts that drive them. From the wire table of section 6, EQ_N, SAE
-and OLE (65 fF to 68 fF each) take about 4 uA each at one read every
-20 ns, the selects under 1 uA each and the X and S wires of the parked
-pairs about 2 uA in all, about 15 uA, within the drivers' and clamps'
-shares. The supply row holds the current on VDD only; with the clock
-input the macro draws about 791 uA, so the highest of the ten samples at
-tt (785.7 uA on VDD) would be near 814 uA (signoff/pending,
+The same deck with one supply gave 765.8 uA in the whole `.ci/run` of
+commit aac0ba1, on the channel extracted whole. The wires draw no supply
+of their own: their charge is in the parts that drive them. From the wire
+table of section 6, EQ_N, SAE and OLE (65 fF to 68 fF each) take about 4
+uA each at one read every 20 ns, the selects under 1 uA each and the X and
+S wires of the parked pairs about 2 uA in all, about 15 uA, within the
+drivers' and clamps' shares. The supply row holds the current on VDD only,
+and the CLK driver's 28.0 uA is not part of it (signoff/pending,
 supply_budget).
 
 The wires, the hardened controller and the delay cells that recovered the
@@ -661,7 +663,7 @@ the same script.
 | `make flow`     | controller through the stock OpenROAD flow at 500 MHz, into build/flow   |
 | `make floorplan`| floorplan picture and its block and wire tables (section 6)              |
 | `make supply`   | path bench at tt with a supply for each part (section 4)                 |
-| `make noise`    | channel noise estimate at typical from .noise (doc/datasheet.rst)        |
+| `make noise`    | channel noise estimate at typical from .noise                            |
 | `make crossings`| block benches at eight crossing corners, into doc/crossings.rst          |
 | `make mismatch` | 200 offset and 30 path samples under seed 7 (section 8)                  |
 
@@ -675,8 +677,9 @@ read_slang, Verilator, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts
 under FLOW_HOME, and the IHP SG13G2 kit under PDK_ROOT. `.ci/run` builds
 everything from source, runs the tests and `signoff run` on each
 configuration in signoff/. scripts/floorplan.py reads the drawn cells' GDS
-through KLayout's Python module. The datasheet plots and the floorplan
-picture are drawn with matplotlib from PyPI, which CI does not need.
+through KLayout's Python module. The floorplan picture and the curves of
+scripts/datasheet_plots.py are drawn with matplotlib from PyPI, which CI
+does not need.
 
 Items not met or not built yet are listed in signoff/pending, which CI
 prints. The datasheet is doc/datasheet.rst.
